@@ -1,0 +1,22 @@
+pellogfilter function, whole circuit woken by its sequencer, one period of a 5 kHz tone at the code nearest 16 kHz
+.include $ROOT/benches/settings.sp
+.param code = {code16k}
+.param high = 1
+.param count = 32
+.param wake_at = 5u
+.include $ROOT/cells/plf_filter.sp
+.include $ROOT/cells/plf_top.sp
+.include $ROOT/benches/fixture.sp
+.include $ROOT/benches/top_fixture.sp
+Isig 0 iin dc 0 sin(0 200n 5k)
+.options reltol=1e-4
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 0.1u 0.3m 0 0.2u
+let iout_signal = i(viout)
+wrdata function.txt iout_signal
+.endc
+.end

@@ -1,0 +1,122 @@
+source [file join [file dirname [file dirname [file normalize [info script]]]] measure response.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] measure extremes.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] measure distortion.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] measure settling.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] measure noise.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] measure gain.tcl]
+
+namespace eval post {}
+
+proc post::folder {} {
+    if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
+        error "SIGNOFF_DIR is not set"
+    }
+    return $::env(SIGNOFF_DIR)
+}
+
+proc post::file {name} {
+    return [::file join [folder] $name]
+}
+
+# TUNE
+proc post::tune {} {
+    set lines {}
+    set q_pairs {}
+    foreach {setting figure} {
+        low_min fc_low_min_khz
+        low_max fc_low_max_khz
+        high_min fc_high_min_khz
+        high_max fc_high_max_khz
+        high_16k fc_high_16k_khz
+    } {
+        set response [response::read [file tune_$setting.txt]]
+        set q [response::q $response]
+        lappend lines [vectors::figure $figure [expr {[response::natural_frequency $response] / 1e3}]]
+        lappend lines [vectors::figure q_$setting $q]
+        lappend q_pairs $setting $q
+    }
+    lassign [extremes::lowest $q_pairs] lowest_setting lowest
+    lassign [extremes::highest $q_pairs] highest_setting highest
+    lappend lines [vectors::figure q_min $lowest] "q_min at $lowest_setting"
+    lappend lines [vectors::figure q_max $highest] "q_max at $highest_setting"
+    return $lines
+}
+
+# THD
+# Two whole periods of 1 kHz at the end of a 3 ms record.
+proc post::thd {} {
+    set result [distortion::analyse [vectors::read [file thd.txt]] 1 1e3 2]
+    return [list \
+        [vectors::figure thd_pct [dict get $result thd_pct]] \
+        [vectors::figure fundamental_na [expr {[dict get $result fundamental] * 1e9}]] \
+        [vectors::figure output_dc_na [expr {[dict get $result dc] * 1e9}]]]
+}
+
+# NOISE
+# The signal is 200 nA peak, 141 nA rms. The band ends at 2 fc, fc from the bench's
+# own response.
+proc post::noise {} {
+    set response [response::read [file noise_ac.txt]]
+    set fc [response::natural_frequency $response]
+    set rms [noise::integrate [vectors::read [file noise.txt]] 10.0 [expr {2 * $fc}]]
+    set signal [expr {200e-9 / sqrt(2)}]
+    set lines [list \
+        [vectors::figure noise_fc_khz [expr {$fc / 1e3}]] \
+        [vectors::figure noise_pa [expr {$rms * 1e12}]] \
+        [vectors::figure dr_db [noise::dynamic_range_db $signal $rms]]]
+    return [concat $lines [devices [file noise_devices.txt] $rms]]
+}
+
+# Largest contributors, printed without an equals sign.
+proc post::devices {path total} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set rows {}
+    foreach line [split $text \n] {
+        if {[regexp {^onoise_total\.(\S+)\s*=\s*(\S+)$} [string trim $line] -> device value]
+                && ![regexp {\.(1overf|id|rs|rd|rg|igs|igd|igb|rbps|rbpd|rbpb|rbdb|rbsb)$} $device]} {
+            lappend rows [list $device $value]
+        }
+    }
+    if {![llength $rows]} {
+        error "$path: no device contributions"
+    }
+    set lines [list "largest contributors to the output noise, pA rms"]
+    foreach row [lrange [lsort -real -decreasing -index 1 $rows] 0 14] {
+        lassign $row device value
+        lappend lines [format "  %-60s %8.1f" $device [expr {$value * 1e12}]]
+    }
+    return $lines
+}
+
+# FUNCTION
+# The last whole period of the 5 kHz tone, 200 nA peak at the input.
+proc post::function {} {
+    return [list [vectors::figure gain_db [gain::measure [vectors::read [file function.txt]] 1 5e3 200e-9]]]
+}
+
+# WAKE
+# The settled level is the awake reference filter's operating point, written by the deck.
+proc post::wake {} {
+    set channel [open [file wake_settled.txt]]
+    set text [read $channel]
+    close $channel
+    if {![regexp {settled\s*=\s*(\S+)} $text -> settled]} {
+        error "wake_settled.txt: no settled level"
+    }
+    set settled [vectors::positive $settled "the settled level"]
+    set result [settling::measure [vectors::read [file wake.txt]] 1 5e-6 $settled]
+    return [list \
+        [vectors::figure settle_us [expr {[dict get $result settle] * 1e6}]] \
+        [vectors::figure end_error_pct [expr {[dict get $result end_error] * 100}]] \
+        [vectors::figure settled_na [expr {$settled * 1e9}]]]
+}
+
+if {[info exists ::argv0] && [::file normalize $::argv0] eq [::file normalize [info script]]} {
+    if {[llength $::argv] != 1 || [lindex $::argv 0] ni {tune thd noise function wake}} {
+        puts stderr "usage: tclsh benches/post.tcl tune|thd|noise|function|wake"
+        exit 2
+    }
+    vectors::main [info script] post::[lindex $::argv 0] {}
+}

@@ -1,0 +1,31 @@
+pellogfilter wake-up, low range, code nearest 4 kHz, from power-down to within 2% of the settled output
+.include $ROOT/benches/settings.sp
+.param code = {code4k}
+.param high = 0
+.param count = 64
+.param wake_at = 5u
+.include $ROOT/cells/plf_filter.sp
+.include $ROOT/cells/plf_top.sp
+.include $ROOT/benches/fixture.sp
+.include $ROOT/benches/top_fixture.sp
+.include $ROOT/benches/reference_fixture.sp
+.options reltol=1e-4
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* SETTLED LEVEL
+op
+let settled = i(viout_ref)
+print settled > wake_settled.txt
+
+* WAKE-UP
+alterparam refon = 0
+reset
+tran 0.1u 0.45m 0 0.2u
+let iout_signal = i(viout)
+wrdata wake.txt iout_signal
+.endc
+.end

@@ -1,0 +1,132 @@
+.subckt plf_core vdda vss pd pd_n pre pre_n iin out i_r i_a i_b c1 i_core vr
+
+* TRANSLINEAR LOOPS
+* Product devices are four units of W16 L2 on the buffered nodes b1 and b2 and one unit
+* on the reference node r, so the state currents sit four times above I and b1, b2
+* stay near r at every code. The ratio cancels around each loop and in the DC gain.
+
+* state current I_C1 to the output mirror
+Xdr i_r i_r r vss sky130_fd_pr__nfet_01v8 W=32 L=4 AD=9.28 AS=9.28 PD=64.58 PS=64.58  ; diode of I, one unit in W/L, 128 um2 for flicker
+Xc1_0 out i_r b1 vss sky130_fd_pr__nfet_01v8 W=16 L=2 AD=4.64 AS=4.64 PD=32.58 PS=32.58  ; I_C1, four units, weak inversion to 800 nA
+Xc1_1 out i_r b1 vss sky130_fd_pr__nfet_01v8 W=16 L=2 AD=4.64 AS=4.64 PD=32.58 PS=32.58  ; I_C1, four units, weak inversion to 800 nA
+Xc1_2 out i_r b1 vss sky130_fd_pr__nfet_01v8 W=16 L=2 AD=4.64 AS=4.64 PD=32.58 PS=32.58  ; I_C1, four units, weak inversion to 800 nA
+Xc1_3 out i_r b1 vss sky130_fd_pr__nfet_01v8 W=16 L=2 AD=4.64 AS=4.64 PD=32.58 PS=32.58  ; I_C1, four units, weak inversion to 800 nA
+
+* input product I1 = I I_in / I_C2 out of C2
+Xdin_0 iin iin b2 vss sky130_fd_pr__nfet_01v8 W=16 L=2 AD=4.64 AS=4.64 PD=32.58 PS=32.58  ; input diode, four units, 128 um2 in all
+Xdin_1 iin iin b2 vss sky130_fd_pr__nfet_01v8 W=16 L=2 AD=4.64 AS=4.64 PD=32.58 PS=32.58  ; input diode, four units, 128 um2 in all
+Xdin_2 iin iin b2 vss sky130_fd_pr__nfet_01v8 W=16 L=2 AD=4.64 AS=4.64 PD=32.58 PS=32.58  ; input diode, four units, 128 um2 in all
+Xdin_3 iin iin b2 vss sky130_fd_pr__nfet_01v8 W=16 L=2 AD=4.64 AS=4.64 PD=32.58 PS=32.58  ; input diode, four units, 128 um2 in all
+Xm1 c2 iin r vss sky130_fd_pr__nfet_01v8 W=32 L=4 AD=9.28 AS=9.28 PD=64.58 PS=64.58  ; one unit in W/L, 128 um2 for flicker
+
+* feedback product I2 = I I_C1 / I_C2 into C2 through the mirror
+Xda_0 i_a i_a b2 vss sky130_fd_pr__nfet_01v8 W=16 L=2 AD=4.64 AS=4.64 PD=32.58 PS=32.58
+Xda_1 i_a i_a b2 vss sky130_fd_pr__nfet_01v8 W=16 L=2 AD=4.64 AS=4.64 PD=32.58 PS=32.58
+Xda_2 i_a i_a b2 vss sky130_fd_pr__nfet_01v8 W=16 L=2 AD=4.64 AS=4.64 PD=32.58 PS=32.58
+Xda_3 i_a i_a b2 vss sky130_fd_pr__nfet_01v8 W=16 L=2 AD=4.64 AS=4.64 PD=32.58 PS=32.58
+Xm2_0 p2 i_a b1 vss sky130_fd_pr__nfet_01v8 W=16 L=2 AD=4.64 AS=4.64 PD=32.58 PS=32.58
+Xm2_1 p2 i_a b1 vss sky130_fd_pr__nfet_01v8 W=16 L=2 AD=4.64 AS=4.64 PD=32.58 PS=32.58
+Xm2_2 p2 i_a b1 vss sky130_fd_pr__nfet_01v8 W=16 L=2 AD=4.64 AS=4.64 PD=32.58 PS=32.58
+Xm2_3 p2 i_a b1 vss sky130_fd_pr__nfet_01v8 W=16 L=2 AD=4.64 AS=4.64 PD=32.58 PS=32.58
+
+* damping product I3 = I I_C2 / I_C1 out of C1
+Xdb_0 i_b i_b b1 vss sky130_fd_pr__nfet_01v8 W=16 L=2 AD=4.64 AS=4.64 PD=32.58 PS=32.58
+Xdb_1 i_b i_b b1 vss sky130_fd_pr__nfet_01v8 W=16 L=2 AD=4.64 AS=4.64 PD=32.58 PS=32.58
+Xdb_2 i_b i_b b1 vss sky130_fd_pr__nfet_01v8 W=16 L=2 AD=4.64 AS=4.64 PD=32.58 PS=32.58
+Xdb_3 i_b i_b b1 vss sky130_fd_pr__nfet_01v8 W=16 L=2 AD=4.64 AS=4.64 PD=32.58 PS=32.58
+Xm3_0 c1 i_b b2 vss sky130_fd_pr__nfet_01v8 W=16 L=2 AD=4.64 AS=4.64 PD=32.58 PS=32.58
+Xm3_1 c1 i_b b2 vss sky130_fd_pr__nfet_01v8 W=16 L=2 AD=4.64 AS=4.64 PD=32.58 PS=32.58
+Xm3_2 c1 i_b b2 vss sky130_fd_pr__nfet_01v8 W=16 L=2 AD=4.64 AS=4.64 PD=32.58 PS=32.58
+Xm3_3 c1 i_b b2 vss sky130_fd_pr__nfet_01v8 W=16 L=2 AD=4.64 AS=4.64 PD=32.58 PS=32.58
+
+* I2 MIRROR
+Xp2d p2 p2 vdda vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=4 AD=2.32 AS=2.32 PD=16.58 PS=16.58  ; 1:1, lvt for headroom, 32 um2
+Xp2o c2 p2 vdda vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=4 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+Xp2off p2 pd_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 AD=0.29 AS=0.29 PD=2.58 PS=2.58  ; gate to rail in power-down
+
+* CAPACITORS
+* C1 and C2 are 16 MIM units each, top plate on the node
+Xcapc1_0 c1 vss sky130_fd_pr__cap_mim_m3_1 W=30.5 L=30.5
+Xcapc1_1 c1 vss sky130_fd_pr__cap_mim_m3_1 W=30.5 L=30.5
+Xcapc1_2 c1 vss sky130_fd_pr__cap_mim_m3_1 W=30.5 L=30.5
+Xcapc1_3 c1 vss sky130_fd_pr__cap_mim_m3_1 W=30.5 L=30.5
+Xcapc1_4 c1 vss sky130_fd_pr__cap_mim_m3_1 W=30.5 L=30.5
+Xcapc1_5 c1 vss sky130_fd_pr__cap_mim_m3_1 W=30.5 L=30.5
+Xcapc1_6 c1 vss sky130_fd_pr__cap_mim_m3_1 W=30.5 L=30.5
+Xcapc1_7 c1 vss sky130_fd_pr__cap_mim_m3_1 W=30.5 L=30.5
+Xcapc1_8 c1 vss sky130_fd_pr__cap_mim_m3_1 W=30.5 L=30.5
+Xcapc1_9 c1 vss sky130_fd_pr__cap_mim_m3_1 W=30.5 L=30.5
+Xcapc1_10 c1 vss sky130_fd_pr__cap_mim_m3_1 W=30.5 L=30.5
+Xcapc1_11 c1 vss sky130_fd_pr__cap_mim_m3_1 W=30.5 L=30.5
+Xcapc1_12 c1 vss sky130_fd_pr__cap_mim_m3_1 W=30.5 L=30.5
+Xcapc1_13 c1 vss sky130_fd_pr__cap_mim_m3_1 W=30.5 L=30.5
+Xcapc1_14 c1 vss sky130_fd_pr__cap_mim_m3_1 W=30.5 L=30.5
+Xcapc1_15 c1 vss sky130_fd_pr__cap_mim_m3_1 W=30.5 L=30.5
+Xcapc2_0 c2 vss sky130_fd_pr__cap_mim_m3_1 W=30.5 L=30.5
+Xcapc2_1 c2 vss sky130_fd_pr__cap_mim_m3_1 W=30.5 L=30.5
+Xcapc2_2 c2 vss sky130_fd_pr__cap_mim_m3_1 W=30.5 L=30.5
+Xcapc2_3 c2 vss sky130_fd_pr__cap_mim_m3_1 W=30.5 L=30.5
+Xcapc2_4 c2 vss sky130_fd_pr__cap_mim_m3_1 W=30.5 L=30.5
+Xcapc2_5 c2 vss sky130_fd_pr__cap_mim_m3_1 W=30.5 L=30.5
+Xcapc2_6 c2 vss sky130_fd_pr__cap_mim_m3_1 W=30.5 L=30.5
+Xcapc2_7 c2 vss sky130_fd_pr__cap_mim_m3_1 W=30.5 L=30.5
+Xcapc2_8 c2 vss sky130_fd_pr__cap_mim_m3_1 W=30.5 L=30.5
+Xcapc2_9 c2 vss sky130_fd_pr__cap_mim_m3_1 W=30.5 L=30.5
+Xcapc2_10 c2 vss sky130_fd_pr__cap_mim_m3_1 W=30.5 L=30.5
+Xcapc2_11 c2 vss sky130_fd_pr__cap_mim_m3_1 W=30.5 L=30.5
+Xcapc2_12 c2 vss sky130_fd_pr__cap_mim_m3_1 W=30.5 L=30.5
+Xcapc2_13 c2 vss sky130_fd_pr__cap_mim_m3_1 W=30.5 L=30.5
+Xcapc2_14 c2 vss sky130_fd_pr__cap_mim_m3_1 W=30.5 L=30.5
+Xcapc2_15 c2 vss sky130_fd_pr__cap_mim_m3_1 W=30.5 L=30.5
+
+* BUFFERS
+* Flipped voltage followers shift each capacitor down by one V_GS into a node of very low
+* impedance, so the loop currents load neither capacitor. The follower sits in its own
+* p-well with bulk on source, so the shift has no body effect and the gain is one.
+* Every follower copies the same bias, so the shift cancels against the reference follower.
+Xbias i_core i_core vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=8 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; mirror input, 250 nA
+Xbiasoff i_core pd_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+Xsrc_b1 yb1 i_core vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=8 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; 250 nA
+Xf1_b1a yb1 c1 b1 b1 sky130_fd_pr__nfet_01v8 W=20 L=4 AD=5.8 AS=5.8 PD=40.58 PS=40.58  ; follower, two units, 160 um2 for flicker
+Xf1_b1b yb1 c1 b1 b1 sky130_fd_pr__nfet_01v8 W=20 L=4 AD=5.8 AS=5.8 PD=40.58 PS=40.58
+Xf2_b1 b1 yb1 vss vss sky130_fd_pr__nfet_01v8 W=8 L=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58  ; shunt, sinks up to 2 uA
+Xcc_b1 yb1 vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20  ; 0.8 pF, loop crossover near 5 MHz
+Xyoff_b1 yb1 pd vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58  ; shunt off in power-down
+
+Xsrc_b2 yb2 i_core vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=8 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; 250 nA
+Xf1_b2a yb2 c2 b2 b2 sky130_fd_pr__nfet_01v8 W=20 L=4 AD=5.8 AS=5.8 PD=40.58 PS=40.58  ; follower, two units, 160 um2 for flicker
+Xf1_b2b yb2 c2 b2 b2 sky130_fd_pr__nfet_01v8 W=20 L=4 AD=5.8 AS=5.8 PD=40.58 PS=40.58
+Xf2_b2 b2 yb2 vss vss sky130_fd_pr__nfet_01v8 W=8 L=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58  ; shunt, sinks up to 2 uA
+Xcc_b2 yb2 vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20  ; 0.8 pF, loop crossover near 5 MHz
+Xyoff_b2 yb2 pd vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58  ; shunt off in power-down
+
+Xsrc_r yr i_core vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=8 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; 250 nA
+Xf1_ra yr vr r r sky130_fd_pr__nfet_01v8 W=20 L=4 AD=5.8 AS=5.8 PD=40.58 PS=40.58  ; follower, two units, 160 um2 for flicker
+Xf1_rb yr vr r r sky130_fd_pr__nfet_01v8 W=20 L=4 AD=5.8 AS=5.8 PD=40.58 PS=40.58
+Xf2_r r yr vss vss sky130_fd_pr__nfet_01v8 W=8 L=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58  ; shunt, sinks up to 2 uA
+Xcc_r yr vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20  ; 0.8 pF, loop crossover near 5 MHz
+Xyoff_r yr pd vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58  ; shunt off in power-down
+
+* REFERENCE DECOUPLING
+Xcf vr vss sky130_fd_pr__cap_mim_m3_1 W=44.6 L=44.6  ; 4 pF against the bias generator's noise above 50 kHz
+
+* PRECHARGE
+* During pre both capacitors are held at vr, within a few tens of mV of their settled level.
+Xpre1 c1 pre vr vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+Xpre2 c2 pre vr vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+
+* WIRE LOADS
+Cw_b1 b1 vss 20f
+Cw_b2 b2 vss 20f
+Cw_r r vss 20f
+Cw_i_r i_r vss 10f
+Cw_i_a i_a vss 10f
+Cw_i_b i_b vss 10f
+Cw_iin iin vss 15f
+Cw_p2 p2 vss 10f
+Cw_c1 c1 vss 30f
+Cw_c2 c2 vss 30f
+Cw_yb1 yb1 vss 5f
+Cw_yb2 yb2 vss 5f
+Cw_yr yr vss 5f
+.ends plf_core
