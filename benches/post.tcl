@@ -113,9 +113,28 @@ proc post::wake {} {
         [vectors::figure settled_na [expr {$settled * 1e9}]]]
 }
 
+# SWEEP
+# fc of every code in both ranges, and the codes nearest 16 kHz (high) and 4 kHz (low).
+proc post::sweep {} {
+    set lines {}
+    foreach {high range target figure} {0 low 4e3 code4k 1 high 16e3 code16k} {
+        set best {}
+        for {set code 0} {$code < 32} {incr code} {
+            set fc [response::natural_frequency [response::read [file sweep_${high}_$code]]]
+            lappend lines [vectors::figure fc_${range}_${code}_khz [expr {$fc / 1e3}]]
+            set distance [expr {abs(log($fc / $target))}]
+            if {$best eq "" || $distance < [lindex $best 1]} {
+                set best [list $code $distance]
+            }
+        }
+        lappend lines [vectors::figure $figure [lindex $best 0]]
+    }
+    return $lines
+}
+
 if {[info exists ::argv0] && [::file normalize $::argv0] eq [::file normalize [info script]]} {
-    if {[llength $::argv] != 1 || [lindex $::argv 0] ni {tune thd noise function wake}} {
-        puts stderr "usage: tclsh benches/post.tcl tune|thd|noise|function|wake"
+    if {[llength $::argv] != 1 || [lindex $::argv 0] ni {tune thd noise function wake sweep}} {
+        puts stderr "usage: tclsh benches/post.tcl tune|thd|noise|function|wake|sweep"
         exit 2
     }
     vectors::main [info script] post::[lindex $::argv 0] {}

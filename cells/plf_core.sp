@@ -42,7 +42,7 @@ Xm3_3 c1 i_b b2 vss sky130_fd_pr__nfet_01v8 W=16 L=2 AD=4.64 AS=4.64 PD=32.58 PS
 * I2 MIRROR
 Xp2d p2 p2 vdda vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=4 AD=2.32 AS=2.32 PD=16.58 PS=16.58  ; 1:1, lvt for headroom, 32 um2
 Xp2o c2 p2 vdda vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=4 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-Xp2off p2 pd_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 AD=0.29 AS=0.29 PD=2.58 PS=2.58  ; gate to rail in power-down
+Xp2off p2 pd_n vdda vdda sky130_fd_pr__pfet_01v8 W=0.42 L=1 AD=0.122 AS=0.122 PD=1.42 PS=1.42  ; gate to rail in power-down, standard Vt because an lvt switch leaks 0.1 uA at ff 85 C
 
 * CAPACITORS
 * C1 and C2 are 16 MIM units each, top plate on the node
@@ -85,7 +85,7 @@ Xcapc2_15 c2 vss sky130_fd_pr__cap_mim_m3_1 W=30.5 L=30.5
 * p-well with bulk on source, so the shift has no body effect and the gain is one.
 * Every follower copies the same bias, so the shift cancels against the reference follower.
 Xbias i_core i_core vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=8 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; mirror input, 250 nA
-Xbiasoff i_core pd_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+Xbiasoff i_core pd_n vdda vdda sky130_fd_pr__pfet_01v8 W=0.42 L=1 AD=0.122 AS=0.122 PD=1.42 PS=1.42
 Xsrc_b1 yb1 i_core vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=8 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; 250 nA
 Xf1_b1a yb1 c1 b1 b1 sky130_fd_pr__nfet_01v8 W=20 L=4 AD=5.8 AS=5.8 PD=40.58 PS=40.58  ; follower, two units, 160 um2 for flicker
 Xf1_b1b yb1 c1 b1 b1 sky130_fd_pr__nfet_01v8 W=20 L=4 AD=5.8 AS=5.8 PD=40.58 PS=40.58

@@ -3,7 +3,7 @@
 * BIAS
 XPin i_vc i_vc vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=8 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; mirror input, 250 nA
 XPout vr i_vc vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=8 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; same as the followers' sources
-XPoff i_vc pd_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+XPoff i_vc pd_n vdda vdda sky130_fd_pr__pfet_01v8 W=0.42 L=1 AD=0.122 AS=0.122 PD=1.42 PS=1.42
 
 * SELF-CASCODE
 * The top device copies the core's follower and its current, so vr sits one follower shift

@@ -1,0 +1,32 @@
+CONFIG = signoff/pellogfilter.toml
+export TMPDIR = /tmp
+
+.PHONY: all test function sweep oplist clean
+
+all: build/plf_seq.sp
+
+include rtl/seq.mk
+
+# TESTS
+# Both steps run, and the target fails if either fails.
+test: all
+	tclsh tests/all.tcl; tests=$$?; signoff run $(CONFIG); run=$$?; exit $$((tests || run))
+
+# MAIN JOB
+function: all
+	signoff sim $(CONFIG) function --corner tt
+
+# FIXED CODES
+# fc against code at tt, then the codes nearest 16 kHz and 4 kHz into benches/settings.sp.
+sweep: all
+	mkdir -p build
+	signoff sim $(CONFIG) sweep --corner tt > build/sweep.log
+	tclsh benches/settings.tcl build/sweep.log > build/settings.sp
+	mv build/settings.sp benches/settings.sp
+
+# OPERATING POINT AT THE SLOW COLD CORNER
+oplist: all
+	signoff sim $(CONFIG) oplist --corner ss_cold
+
+clean:
+	rm -rf build
