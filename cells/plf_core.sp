@@ -17,7 +17,7 @@ Xdin_0 iin iin b2 vss sky130_fd_pr__nfet_01v8 W=16 L=2 AD=4.64 AS=4.64 PD=32.58 
 Xdin_1 iin iin b2 vss sky130_fd_pr__nfet_01v8 W=16 L=2 AD=4.64 AS=4.64 PD=32.58 PS=32.58  ; input diode, four units, 128 um2 in all
 Xdin_2 iin iin b2 vss sky130_fd_pr__nfet_01v8 W=16 L=2 AD=4.64 AS=4.64 PD=32.58 PS=32.58  ; input diode, four units, 128 um2 in all
 Xdin_3 iin iin b2 vss sky130_fd_pr__nfet_01v8 W=16 L=2 AD=4.64 AS=4.64 PD=32.58 PS=32.58  ; input diode, four units, 128 um2 in all
-Xm1 c2 iin r vss sky130_fd_pr__nfet_01v8 W=32 L=4 AD=9.28 AS=9.28 PD=64.58 PS=64.58  ; one unit in W/L, 128 um2 for flicker
+Xm1 c2 iin r vss sky130_fd_pr__nfet_01v8 W=34.4 L=4 AD=9.976 AS=9.976 PD=69.38 PS=69.38  ; one unit in W/L and 7.5% more, which restores unity DC gain against the slope factor spread, 138 um2
 
 * feedback product I2 = I I_C1 / I_C2 into C2 through the mirror
 Xda_0 i_a i_a b2 vss sky130_fd_pr__nfet_01v8 W=16 L=2 AD=4.64 AS=4.64 PD=32.58 PS=32.58
