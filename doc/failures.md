@@ -1,0 +1,41 @@
+# Design failures
+
+Each entry is a failure met while designing, with its cause and the fix. Figures are from
+schematic runs at tt unless a corner is named.
+
+## Reference self-cascode in strong inversion
+- Seen: the first AC run of the core gave fc 8.4 kHz for 16 kHz expected, and the followers
+  passed only 0.6 to 0.78 of the capacitor voltage.
+- Cause: the bottom device of plf_vc was 1000 times weaker than the top one. At 250 nA it ran
+  in strong inversion, so vc sat at 0.59 V and the reference node r at 0.5 V. The followers'
+  input devices were left with 40 mV across them and dropped into triode.
+- Fix: two W2 L4 bottom devices in series. vc is now 0.18 V and the follower gain 0.99.
+
+## Source slope factor of nfet_01v8
+- Seen: with I = 78 nA the core gave fc 14 kHz (16 kHz expected) and Q 0.82 with I_Q = 1.40 I
+  (0.714 expected). With the real DAC and I_Q mirror Q reached 0.90 at the top code.
+- Cause: in weak inversion with the bulk grounded, the kit's nfet_01v8 follows
+  exp(-V_S / (m V_T)) with m from 1.17 at 4 nA a square to 1.32 at 95 nA a square, not m = 1.
+  Every state time constant grows by m, and Q moves because the loops run at unequal densities.
+- Fix: I_LSB raised by 13% (15 reference units in plf_dac instead of 17) and I_Q set to
+  1.67 I (10 against 2 and 2 against 6 units in plf_iq). fc and Q now land on the plan's
+  table at tt. The spread of m over temperature and process remains part of the tuning spread.
+
+## Filtered reference leaked
+- Seen: a pseudo-resistor and 4 pF between vr and the reference follower moved r by 0.27 V,
+  and by 74 mV once the wells were tied to the middle node.
+- Cause: junction and gate leakage of the follower, in the pA range, through a resistance of
+  tens of GOhm.
+- Fix: the filter was removed. vr carries 4 pF to ground and the follower reads it directly.
+
+## Low-Vt power-down switches
+- Seen: at ff, 85 C a pfet_01v8_lvt switch of W1 L0.35 leaked 99 nA with 0.2 V across it, which
+  stole current from the live mirror.
+- Fix: every power-down switch on a PMOS gate is pfet_01v8 (6.6 fA for W0.42 L1).
+
+## DC gain of the core
+- Seen: 0.92 (-0.7 dB) from input to output at tt, with the function row's limit at -1 dB.
+- Cause: the devices on r and on b1, b2 run at different current densities, so the slope
+  factor m differs around the input and output loops.
+- Fix: the input product device M1 is 7.5% wider than one unit. The fundamental at 1 kHz is
+  now 194.5 nA for 200 nA in (thd bench, tt, schematic).
