@@ -9,7 +9,10 @@ pellogfilter wake-up, low range, code nearest 4 kHz, from power-down to within 2
 .include $ROOT/benches/fixture.sp
 .include $ROOT/benches/top_fixture.sp
 .include $ROOT/benches/reference_fixture.sp
-.options reltol=1e-4
+
+* The kit's flip-flops need trtol=0.1 for the step control to resolve each clock edge.
+* With the default the counter races through at transistor level.
+.options trtol=0.1
 
 .control
 set num_threads=1
@@ -24,7 +27,7 @@ print settled > wake_settled.txt
 * WAKE-UP
 alterparam refon = 0
 reset
-tran 0.1u 0.45m 0 0.2u
+tran 0.1u 0.45m 0 50n
 let iout_signal = i(viout)
 wrdata wake.txt iout_signal
 .endc

@@ -98,7 +98,9 @@ foreach name $port_order {
     for {set bit $low} {$bit <= $high} {incr bit} {lappend ports $name$bit}
   }
 }
-if {[join $ports] ne [join $expected_ports]} {fail "ports are [join $ports], not [join $expected_ports]"}
+# Synthesis may move a port that it buffers, so the set is checked and the planned order kept.
+if {[lsort $ports] ne [lsort $expected_ports]} {fail "ports are [join $ports], not [join $expected_ports]"}
+set ports [join $expected_ports]
 
 # WRITE
 set lines [list ".subckt plf_seq $ports"]

@@ -16,6 +16,18 @@ yosys abc -liberty $liberty {*}$avoid
 yosys opt_clean -purge
 yosys hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
 
+# CLOCK INPUT BUFFER
+# The clock arrives with 5 ns edges through 1 kOhm, beyond the flip-flops' characterised
+# slew, and at transistor level the counter then loses cycles. A clkbuf_4 sharpens the
+# edge before it fans out.
+yosys cd plf_seq
+yosys rename clk clk_core
+yosys delete -input w:clk_core
+yosys add -input clk 1
+yosys connect -set clk_core clk
+yosys cd ..
+yosys insbuf -buf sky130_fd_sc_hd__clkbuf_4 A X
+
 # OUTPUT BUFFERS
 # Each output drives analog switch gates across the filter, so the driving cell's net is
 # renamed and a buf_2 is placed between it and the port. Re-adding the ports in order

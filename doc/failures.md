@@ -39,3 +39,15 @@ schematic runs at tt unless a corner is named.
   factor m differs around the input and output loops.
 - Fix: the input product device M1 is 7.5% wider than one unit. The fundamental at 1 kHz is
   now 194.5 nA for 200 nA in (thd bench, tt, schematic).
+
+## Sequencer counted wrongly at transistor level
+- Seen: in the kit's transistors the precharge lasted 2, 4, 18 or 41 cycles for count 32 (33
+  expected), depending on the simulator's step. The RTL and the gate-level netlist with the
+  kit's Verilog models pass the logic bench.
+- Cause: with ngspice's default truncation tolerance (trtol 7) one time step can cover a
+  flip-flop's clock-to-output delay and the next stage's setup, so a register takes the value
+  that its neighbours produce on the same edge. A 5 ns clock edge through 1 kOhm, beyond the
+  cells' characterised slew, made it worse.
+- Fix: a clkbuf_4 on the clock input (added in synthesis), and `.options trtol=0.1` in every
+  clocked bench. A standalone run then gives 33 cycles at steps of 20 ns and 100 ns alike,
+  where a fixed 0.5 ns step was needed before.
