@@ -111,7 +111,11 @@ Xyoff_r yr pd vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 
 Xcf vr vss sky130_fd_pr__cap_mim_m3_1 W=44.6 L=44.6  ; 4 pF against the bias generator's noise above 50 kHz
 
 * PRECHARGE
-* During pre both capacitors are held at vr, within a few tens of mV of their settled level.
+* In power-down both capacitors are parked at vdda, so every state current is near zero at
+* wake-up. During pre they discharge into vr, whose diode sinks fast, and end within a few
+* tens of mV of their settled level.
+Xpark1 c1 pd_n vdda vdda sky130_fd_pr__pfet_01v8 W=0.42 L=1 AD=0.122 AS=0.122 PD=1.42 PS=1.42  ; standard Vt for fA leakage when off
+Xpark2 c2 pd_n vdda vdda sky130_fd_pr__pfet_01v8 W=0.42 L=1 AD=0.122 AS=0.122 PD=1.42 PS=1.42
 Xpre1 c1 pre vr vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 AD=0.58 AS=0.58 PD=4.58 PS=4.58
 Xpre2 c2 pre vr vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 AD=0.58 AS=0.58 PD=4.58 PS=4.58
 

@@ -1,0 +1,107 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had no part in it, working concrete
+cases by hand. A second review of the plan added three cases. The table keeps every case
+that held, with what the design does about it and the test or run that covers it. Figures
+quoted here come from the schematic runs named in the README's results table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 34 24
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - Buffer loading. A follower with 0.5 uA in its output branch, loaded by I_C1 or I_C2,
+       makes each capacitor act 1.45 times larger and costs a third of fc, with 0.6 to 0.9%
+       THD from the signal-dependent part.
+     - blocks tuning, Q, THD
+     - The buffers are flipped voltage followers with the input device's bulk on its source
+       (gain one, no body effect). Their output resistance is tens of ohms, so the loading
+       factor is 1.000 to 1.002 at the top code. They are feedback loops, so their
+       closed-loop peaking is a row of its own.
+     - loading bench (buffer_loading_c1, buffer_loading_c2), stability bench
+       (follower_peaking rows), tune and thd rows
+   * - PTAT input bias. At -40 C a PTAT bias is 311 nA and 200 nA peak is 64% modulation.
+     - blocks THD at ss_cold
+     - plf_bias sums a PTAT share and a CTAT share (V_GS over res_high_po) into a flat
+       400 nA, without a loop.
+     - inbias_temp bench at every corner (row input_bias_flat, 5%), thd at every corner
+   * - Input node level. With iin at a loop device's gate the 10 MOhm source takes 44 to
+       49 nA and adds 0.18 to 0.32% THD.
+     - degrades THD margin
+     - Still open. iin sits at the input diode's gate, 0.63 V at tt, and the source takes
+       63 nA. A common-gate input that sinks current needs a folded branch of about 1 uA
+       with its own noise, so it is not in this cut.
+     - thd bench prints iin_dc_mv and shunt_na
+   * - Noise budget. Flicker of small gain-path devices, a ratioed input mirror and the hot
+       corner break 50 dB.
+     - blocks dynamic range
+     - 1:1 input and output mirrors of 200 um2 and more, loop devices of 128 um2. The
+       measured budget is held by the noise bench, whose listing names the largest
+       contributors.
+     - noise bench at every corner with the device listing
+   * - THD allotment summed to 1.1% at 27 C.
+     - blocks THD
+     - The loops are exact translinear products and the followers do not load the
+       capacitors, so the budget is not spent on loading.
+     - thd at every corner
+   * - Q mismatch budget left out the separate copies of I.
+     - likely blocks Q mismatch rows
+     - Every copy of I and the I_Q mirror are cascoded, with PMOS units of 320 to 640 um2
+       (pfet_01v8_lvt matches 3.2 times worse than the nfet). Q is centred near 0.73.
+     - q_lowest_mismatch and q_highest_mismatch, 30 samples
+   * - iref shunted to vss in power-down draws 119 nA at 85 C, and a bench reading vdda
+       alone would miss it.
+     - wrong measurement, or blocks power-down
+     - A series switch opens iref in power-down. The figure counts vdda and iref together.
+       The bench reference has 100 MOhm and a clamp.
+     - powerdown bench at 85 C, every corner
+   * - Codes fixed from the formula. A transistor fc 1.2% low moves the nearest code.
+     - wrong measurement
+     - benches/settings.sp is written by `make sweep` from a transistor sweep at tt.
+     - make sweep, quoted in the README
+   * - Leakage at the low range's code 0 at ff_hot, where I is about 8.5 nA.
+     - blocks the lowest code and Q at ff_hot
+     - Current-steering DAC into a dump node. Capacitor precharge switches are NMOS with the
+       far side at vr, within tens of mV of the capacitor.
+     - tune at ff_hot
+   * - CPU time of clocked runs.
+     - costs CI time
+     - Clocked runs at most 0.45 ms. The sequencer's clock is buffered and the clocked
+       benches use trtol 0.1, so steps of 50 ns hold the flip-flops' timing.
+     - CI wall time in the README
+   * - Headroom with pfet_01v8 under vdda.
+     - blocks ss_cold
+     - Every PMOS under vdda is pfet_01v8_lvt. Power-down switches are pfet_01v8 because an
+       lvt switch leaks 0.1 uA at ff_hot.
+     - make oplist (operating point of every device at ss_cold)
+   * - Wake-up residual. Butterworth overshoot and opposite errors on C1 and C2 peak near 13%.
+     - margin
+     - Precharge holds C1 and C2 at vr during pre.
+     - wake_high and wake_low at every corner
+   * - Short wake records. A bias tail of 250 us leaves the output 6% off at 400 us, and the
+       mean of the record's own tail hides it.
+     - wrong measurement
+     - The settled level is the operating point of a second, awake plf_filter in the same
+       deck at the same corner, code and load. The settling script refuses a record that
+       ends outside the band.
+     - wake_high, wake_low; settling tests in tests/measure
+   * - The input bias rests on an untrimmed resistor, and no figure showed its spread.
+     - blocks THD at crossed corners
+     - The input bias is a figure with the planned 5% limit at every corner. The crossed
+       corners (ss with res_low, ff with res_high) gave 4.99% and 4.67% in a block run.
+     - inbias_temp (row input_bias_flat); crossed corners by hand, listed in the README
+   * - A node that stops the clock as it lowers wake would leave the filter powered.
+     - blocks power-down in use
+     - A low wake clears the synchroniser and the state asynchronously, so pd rises and
+       ready falls without a clock edge. The release stays synchronised.
+     - logic bench (make logic), a case that stops the clock as wake falls
+   * - The plan's PMOS up-down followers cannot meet the loading factor within the power
+       budget. Loads of 0.6 uA a buffer at 1.2 uA give a factor of 1.5 to 2.
+     - blocks tuning and THD
+     - Flipped voltage followers, as above. This changes the architecture, so it is listed
+       here for the next review.
+     - loading and stability benches
