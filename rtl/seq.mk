@@ -14,3 +14,10 @@ logic:
 	iverilog -g2012 -o build/plf_seq_tb.vvp rtl/plf_seq_tb.sv rtl/plf_seq.sv
 	vvp -n build/plf_seq_tb.vvp > build/plf_seq_tb.log 2>&1 || { cat build/plf_seq_tb.log; exit 1; }
 	grep '^failures = 0$$' build/plf_seq_tb.log
+
+# For signoff: prints the figure and fails only when the bench did not run to its end.
+.PHONY: logic-figure
+logic-figure:
+	mkdir -p build
+	iverilog -g2012 -o build/plf_seq_tb.vvp rtl/plf_seq_tb.sv rtl/plf_seq.sv
+	vvp -n build/plf_seq_tb.vvp > build/plf_seq_tb.log 2>&1; grep -E '^failures = [0-9]+$$' build/plf_seq_tb.log
