@@ -1,7 +1,7 @@
 CONFIG = signoff/pellogfilter.toml
 export TMPDIR = /tmp
 
-.PHONY: all test function sweep oplist clean
+.PHONY: all test function sweep oplist crossings clean
 
 all: build/plf_seq.sp
 
@@ -27,6 +27,14 @@ sweep: all
 # OPERATING POINT AT THE SLOW COLD CORNER
 oplist: all
 	signoff sim $(CONFIG) oplist --corner ss_cold
+
+# CROSSED CORNERS
+# The block runs at the crossings that the specification's ranges allow, once, outside CI.
+crossings: all
+	mkdir -p build
+	for corner in ss_cold_res_low ff_hot_res_high ff_hot_low_supply ss_cold_high_supply; do \
+	    signoff sim runs/crossings.toml inbias_temp tune thd --corner $$corner --samples 0; \
+	done 2>&1 | tee build/crossings.log
 
 clean:
 	rm -rf build
