@@ -20,8 +20,8 @@ function: all
 # fc against code at tt, then the codes nearest 16 kHz and 4 kHz into benches/settings.sp.
 sweep: all
 	mkdir -p build
-	signoff sim $(CONFIG) sweep --corner tt > build/sweep.log
-	tclsh benches/settings.tcl build/sweep.log > build/settings.sp
+	signoff sim $(CONFIG) sweep --corner tt --samples 0
+	tclsh benches/settings.tcl build/signoff/pellogfilter.sim.sweep/spec/sweep/tt/post.log > build/settings.sp
 	mv build/settings.sp benches/settings.sp
 
 # OPERATING POINT AT THE SLOW COLD CORNER

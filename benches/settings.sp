@@ -1,4 +1,5 @@
 * FIXED CODES
-* Chosen once from the fc against code sweep at tt (make sweep), used at every corner.
-.param code16k = 8
-.param code4k = 8
+* Written by benches/settings.tcl from `make sweep` (signoff sim, sweep bench, tt, schematic) on 2026-12-22.
+* Used unchanged at every corner.
+.param code16k = 9
+.param code4k = 7

@@ -1,6 +1,6 @@
-# Writes benches/settings.sp from the output of `signoff sim ... sweep --corner tt`.
+# Writes benches/settings.sp from the figures that the sweep bench printed at tt.
 if {[llength $argv] != 1} {
-    puts stderr "usage: tclsh benches/settings.tcl SWEEP_LOG"
+    puts stderr "usage: tclsh benches/settings.tcl SWEEP_POST_LOG"
     exit 2
 }
 set channel [open [lindex $argv 0]]
@@ -8,7 +8,7 @@ set text [read $channel]
 close $channel
 
 foreach name {code16k code4k} {
-    if {![regexp "\[ ,:\]$name=(\[0-9\]+)\[,\n \]" $text -> value($name)]} {
+    if {![regexp -line "^$name = (\[0-9\]+)\$" $text -> value($name)]} {
         puts stderr "error: settings.tcl: no $name in [lindex $argv 0]"
         exit 1
     }
