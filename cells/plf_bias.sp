@@ -1,4 +1,4 @@
-.subckt plf_bias vdda vss iref pd pd_n i_dac i_core i_vc i_inb i_auxin i_auxout
+.subckt plf_bias vdda vss iref pd pd_n pre pre_n i_dac i_core i_vc i_inb i_auxin i_auxout
 
 * REFERENCE INPUT
 * Every NMOS mirror unit is a self-cascode pair: a W8 L4 bottom device for matching under a
@@ -97,6 +97,21 @@ Xinb_top_5 i_inb ref inb vss sky130_fd_pr__nfet_01v8 W=40 L=1 AD=11.6 AS=11.6 PD
 Xinb_trim inb ref vss vss sky130_fd_pr__nfet_01v8 W=3.5 L=4 AD=1.015 AS=1.015 PD=7.58 PS=7.58  ; fraction of a unit, centres the bias at 400 nA
 Xinb_trim_top i_inb ref inb vss sky130_fd_pr__nfet_01v8 W=17.5 L=1 AD=5.075 AS=5.075 PD=35.58 PS=35.58
 
+* PRESET
+* Each preset capacitor couples its diode node to a local copy of pd. Both plates sit at
+* the same rail in power-down, so nothing leaks, and the step of the local line at wake
+* moves the node most of the way to its working level at once. The diode then settles the
+* last part in a few microseconds instead of slewing the whole swing on its own current.
+* The ports pre and pre_n are unused here, because the sequencer lowers pd on the same
+* clock edge that raises pre.
+Xkick_up_p kick_up pd vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58  ; local inverter, keeps the pd line free of the kick load
+Xkick_up_n kick_up pd vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 AD=0.145 AS=0.145 PD=1.58 PS=1.58
+Xkick_down_p kick_down pd_n vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58  ; local inverter, keeps the pd line free of the kick load
+Xkick_down_n kick_down pd_n vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 AD=0.145 AS=0.145 PD=1.58 PS=1.58
+Xpreset_ref ref kick_up sky130_fd_pr__cap_mim_m3_1 W=32 L=32  ; 2 pF against the reference gates
+Xpreset_pmirror pmirror kick_down sky130_fd_pr__cap_mim_m3_1 W=16 L=16  ; 0.5 pF against the PMOS mirror gates
+Xpreset_stack stack kick_up sky130_fd_pr__cap_mim_m3_1 W=12 L=12  ; 0.3 pF against the stack gates
+
 * WIRE LOADS
 Cw_ref ref vss 10f
 Cw_pmirror pmirror vss 5f
@@ -104,4 +119,6 @@ Cw_stack stack vss 5f
 Cw_stack_low stack_low vss 2f
 Cw_ctat ctat vss 20f
 Cw_leg leg vss 2f
+Cw_kick_up kick_up vss 5f
+Cw_kick_down kick_down vss 5f
 .ends plf_bias

@@ -1,4 +1,4 @@
-.subckt plf_dac vdda vss pd pd_n code0 code1 code2 code3 code4 range i_dac i_r i_a i_b i_q
+.subckt plf_dac vdda vss pd pd_n pre pre_n code0 code1 code2 code3 code4 range i_dac i_r i_a i_b i_q
 
 * CODE INVERTERS
 * Static CMOS with long channels, so they leak only picoamperes at ff_hot.
@@ -211,9 +211,25 @@ Xcopy_q_top i_q sum copy_q_mid vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=1 AD=2.32 
 
 Xsum_off sum pd_n vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58  ; gate to rail in power-down
 
+* PRESET
+* Each preset capacitor couples its diode node to a local copy of pd. Both plates sit at
+* the same rail in power-down, so nothing leaks, and the step of the local line at wake
+* moves the node most of the way to its working level at once. The diode then settles the
+* last part in a few microseconds instead of slewing the whole swing on its own current.
+* The ports pre and pre_n are unused here, because the sequencer lowers pd on the same
+* clock edge that raises pre.
+Xkick_up_p kick_up pd vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58  ; local inverter, keeps the pd line free of the kick load
+Xkick_up_n kick_up pd vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 AD=0.145 AS=0.145 PD=1.58 PS=1.58
+Xkick_down_p kick_down pd_n vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58  ; local inverter, keeps the pd line free of the kick load
+Xkick_down_n kick_down pd_n vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 AD=0.145 AS=0.145 PD=1.58 PS=1.58
+Xpreset_ref i_dac kick_up sky130_fd_pr__cap_mim_m3_1 W=32 L=32  ; 2 pF against the unit gates
+Xpreset_sum sum kick_down sky130_fd_pr__cap_mim_m3_1 W=40 L=40  ; 3.2 pF against the copy gates
+
 * WIRE LOADS
 Cw_i_dac i_dac vss 20f
 Cw_sum sum vss 20f
 Cw_dump dump vss 10f
 Cw_low_drain low_drain vss 5f
+Cw_kick_up kick_up vss 5f
+Cw_kick_down kick_down vss 5f
 .ends plf_dac

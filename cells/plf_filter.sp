@@ -1,12 +1,12 @@
 .subckt plf_filter vdda vss iref iin iout code0 code1 code2 code3 code4 range pd pd_n pre pre_n
 
 * BIAS
-xbias vdda vss iref pd pd_n i_dac i_core i_vc i_inb i_auxin i_auxout plf_bias
+xbias vdda vss iref pd pd_n pre pre_n i_dac i_core i_vc i_inb i_auxin i_auxout plf_bias
 xvc vdda vss pd pd_n i_vc vr plf_vc
 
 * TUNING
-xdac vdda vss pd pd_n code0 code1 code2 code3 code4 range i_dac i_r i_a i_b i_qin plf_dac
-xiq vdda vss pd pd_n i_qin c1 plf_iq
+xdac vdda vss pd pd_n pre pre_n code0 code1 code2 code3 code4 range i_dac i_r i_a i_b i_qin plf_dac
+xiq vdda vss pd pd_n pre pre_n i_qin c1 plf_iq
 
 * SIGNAL PATH
 xinbias vdda vss pd pd_n pre pre_n i_inb i_auxin iin plf_inbias

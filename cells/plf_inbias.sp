@@ -2,34 +2,66 @@
 
 * MIRROR
 xmirror_in  source_in  i_inb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 200 um2 for flicker, long for overdrive
-xmirror_out source_out i_inb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches xmirror_in
+xmirror_out source_out gate  vdda vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches xmirror_in
 
 * CASCODES
 xcascode_in  i_inb i_aux source_in  vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ low gate charge for a fast start
 xcascode_out iin   i_aux source_out vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches xcascode_in
 xcascode_bias i_aux i_aux vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak diode, sets the mirror drain near 0.3 V
 
+* NOISE FILTER
+* The output gate sits behind a pole of a few hertz, so the noise of the reference, the
+* PTAT and CTAT shares and the input diode stays out of the input. The series device runs
+* in weak inversion at the gate voltage of a diode with 400 times its W/L that carries
+* about 1 nA from the input node, which sets it near 3 GOhm at typical. No DC current
+* flows through it. The replica current leaves the input bias about 0.3% low.
+* Every device on the filtered gate sits in an n-well tied to the input node, so no
+* junction on that node is biased and no junction current (nor the simulator's gmin)
+* pulls the gate away from the input through the gigaohms. The series device is a single
+* device because a floating node inside a chain stops the slow-corner operating point.
+xfilter      gate filter_bias i_inb i_inb sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 1/400 of the replica W/L
+xfilter_cap  gate vdda sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 10 pF to vdda, so supply steps do not reach the gate-source voltage
+xreplica     filter_bias filter_bias i_inb i_inb sky130_fd_pr__pfet_01v8_lvt w=16.8 l=2 ad=4.87 as=4.87 pd=34.18 ps=34.18 $ replica diode of the series device
+xsink        filter_bias sink_gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 1 nA, 1/25 of the sink diode
+xsink_diode  sink_gate sink_gate vss vss sky130_fd_pr__nfet_01v8 w=10.5 l=2 ad=3.05 as=3.05 pd=21.58 ps=21.58 $ 25 nA
+xsink_source_0 source_0 i_aux vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ three in series, 1/4 of the cascode bias diode, 25 nA
+xsink_source_1 source_1 i_aux source_0 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsink_source_2 sink_gate i_aux source_1 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* BYPASS
+* The filter is shorted while pre is high and through power-down, so the output gate
+* follows the input diode at once and sleeps at vdda. One switch does both, driven by a
+* NOR of pre and pd.
+xbypass      i_inb bypass_n gate i_inb sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt without body effect, on at 0.8 V
+xnor_p_pre   nor_mid pre vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, long for low leakage
+xnor_p_pd    bypass_n pd nor_mid vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnor_n_pre   bypass_n pre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnor_n_pd    bypass_n pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * POWER DOWN
 xsleep_gate    i_inb pd_n vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, long for low leakage
 xsleep_cascode i_aux pd_n vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, long for low leakage
 
 * PRESET
-* The preset capacitors are emptied in power-down and shared with the gates when pre rises,
-* which pulls both gates most of the way from vdda to their working level at once.
-xshare_gate_n    i_inb pre   preset_gate vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, little charge injection
-xshare_gate_p    i_inb pre_n preset_gate vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ completes the transmission gate
-xempty_gate      preset_gate pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
-xpreset_gate     preset_gate vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF against about 1 pF of gate in cut-off
-xshare_cascode_n i_aux pre   preset_cascode vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
-xshare_cascode_p i_aux pre_n preset_cascode vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
-xempty_cascode   preset_cascode pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
-xpreset_cascode  preset_cascode vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 0.05 pF against the cascode gates
+* Each preset capacitor couples its diode node to a local copy of pd. Both plates sit at
+* vdda in power-down, so nothing leaks, and the fall of the local line at wake pulls the
+* input node, and through the bypass the filtered gate, most of the way to its working
+* level. No switch touches the filtered gate, and pre has no part in the preset, so pd
+* and pre high together never join vdda to vss.
+xkick_p        kick_down pd_n vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ local inverter, keeps the pd line free of the kick load
+xkick_n        kick_down pd_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpreset_gate    i_inb kick_down sky130_fd_pr__cap_mim_m3_1 w=67 l=67 $ 9 pF, most of the filter capacitor and the mirror gates
+xpreset_cascode i_aux kick_down sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 0.05 pF against the cascode gates
 
 * WIRE LOADS
 cwire_source_in   source_in      vss 3f
 cwire_source_out  source_out     vss 3f
-cwire_gate        i_inb          vss 6f
+cwire_input       i_inb          vss 6f
+cwire_gate        gate           vss 6f
 cwire_cascode     i_aux          vss 4f
-cwire_preset_gate preset_gate    vss 3f
-cwire_preset_cas  preset_cascode vss 2f
+cwire_kick        kick_down      vss 5f
+cwire_filter_bias filter_bias    vss 2f
+cwire_sink_gate   sink_gate      vss 2f
+cwire_bypass_n    bypass_n       vss 2f
+cwire_nor_mid     nor_mid        vss 1f
 .ends

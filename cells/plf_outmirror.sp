@@ -18,14 +18,17 @@ xsleep_output  iout  pd   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12
 
 * PRESET
 * The preset capacitors are emptied in power-down and shared with the gates when pre rises,
-* which pulls both gates most of the way from vdda to their working level at once.
+* which pulls both gates most of the way from vdda to their working level at once. Each
+* emptying path also needs pre low, so pd and pre high together never join vdda to vss.
 xshare_gate_n    in    pre   preset_gate vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, little charge injection
 xshare_gate_p    in    pre_n preset_gate vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ completes the transmission gate
-xempty_gate      preset_gate pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+xempty_gate      preset_gate pd empty_gate_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+xempty_gate_idle empty_gate_mid pre_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ opens while pre is high
 xpreset_gate     preset_gate vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.29 pF against about 1 pF of gate in cut-off
 xshare_cascode_n i_aux pre   preset_cascode vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 xshare_cascode_p i_aux pre_n preset_cascode vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
-xempty_cascode   preset_cascode pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+xempty_cascode   preset_cascode pd empty_cascode_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+xempty_cascode_idle empty_cascode_mid pre_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ opens while pre is high
 xpreset_cascode  preset_cascode vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.39 pF against the long cascode gates
 
 * WIRE LOADS
@@ -35,4 +38,6 @@ cwire_gate        in             vss 6f
 cwire_cascode     i_aux          vss 5f
 cwire_preset_gate preset_gate    vss 3f
 cwire_preset_cas  preset_cascode vss 3f
+cwire_empty_gate  empty_gate_mid vss 1f
+cwire_empty_cas   empty_cascode_mid vss 1f
 .ends
