@@ -51,3 +51,14 @@ schematic runs at tt unless a corner is named.
 - Fix: a clkbuf_4 on the clock input (added in synthesis), and `.options trtol=0.1` in every
   clocked bench. A standalone run then gives 33 cycles at steps of 20 ns and 100 ns alike,
   where a fixed 0.5 ns step was needed before.
+
+## Wake-up ran into a latched state
+- Seen: the first clocked runs at tt gave a function gain of 17 dB and a supply current of
+  184 uA. The output sat near zero for 110 us after wake, then at 3.9 uA for 150 us.
+- Cause: the DAC copies and I_Q took 0.1 to 0.5 ms to start, longer than the precharge, and
+  C1 sat near 0 V after power-down while vr could only source 250 nA to lift it. With C2 high
+  and C1 low, I2 ran far above I1 and held C2 up until I_Q arrived. I_C1 meanwhile pulled
+  the output mirror hard.
+- Fix: C1 and C2 are parked at vdda in power-down, so the precharge only discharges them into
+  vr, whose diode sinks fast. The bias side presets its slow gates during pre. At tt the
+  output now settles in 91 us (wake_high) and the function gain is -0.32 dB.
