@@ -61,5 +61,5 @@ schematic runs at tt unless a corner is named.
   the output mirror hard.
 - Fix: C1 and C2 are parked at vdda in power-down, so the precharge only discharges them into
   vr, whose diode sinks fast. The bias side kicks its slow diode nodes through preset
-  capacitors as pd falls. At tt the
-  output now settles in 91 us (wake_high) and the function gain is -0.32 dB.
+  capacitors as pd falls. At tt the output now settles in 91 us (wake_high) and the
+  function gain is -0.32 dB.
