@@ -63,3 +63,14 @@ schematic runs at tt unless a corner is named.
   vr, whose diode sinks fast. The bias side kicks its slow diode nodes through preset
   capacitors as pd falls. At tt the output now settles in 91 us (wake_high) and the
   function gain is -0.32 dB.
+
+## Dynamic range short of 50 dB
+- Seen: 610 pA rms of output noise at tt (47.3 dB) and 633 pA at ss_cold, noise bench, code 9,
+  against 447 pA for 50 dB.
+- Cause: the largest contributors are the two iref diodes of plf_bias (176 pA each), whose
+  noise reaches vr through i_vc, then the r-side loop devices xdr and xm1 (about 150 pA each,
+  shot noise times I_C1/I), then plf_vc's own devices (about 220 pA together).
+- Attempt 1: a pseudo-resistor low-pass on vr, removed because of leakage (above).
+- Attempt 2: a 3 GOhm and 10 pF low-pass on the input-bias mirror gate, bypassed during pre.
+  It cut the input-bias chain's share from about 134 to 40 pA, and the total from 639 to
+  610 pA at tt. The row stays open.
