@@ -46,7 +46,36 @@ subthreshold nfet_01v8, so fc = I/(2 pi C m V_T) and Q = I/I_Q.
 
 ## Results
 
-RESULTS_TABLE
+Schematic runs of `signoff run signoff/pellogfilter.toml` (tt 1.8 V 27 C, ss_cold 1.62 V
+-40 C with high R and C, ff_hot 1.98 V 85 C with low R and C), the same run as the CI
+record below. No block is drawn yet, so no figure comes from an extracted layout, and no
+figure comes from the model, which is not built. Noise is estimated from .noise.
+
+| row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| low range, lowest code (kHz) | at most 2 | 1.684 | 1.370 | 2.064 | missed at ff_hot |
+| low range, top code (kHz) | at least 8 | 10.79 | 8.86 | 12.80 | met |
+| high range, lowest code (kHz) | at most 8 | 6.24 | 5.11 | 7.45 | met |
+| high range, top code (kHz) | at least 32 | 37.38 | 31.02 | 43.59 | missed at ss_cold |
+| Q over end codes and code 9 | 0.6 to 0.85 | 0.712 to 0.766 | 0.681 to 0.725 | 0.737 to 0.803 | met |
+| THD, 1 kHz, 200 nA peak (%) | at most 1 | 0.368 | 0.414 | 0.295 | met (stretch 0.5 met) |
+| dynamic range (dB) | at least 50 | 47.3 | 47.0 | 47.1 | missed |
+| output noise, 10 Hz to 2 fc (pA rms) | | 610 | 633 | 623 | |
+| power-down current at 85 C (nA) | at most 100 | 2.6 | 1.8 | 6.5 | met |
+| input bias against 400 nA (%) | at most 5 | 2.48 | 3.13 | 2.99 | met |
+| buffer loading factor, C1 and C2 | at most 1.1 | 1.002 | 1.004 | 1.002 | met |
+| follower peaking (dB) | at most 1 | 0.48 | 0.61 | 0.59 | met |
+| function, gain at 5 kHz (dB) | -1 to 1 | -0.32 | 19.7 | -0.43 | met at tt, missed at ss_cold |
+| wake-up, high range, code 9 (us) | at most 100 | 91.0 | no figure | 78.9 | missed at ss_cold (latch) |
+| wake-up, low range, code 7 (us) | at most 400 | 299.5 | no figure | WAKE_LOW_FF | WAKE_LOW_STATUS |
+| supply current, top code (uA) | at most 10 | 5.77 | | | met |
+| logic bench failures | 0 | 0 | | | met |
+
+The fixed codes are 9 for 16 kHz (16.15 kHz) and 7 for 4 kHz (3.87 kHz), from `make sweep`
+at tt. The input bias at the crossed corners was run once outside CI as a block run: 4.99%
+with ss and low resistors, 4.67% with ff and high resistors. `make crossings` repeats those
+runs for the whole filter and was not run for this record.
+
 
 ## Commands
 
@@ -72,6 +101,11 @@ operating point of every device at ss_cold.
 
 `.ci/run` checks these, installs what Debian serves, builds, runs `make test` and ends with
 a count of passed and failed steps.
+
+## CI
+
+`.ci/run` on a clean clone took CI_MINUTES minutes on 8 cores, bounded by the low-range
+wake-up runs (0.45 ms of the clocked whole circuit each).
 
 ## Open items
 
