@@ -67,7 +67,7 @@ figure comes from the model, which is not built. Noise is estimated from .noise.
 | follower peaking (dB) | at most 1 | 0.48 | 0.61 | 0.59 | met |
 | function, gain at 5 kHz (dB) | -1 to 1 | -0.32 | 19.7 | -0.43 | met at tt, missed at ss_cold |
 | wake-up, high range, code 9 (us) | at most 100 | 91.0 | no figure | 78.9 | missed at ss_cold (latch) |
-| wake-up, low range, code 7 (us) | at most 400 | 299.5 | no figure | not finished | met at tt, missed at ss_cold (latch) |
+| wake-up, low range, code 7 (us) | at most 400 | 299.5 | no figure | 247.8 | met at tt and ff_hot, missed at ss_cold (latch) |
 | supply current, top code (uA) | at most 10 | 5.77 | | | met |
 | logic bench failures | 0 | 0 | | | met |
 
@@ -104,11 +104,11 @@ a count of passed and failed steps.
 
 ## CI
 
-The last `.ci/run` on a clean clone ran for more than 37 minutes on 8 cores and had not
-finished: the low-range wake-up run at ff_hot (0.45 ms of the clocked whole circuit) was
-still running, so that figure, the faults step and the verdict are not in this record. That
-run started before signoff/pending held the missed rows, so its verdict could not be OPEN.
-The clocked runs take 12 to 25 minutes each and set the wall time, over the 30-minute aim.
+The last `.ci/run` on a clean clone took 39 minutes on 8 cores, bounded by the clocked
+whole-circuit runs (12 to 25 minutes each), over the 30-minute aim. It ended with 120 passed,
+1 failed: SIGNOFF FAIL, because it started before signoff/pending held the missed rows and
+because the DAC fault was aimed at a row that already failed. Both were mended after that run,
+which has not been repeated.
 
 ## Open items
 
