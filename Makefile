@@ -1,4 +1,5 @@
 CONFIG = signoff/pellogfilter.toml
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR = /tmp
 
 .PHONY: all test function sweep oplist crossings clean
@@ -8,9 +9,11 @@ all: build/plf_seq.sp
 include rtl/seq.mk
 
 # TESTS
-# Both steps run, and the target fails if either fails.
+# The Tcl tests, then every configuration in signoff/. All run, and the target fails if any fails.
 test: all
-	tclsh tests/all.tcl; tests=$$?; signoff run $(CONFIG); run=$$?; exit $$((tests || run))
+	tclsh tests/all.tcl; tests=$$?; run=0; \
+	for config in $(CONFIGS); do signoff run $$config || run=1; done; \
+	exit $$((tests || run))
 
 # MAIN JOB
 function: all

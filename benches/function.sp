@@ -10,15 +10,11 @@ pellogfilter function, whole circuit woken by its sequencer, one period of a 5 k
 .include $ROOT/benches/top_fixture.sp
 Isig 0 iin dc 0 sin(0 200n 5k)
 
-* The kit's flip-flops need trtol=0.1 for the step control to resolve each clock edge.
-* With the default the counter races through at transistor level.
-.options trtol=0.1
-
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.1u 0.3m 0 50n
+tran 0.1u 0.3m 0 250n
 let iout_signal = i(viout)
 wrdata function.txt iout_signal
 .endc

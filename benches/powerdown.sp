@@ -8,13 +8,9 @@ pellogfilter power-down current, wake low, into vdda and iref
 .include $ROOT/benches/fixture.sp
 .include $ROOT/benches/top_fixture.sp
 
-* The kit's flip-flops need trtol=0.1 for the step control to resolve each clock edge.
-* With the default the counter races through at transistor level.
-.options trtol=0.1
-
 .control
 set num_threads=1
-tran 0.1u 30u 0 50n
+tran 0.1u 30u 0 250n
 
 * MEAN OVER THE LAST 20 US
 let filter_current = -i(vdda) + i(viref)

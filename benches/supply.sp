@@ -8,13 +8,9 @@ pellogfilter supply current, woken, top code, high range, clock running
 .include $ROOT/benches/fixture.sp
 .include $ROOT/benches/top_fixture.sp
 
-* The kit's flip-flops need trtol=0.1 for the step control to resolve each clock edge.
-* With the default the counter races through at transistor level.
-.options trtol=0.1
-
 .control
 set num_threads=1
-tran 0.1u 150u 0 50n
+tran 0.1u 150u 0 250n
 
 * MEAN OVER THE LAST 50 US
 let supply = -i(vdda) - i(vvccd) + i(viref)

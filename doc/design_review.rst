@@ -2,9 +2,10 @@ Design review
 =============
 
 The plan was reviewed before design by reviewers who had no part in it, working concrete
-cases by hand. A second review of the plan added three cases. The table keeps every case
-that held, with what the design does about it and the test or run that covers it. Figures
-quoted here come from the schematic runs named in the README's results table.
+cases by hand. A second review of the plan added three cases, and a review of the first
+circuit's CI record added its run time. The table keeps every case that held, with what the
+design does about it and the test or run that covers it. Figures quoted here come from the
+schematic runs named in the README's results table.
 
 .. list-table::
    :header-rows: 1
@@ -70,9 +71,17 @@ quoted here come from the schematic runs named in the README's results table.
      - tune at ff_hot
    * - CPU time of clocked runs.
      - costs CI time
-     - Clocked runs at most 0.45 ms. The sequencer's clock is buffered and the clocked
-       benches use trtol 0.1, so steps of 50 ns hold the flip-flops' timing.
+     - Clocked runs at most 0.45 ms, with the clock buffered in the sequencer.
      - CI wall time in the README
+   * - CI took 33 minutes with clocked runs of 12 to 25 minutes, and on a slower machine of the
+       same kind three clocked benches passed their time limits. trtol 0.1 held the step small
+       for the whole record, and each wake bench carried its reference filter through the
+       transient.
+     - costs CI time, and a pass that hangs on the machine's speed
+     - The clock's edges carry breakpoints where the flip-flops act, so the default trtol
+       serves. The reference filter is solved in an operating-point run of its own. Each
+       clocked bench is held to 12 minutes, so an overrun fails.
+     - CI wall time in the README, signoff time limits
    * - Headroom with pfet_01v8 under vdda.
      - blocks ss_cold
      - Every PMOS under vdda is pfet_01v8_lvt. Power-down switches are pfet_01v8 because an

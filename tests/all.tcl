@@ -1,7 +1,7 @@
 package require tcltest 2.5
 
 set here [file dirname [file normalize [info script]]]
-tcltest::configure -testdir [file join $here measure] {*}$argv
+tcltest::configure -testdir $here {*}$argv
 
 # COUNTS
 # The final report resets tcltest's counters, so the hook keeps them for the summary.
@@ -14,7 +14,7 @@ proc tcltest::cleanupTestsHook {} {
 # Each file's own report is held back for the total, as runAllTests does.
 set tcltest::testSingleFile false
 set broken {}
-foreach path [lsort [tcltest::getMatchingFiles [tcltest::testsDirectory]]] {
+foreach path [lsort [glob -nocomplain -directory $here -types f */*.test]] {
     puts [tcltest::outputChannel] [file tail $path]
     incr tcltest::numTestFiles
     if {[catch {uplevel #0 [list source -encoding utf-8 $path]} message]} {

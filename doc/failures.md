@@ -50,7 +50,29 @@ schematic runs at tt unless a corner is named.
   cells' characterised slew, made it worse.
 - Fix: a clkbuf_4 on the clock input (added in synthesis), and `.options trtol=0.1` in every
   clocked bench. A standalone run then gives 33 cycles at steps of 20 ns and 100 ns alike,
-  where a fixed 0.5 ns step was needed before.
+  where a fixed 0.5 ns step was needed before. This fix held by chance and cost too much time
+  (next entry).
+
+## Clocked runs over their time limit
+- Seen: CI took 33 minutes on 8 cores, with clocked plf_top runs of 12 to 25 minutes. A 60 us
+  function record at tt took 145 s with trtol 0.1 and 33 s with the default (this machine,
+  standalone runs).
+- Cause: trtol 0.1 held every step small for the whole record, though the flip-flops need
+  short steps only while they switch. It did not cure the counter either. For count 32 the
+  precharge lasted 1 cycle at trtol 0.5, 1 cycle at trtol 2, half a cycle at trtol 3 and 32
+  cycles at the default. A flip-flop misses its edge, or flips with its input steady, when
+  one step spans the clock buffer's switching and the flip-flop's response. Those fall 2.6 to
+  4.2 ns into the 5 ns clock edge, from ff_hot to ss_cold. One breakpoint in mid-edge was not
+  enough: at ss_cold remaining1 then missed a decrement.
+- Cause of the rest: each wake bench carried its unpowered reference plf_filter, some 40% of
+  the devices, through the whole clocked transient.
+- Fix: the clock is one PWL period, repeated, whose inner points lie on the straight 5 ns
+  edge, 0.5 ns apart from 2.5 to 4.0 ns rising and 3.0 to 4.5 ns falling. Each is a
+  breakpoint, so ngspice takes short steps where the flip-flops act and the default trtol
+  serves the rest. The precharge then lasts 33 cycles at tt, ss_cold and ff_hot, and the
+  output at 60 us agrees with the trtol 0.1 run within 0.001%. The clocked benches use KLU.
+  The wake benches are command benches that solve the awake reference filter in an
+  operating-point run of its own before the transient.
 
 ## Wake-up ran into a latched state
 - Seen: the first clocked runs at tt gave a function gain of 17 dB and a supply current of
