@@ -47,8 +47,8 @@ subthreshold nfet_01v8, so fc = I/(2 pi C m V_T) and Q = I/I_Q.
 ## Results
 
 Schematic runs of `signoff run signoff/pellogfilter.toml` (tt 1.8 V 27 C, ss_cold 1.62 V
--40 C with high R and C, ff_hot 1.98 V 85 C with low R and C), the same run as the CI
-record below. No block is drawn yet, so no figure comes from an extracted layout, and no
+-40 C with high R and C, ff_hot 1.98 V 85 C with low R and C), from the `.ci/run` on a clean
+clone recorded below. No block is drawn yet, so no figure comes from an extracted layout, and no
 figure comes from the model, which is not built. Noise is estimated from .noise.
 
 | row | limit | tt | ss_cold | ff_hot | status |
@@ -64,10 +64,10 @@ figure comes from the model, which is not built. Noise is estimated from .noise.
 | power-down current at 85 C (nA) | at most 100 | 2.6 | 1.8 | 6.5 | met |
 | input bias against 400 nA (%) | at most 5 | 2.48 | 3.13 | 2.99 | met |
 | buffer loading factor, C1 and C2 | at most 1.1 | 1.002 | 1.004 | 1.002 | met |
-| follower peaking (dB) | at most 1 | 0.48 | 0.61 | 0.59 | met |
-| function, gain at 5 kHz (dB) | -1 to 1 | -0.32 | 19.7 | -0.43 | met at tt, missed at ss_cold |
+| follower peaking, b1, b2 and r (dB) | -1 to 1 | 0.01, 0.48, 0.44 | -0.01, 0.61, 0.30 | 0.05, 0.45, 0.59 | met |
+| function, gain at 5 kHz (dB) | -1 to 1 | -0.32 | -19.1 | -0.43 | met at tt, missed at ss_cold |
 | wake-up, high range, code 9 (us) | at most 100 | 91.0 | no figure | 78.9 | missed at ss_cold (latch) |
-| wake-up, low range, code 7 (us) | at most 400 | 299.5 | no figure | 247.8 | met at tt and ff_hot, missed at ss_cold (latch) |
+| wake-up, low range, code 7 (us) | at most 400 | 299.6 | no figure | 246.3 | met at tt and ff_hot, missed at ss_cold (latch) |
 | supply current, top code (uA) | at most 10 | 5.77 | | | met |
 | logic bench failures | 0 | 0 | | | met |
 
@@ -104,11 +104,18 @@ a count of passed and failed steps.
 
 ## CI
 
-The last `.ci/run` on a clean clone took 39 minutes on 8 cores, bounded by the clocked
-whole-circuit runs (12 to 25 minutes each), over the 30-minute aim. It ended with 120 passed,
-1 failed: SIGNOFF FAIL, because it started before signoff/pending held the missed rows and
-because the DAC fault was aimed at a row that already failed. Both were mended after that run,
-which has not been repeated.
+The last `.ci/run` on a clean clone took 10 minutes (597 s) on 8 cores and ended with 130
+passed, 0 failed, and SIGNOFF OPEN: every row that failed is listed in signoff/pending. Its
+clocked plf_top runs took 23 to 28 s (powerdown, 30 us), 125 s (supply, 150 us), 170 to
+179 s (wake_high, 0.2 ms), 249 to 263 s (function, 0.3 ms) and 333 to 373 s (wake_low,
+0.45 ms). Each clocked bench is held to 12 minutes, so a run that slows past that fails
+rather than stretching CI.
+
+Two things keep them short. The clock's 5 ns edges carry PWL breakpoints where the clock
+buffer and the flip-flops switch, so ngspice resolves each edge with short steps and the
+default trtol serves the rest of the record. The wake benches solve the awake reference
+filter in an operating-point run of its own (benches/wake_reference.sp, run by
+benches/wake.tcl), so the clocked transient carries only the filter under test.
 
 ## Open items
 
