@@ -48,7 +48,7 @@ subthreshold nfet_01v8, so fc = I/(2 pi C m V_T) and Q = I/I_Q.
 
 Schematic runs of `signoff run signoff/pellogfilter.toml` (tt 1.8 V 27 C, ss_cold 1.62 V
 -40 C with high R and C, ff_hot 1.98 V 85 C with low R and C), from the `.ci/run` on a clean
-clone recorded below. No block is drawn yet, so no figure comes from an extracted layout, and no
+clone of commit 37e06e8 on 2026-12-23, recorded below. No block is drawn yet, so no figure comes from an extracted layout, and no
 figure comes from the model, which is not built. Noise is estimated from .noise.
 
 | row | limit | tt | ss_cold | ff_hot | status |
@@ -104,12 +104,12 @@ a count of passed and failed steps.
 
 ## CI
 
-The last `.ci/run` on a clean clone took 10 minutes (597 s) on 8 cores and ended with 130
-passed, 0 failed, and SIGNOFF OPEN: every row that failed is listed in signoff/pending. Its
-clocked plf_top runs took 23 to 28 s (powerdown, 30 us), 125 s (supply, 150 us), 170 to
-179 s (wake_high, 0.2 ms), 249 to 263 s (function, 0.3 ms) and 333 to 373 s (wake_low,
-0.45 ms). Each clocked bench is held to 12 minutes, so a run that slows past that fails
-rather than stretching CI.
+The `.ci/run` on a clean clone of commit 37e06e8 took 10 minutes (597 s) on 8 cores and
+ended with 130 passed, 0 failed, and SIGNOFF OPEN: every row that failed is listed in
+signoff/pending. Its clocked plf_top runs took 23 to 28 s (powerdown, 30 us), 125 s (supply,
+150 us), 170 to 179 s (wake_high, 0.2 ms), 249 to 263 s (function, 0.3 ms) and 333 to 373 s
+(wake_low, 0.45 ms). Each clocked bench is held to 12 minutes, so a run that slows past that
+fails rather than stretching CI.
 
 Two things keep them short. The clock's 5 ns edges carry PWL breakpoints where the clock
 buffer and the flip-flops switch, so ngspice resolves each edge with short steps and the
