@@ -97,7 +97,8 @@ proc post::function {} {
 }
 
 # WAKE
-# The settled level is the awake reference filter's operating point, written by the deck.
+# The settled level is the awake reference filter's operating point, written by its own run
+# in benches/wake.tcl.
 proc post::wake {} {
     set channel [open [file wake_settled.txt]]
     set text [read $channel]
@@ -133,8 +134,8 @@ proc post::sweep {} {
 }
 
 if {[info exists ::argv0] && [::file normalize $::argv0] eq [::file normalize [info script]]} {
-    if {[llength $::argv] != 1 || [lindex $::argv 0] ni {tune thd noise function wake sweep}} {
-        puts stderr "usage: tclsh benches/post.tcl tune|thd|noise|function|wake|sweep"
+    if {[llength $::argv] != 1 || [lindex $::argv 0] ni {tune thd noise function sweep}} {
+        puts stderr "usage: tclsh benches/post.tcl tune|thd|noise|function|sweep"
         exit 2
     }
     vectors::main [info script] post::[lindex $::argv 0] {}
