@@ -64,28 +64,87 @@ proc post::noise {} {
         [vectors::figure noise_fc_khz [expr {$fc / 1e3}]] \
         [vectors::figure noise_pa [expr {$rms * 1e12}]] \
         [vectors::figure dr_db [noise::dynamic_range_db $signal $rms]]]
-    return [concat $lines [devices [file noise_devices.txt] $rms]]
+    set listing [file noise_devices.txt]
+    return [concat $lines [blocks $listing] [devices $listing $rms]]
+}
+
+# Each block's share, the root of the sum of its devices' squared rms values.
+proc post::blocks {path} {
+    set shares {}
+    foreach {device value} [contributions $path] {
+        if {![regexp {^[^.]+\.xdut\.x([^.]+)\.} $device -> block]} {
+            set block bench
+        }
+        if {![dict exists $shares $block]} {
+            dict set shares $block 0.0
+        }
+        dict set shares $block [expr {[dict get $shares $block] + $value * $value}]
+    }
+    set lines [list "output noise by block, pA rms"]
+    foreach {block power} [lsort -stride 2 -index 1 -real -decreasing $shares] {
+        lappend lines [format "  %-16s %8.1f" $block [expr {sqrt($power) * 1e12}]]
+    }
+    return $lines
+}
+
+# Device and rms value pairs of a .noise summary, without the per-mechanism entries.
+proc post::contributions {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set pairs {}
+    foreach line [split $text \n] {
+        if {[regexp {^onoise_total\.(\S+)\s*=\s*(\S+)$} [string trim $line] -> device value]
+                && ![regexp {\.(1overf|id|rs|rd|rg|igs|igd|igb|rbps|rbpd|rbpb|rbdb|rbsb)$} $device]} {
+            lappend pairs $device [vectors::number $value "the noise of $device"]
+        }
+    }
+    if {![llength $pairs]} {
+        error "$path: no device contributions"
+    }
+    return $pairs
 }
 
 # Largest contributors, printed without an equals sign.
 proc post::devices {path total} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
     set rows {}
-    foreach line [split $text \n] {
-        if {[regexp {^onoise_total\.(\S+)\s*=\s*(\S+)$} [string trim $line] -> device value]
-                && ![regexp {\.(1overf|id|rs|rd|rg|igs|igd|igb|rbps|rbpd|rbpb|rbdb|rbsb)$} $device]} {
-            lappend rows [list $device $value]
-        }
-    }
-    if {![llength $rows]} {
-        error "$path: no device contributions"
+    foreach {device value} [contributions $path] {
+        lappend rows [list $device $value]
     }
     set lines [list "largest contributors to the output noise, pA rms"]
     foreach row [lrange [lsort -real -decreasing -index 1 $rows] 0 14] {
         lassign $row device value
         lappend lines [format "  %-60s %8.1f" $device [expr {$value * 1e12}]]
+    }
+    return $lines
+}
+
+# STABILITY
+# Each follower's peaking at the setting farthest from 0 dB, from the deck's table.
+proc post::stability {} {
+    set channel [open [file stability.txt]]
+    set text [read $channel]
+    close $channel
+    set rows [lrange [split [string trim $text] \n] 1 end]
+    set lines {}
+    foreach follower {b1 b2 r} {
+        set pairs {}
+        foreach row $rows {
+            if {[llength $row] != 4} {
+                error "stability.txt: unparsed row \"$row\""
+            }
+            lassign $row setting name peaking bandwidth
+            if {$name eq $follower} {
+                lappend pairs $setting [vectors::number $peaking "the peaking of $follower at $setting"]
+                lappend lines [format "  %-16s %-3s peaking %7.3f dB, bandwidth %6.3f MHz" $setting $name $peaking \
+                    [vectors::number $bandwidth "the bandwidth of $follower at $setting"]]
+            }
+        }
+        if {[llength $pairs] != 8} {
+            error "stability.txt: [expr {[llength $pairs] / 2}] settings of $follower, expected 4"
+        }
+        lassign [extremes::farthest $pairs] setting peaking
+        lappend lines [vectors::figure peaking_${follower}_db $peaking] "peaking_${follower}_db at $setting"
     }
     return $lines
 }
@@ -134,8 +193,8 @@ proc post::sweep {} {
 }
 
 if {[info exists ::argv0] && [::file normalize $::argv0] eq [::file normalize [info script]]} {
-    if {[llength $::argv] != 1 || [lindex $::argv 0] ni {tune thd noise function sweep}} {
-        puts stderr "usage: tclsh benches/post.tcl tune|thd|noise|function|sweep"
+    if {[llength $::argv] != 1 || [lindex $::argv 0] ni {tune thd noise stability function sweep}} {
+        puts stderr "usage: tclsh benches/post.tcl tune|thd|noise|stability|function|sweep"
         exit 2
     }
     vectors::main [info script] post::[lindex $::argv 0] {}

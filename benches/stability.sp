@@ -1,4 +1,4 @@
-pellogfilter follower stability, closed-loop transfer of the three flipped followers
+pellogfilter follower stability, closed-loop transfer of the three flipped followers at both ends of both ranges
 .param code = 31
 .param high = 1
 .include $ROOT/cells/plf_filter.sp
@@ -12,43 +12,51 @@ Iprober 0 xdut.vr dc 0 ac {prober}
 
 .control
 set num_threads=1
+echo "setting follower peaking_db bandwidth_mhz" > stability.txt
+
+* SETTINGS
+* Every current on the followers scales with I, so each follower runs at the lowest and the
+* highest I of both ranges.
+foreach high_now 0 1
+foreach code_now 0 31
+  alterparam code = $code_now
+  alterparam high = $high_now
+  set setting = "code_{$code_now}_high_{$high_now}"
 
 * C1 FOLLOWER
-alterparam probe1 = 1
-reset
-ac dec 40 1k 100meg
-let gain = db(v(xdut.xcore.b1)/v(xdut.c1))
-meas ac peak_b1 max gain
-meas ac bw_b1 when gain=-3
-let bandwidth_b1_mhz = bw_b1/1e6
-echo "peaking_b1_db = $&peak_b1"
-echo "bandwidth_b1_mhz = $&bandwidth_b1_mhz"
-alterparam probe1 = 0
-reset
+  alterparam probe1 = 1
+  reset
+  ac dec 40 1k 100meg
+  let gain = db(v(xdut.xcore.b1)/v(xdut.c1))
+  meas ac peak max gain
+  meas ac bandwidth when gain=-3
+  let bandwidth_mhz = bandwidth/1e6
+  echo "$setting b1 $&peak $&bandwidth_mhz" >> stability.txt
+  alterparam probe1 = 0
 
 * C2 FOLLOWER
-alterparam probe2 = 1
-reset
-ac dec 40 1k 100meg
-let gain = db(v(xdut.xcore.b2)/v(xdut.xcore.c2))
-meas ac peak_b2 max gain
-meas ac bw_b2 when gain=-3
-let bandwidth_b2_mhz = bw_b2/1e6
-echo "peaking_b2_db = $&peak_b2"
-echo "bandwidth_b2_mhz = $&bandwidth_b2_mhz"
-alterparam probe2 = 0
-reset
+  alterparam probe2 = 1
+  reset
+  ac dec 40 1k 100meg
+  let gain = db(v(xdut.xcore.b2)/v(xdut.xcore.c2))
+  meas ac peak max gain
+  meas ac bandwidth when gain=-3
+  let bandwidth_mhz = bandwidth/1e6
+  echo "$setting b2 $&peak $&bandwidth_mhz" >> stability.txt
+  alterparam probe2 = 0
 
 * REFERENCE FOLLOWER
-alterparam prober = 1
-reset
-ac dec 40 1k 100meg
-let gain = db(v(xdut.xcore.r)/v(xdut.vr))
-meas ac peak_r max gain
-meas ac bw_r when gain=-3
-let bandwidth_r_mhz = bw_r/1e6
-echo "peaking_r_db = $&peak_r"
-echo "bandwidth_r_mhz = $&bandwidth_r_mhz"
+  alterparam prober = 1
+  reset
+  ac dec 40 1k 100meg
+  let gain = db(v(xdut.xcore.r)/v(xdut.vr))
+  meas ac peak max gain
+  meas ac bandwidth when gain=-3
+  let bandwidth_mhz = bandwidth/1e6
+  echo "$setting r $&peak $&bandwidth_mhz" >> stability.txt
+  alterparam prober = 0
 
+end
+end
 .endc
 .end

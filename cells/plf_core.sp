@@ -1,12 +1,17 @@
-.subckt plf_core vdda vss pd pd_n pre pre_n iin out i_r i_a i_b c1 i_core vr
+.subckt plf_core vdda vss pd pd_n pre pre_n iin out i_r i_a i_b c1 i_core vr vp
 
 * TRANSLINEAR LOOPS
 * Product devices are four units of W16 L2 on the buffered nodes b1 and b2 and one unit
 * on the reference node r, so the state currents sit four times above I and b1, b2
 * stay near r at every code. The ratio cancels around each loop and in the DC gain.
+* The diodes of I carry 4 I in four times the W/L. Their shot noise and that of the DAC
+* copies feeding them reach I_C1 relative to the diode current, so this halves their share.
 
 * state current I_C1 to the output mirror
-Xdr i_r i_r r vss sky130_fd_pr__nfet_01v8 W=32 L=4 AD=9.28 AS=9.28 PD=64.58 PS=64.58  ; diode of I, one unit in W/L, 128 um2 for flicker
+Xdr_0 i_r i_r r vss sky130_fd_pr__nfet_01v8 W=32 L=4 AD=9.28 AS=9.28 PD=64.58 PS=64.58  ; diode of 4 I, four units in W/L, 512 um2 for flicker
+Xdr_1 i_r i_r r vss sky130_fd_pr__nfet_01v8 W=32 L=4 AD=9.28 AS=9.28 PD=64.58 PS=64.58
+Xdr_2 i_r i_r r vss sky130_fd_pr__nfet_01v8 W=32 L=4 AD=9.28 AS=9.28 PD=64.58 PS=64.58
+Xdr_3 i_r i_r r vss sky130_fd_pr__nfet_01v8 W=32 L=4 AD=9.28 AS=9.28 PD=64.58 PS=64.58
 Xc1_0 out i_r b1 vss sky130_fd_pr__nfet_01v8 W=16 L=2 AD=4.64 AS=4.64 PD=32.58 PS=32.58  ; I_C1, four units, weak inversion to 800 nA
 Xc1_1 out i_r b1 vss sky130_fd_pr__nfet_01v8 W=16 L=2 AD=4.64 AS=4.64 PD=32.58 PS=32.58  ; I_C1, four units, weak inversion to 800 nA
 Xc1_2 out i_r b1 vss sky130_fd_pr__nfet_01v8 W=16 L=2 AD=4.64 AS=4.64 PD=32.58 PS=32.58  ; I_C1, four units, weak inversion to 800 nA
@@ -20,20 +25,20 @@ Xdin_3 iin iin b2 vss sky130_fd_pr__nfet_01v8 W=16 L=2 AD=4.64 AS=4.64 PD=32.58 
 Xm1 c2 iin r vss sky130_fd_pr__nfet_01v8 W=34.4 L=4 AD=9.976 AS=9.976 PD=69.38 PS=69.38  ; one unit in W/L and 7.5% more, which restores unity DC gain against the slope factor spread, 138 um2
 
 * feedback product I2 = I I_C1 / I_C2 into C2 through the mirror
-Xda_0 i_a i_a b2 vss sky130_fd_pr__nfet_01v8 W=16 L=2 AD=4.64 AS=4.64 PD=32.58 PS=32.58
-Xda_1 i_a i_a b2 vss sky130_fd_pr__nfet_01v8 W=16 L=2 AD=4.64 AS=4.64 PD=32.58 PS=32.58
-Xda_2 i_a i_a b2 vss sky130_fd_pr__nfet_01v8 W=16 L=2 AD=4.64 AS=4.64 PD=32.58 PS=32.58
-Xda_3 i_a i_a b2 vss sky130_fd_pr__nfet_01v8 W=16 L=2 AD=4.64 AS=4.64 PD=32.58 PS=32.58
+Xda_0 i_a i_a b2 vss sky130_fd_pr__nfet_01v8 W=64 L=2 AD=18.56 AS=18.56 PD=129.16 PS=129.16  ; diode of 4 I, four times the product units
+Xda_1 i_a i_a b2 vss sky130_fd_pr__nfet_01v8 W=64 L=2 AD=18.56 AS=18.56 PD=129.16 PS=129.16
+Xda_2 i_a i_a b2 vss sky130_fd_pr__nfet_01v8 W=64 L=2 AD=18.56 AS=18.56 PD=129.16 PS=129.16
+Xda_3 i_a i_a b2 vss sky130_fd_pr__nfet_01v8 W=64 L=2 AD=18.56 AS=18.56 PD=129.16 PS=129.16
 Xm2_0 p2 i_a b1 vss sky130_fd_pr__nfet_01v8 W=16 L=2 AD=4.64 AS=4.64 PD=32.58 PS=32.58
 Xm2_1 p2 i_a b1 vss sky130_fd_pr__nfet_01v8 W=16 L=2 AD=4.64 AS=4.64 PD=32.58 PS=32.58
 Xm2_2 p2 i_a b1 vss sky130_fd_pr__nfet_01v8 W=16 L=2 AD=4.64 AS=4.64 PD=32.58 PS=32.58
 Xm2_3 p2 i_a b1 vss sky130_fd_pr__nfet_01v8 W=16 L=2 AD=4.64 AS=4.64 PD=32.58 PS=32.58
 
 * damping product I3 = I I_C2 / I_C1 out of C1
-Xdb_0 i_b i_b b1 vss sky130_fd_pr__nfet_01v8 W=16 L=2 AD=4.64 AS=4.64 PD=32.58 PS=32.58
-Xdb_1 i_b i_b b1 vss sky130_fd_pr__nfet_01v8 W=16 L=2 AD=4.64 AS=4.64 PD=32.58 PS=32.58
-Xdb_2 i_b i_b b1 vss sky130_fd_pr__nfet_01v8 W=16 L=2 AD=4.64 AS=4.64 PD=32.58 PS=32.58
-Xdb_3 i_b i_b b1 vss sky130_fd_pr__nfet_01v8 W=16 L=2 AD=4.64 AS=4.64 PD=32.58 PS=32.58
+Xdb_0 i_b i_b b1 vss sky130_fd_pr__nfet_01v8 W=64 L=2 AD=18.56 AS=18.56 PD=129.16 PS=129.16  ; diode of 4 I, four times the product units
+Xdb_1 i_b i_b b1 vss sky130_fd_pr__nfet_01v8 W=64 L=2 AD=18.56 AS=18.56 PD=129.16 PS=129.16
+Xdb_2 i_b i_b b1 vss sky130_fd_pr__nfet_01v8 W=64 L=2 AD=18.56 AS=18.56 PD=129.16 PS=129.16
+Xdb_3 i_b i_b b1 vss sky130_fd_pr__nfet_01v8 W=64 L=2 AD=18.56 AS=18.56 PD=129.16 PS=129.16
 Xm3_0 c1 i_b b2 vss sky130_fd_pr__nfet_01v8 W=16 L=2 AD=4.64 AS=4.64 PD=32.58 PS=32.58
 Xm3_1 c1 i_b b2 vss sky130_fd_pr__nfet_01v8 W=16 L=2 AD=4.64 AS=4.64 PD=32.58 PS=32.58
 Xm3_2 c1 i_b b2 vss sky130_fd_pr__nfet_01v8 W=16 L=2 AD=4.64 AS=4.64 PD=32.58 PS=32.58
@@ -84,40 +89,37 @@ Xcapc2_15 c2 vss sky130_fd_pr__cap_mim_m3_1 W=30.5 L=30.5
 * impedance, so the loop currents load neither capacitor. The follower sits in its own
 * p-well with bulk on source, so the shift has no body effect and the gain is one.
 * Every follower copies the same bias, so the shift cancels against the reference follower.
-Xbias i_core i_core vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=8 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; mirror input, 250 nA
+Xbias i_core i_core vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=8 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; mirror input, 250 nA, each source copies it twice
 Xbiasoff i_core pd_n vdda vdda sky130_fd_pr__pfet_01v8 W=0.42 L=1 AD=0.122 AS=0.122 PD=1.42 PS=1.42
-Xsrc_b1 yb1 i_core vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=8 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; 250 nA
+Xsrc_b1 yb1 i_core vdda vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=8 AD=2.32 AS=2.32 PD=16.58 PS=16.58  ; 500 nA, the follower noise falls as the square root
 Xf1_b1a yb1 c1 b1 b1 sky130_fd_pr__nfet_01v8 W=20 L=4 AD=5.8 AS=5.8 PD=40.58 PS=40.58  ; follower, two units, 160 um2 for flicker
 Xf1_b1b yb1 c1 b1 b1 sky130_fd_pr__nfet_01v8 W=20 L=4 AD=5.8 AS=5.8 PD=40.58 PS=40.58
-Xf2_b1 b1 yb1 vss vss sky130_fd_pr__nfet_01v8 W=8 L=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58  ; shunt, sinks up to 2 uA
-Xcc_b1 yb1 vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20  ; 0.8 pF, loop crossover near 5 MHz
+Xf2_b1 b1 yb1 vss vss sky130_fd_pr__nfet_01v8 W=8 L=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58  ; shunt, sinks up to 4 uA
+Xcc_b1 yb1 vss sky130_fd_pr__cap_mim_m3_1 W=54.8 L=54.8  ; 6 pF, peaking under 0.8 dB against the larger diodes on b1, b2 and r
 Xyoff_b1 yb1 pd vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58  ; shunt off in power-down
 
-Xsrc_b2 yb2 i_core vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=8 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; 250 nA
+Xsrc_b2 yb2 i_core vdda vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=8 AD=2.32 AS=2.32 PD=16.58 PS=16.58  ; 500 nA, the follower noise falls as the square root
 Xf1_b2a yb2 c2 b2 b2 sky130_fd_pr__nfet_01v8 W=20 L=4 AD=5.8 AS=5.8 PD=40.58 PS=40.58  ; follower, two units, 160 um2 for flicker
 Xf1_b2b yb2 c2 b2 b2 sky130_fd_pr__nfet_01v8 W=20 L=4 AD=5.8 AS=5.8 PD=40.58 PS=40.58
-Xf2_b2 b2 yb2 vss vss sky130_fd_pr__nfet_01v8 W=8 L=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58  ; shunt, sinks up to 2 uA
-Xcc_b2 yb2 vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20  ; 0.8 pF, loop crossover near 5 MHz
+Xf2_b2 b2 yb2 vss vss sky130_fd_pr__nfet_01v8 W=8 L=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58  ; shunt, sinks up to 4 uA
+Xcc_b2 yb2 vss sky130_fd_pr__cap_mim_m3_1 W=54.8 L=54.8  ; 6 pF, peaking under 0.8 dB against the larger diodes on b1, b2 and r
 Xyoff_b2 yb2 pd vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58  ; shunt off in power-down
 
-Xsrc_r yr i_core vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=8 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; 250 nA
+Xsrc_r yr i_core vdda vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=8 AD=2.32 AS=2.32 PD=16.58 PS=16.58  ; 500 nA, the follower noise falls as the square root
 Xf1_ra yr vr r r sky130_fd_pr__nfet_01v8 W=20 L=4 AD=5.8 AS=5.8 PD=40.58 PS=40.58  ; follower, two units, 160 um2 for flicker
 Xf1_rb yr vr r r sky130_fd_pr__nfet_01v8 W=20 L=4 AD=5.8 AS=5.8 PD=40.58 PS=40.58
-Xf2_r r yr vss vss sky130_fd_pr__nfet_01v8 W=8 L=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58  ; shunt, sinks up to 2 uA
-Xcc_r yr vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20  ; 0.8 pF, loop crossover near 5 MHz
+Xf2_r r yr vss vss sky130_fd_pr__nfet_01v8 W=8 L=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58  ; shunt, sinks up to 4 uA
+Xcc_r yr vss sky130_fd_pr__cap_mim_m3_1 W=54.8 L=54.8  ; 6 pF, peaking under 0.8 dB against the larger diodes on b1, b2 and r
 Xyoff_r yr pd vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58  ; shunt off in power-down
-
-* REFERENCE DECOUPLING
-Xcf vr vss sky130_fd_pr__cap_mim_m3_1 W=44.6 L=44.6  ; 4 pF against the bias generator's noise above 50 kHz
 
 * PRECHARGE
 * In power-down both capacitors are parked at vdda, so every state current is near zero at
-* wake-up. During pre they discharge into vr, whose diode sinks fast, and end within a few
-* tens of mV of their settled level.
+* wake-up. During pre they discharge into vp, the unfiltered level of vr, whose diode sinks
+* fast, and end within a few tens of mV of their settled level.
 Xpark1 c1 pd_n vdda vdda sky130_fd_pr__pfet_01v8 W=0.42 L=1 AD=0.122 AS=0.122 PD=1.42 PS=1.42  ; standard Vt for fA leakage when off
 Xpark2 c2 pd_n vdda vdda sky130_fd_pr__pfet_01v8 W=0.42 L=1 AD=0.122 AS=0.122 PD=1.42 PS=1.42
-Xpre1 c1 pre vr vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xpre2 c2 pre vr vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+Xpre1 c1 pre vp vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+Xpre2 c2 pre vp vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 AD=0.58 AS=0.58 PD=4.58 PS=4.58
 
 * WIRE LOADS
 Cw_b1 b1 vss 20f

@@ -157,8 +157,9 @@ Xdump dump dump vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 P
 Xdump_off dump pd_n vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58  ; standard Vt, an lvt switch leaks 0.1 uA at ff_hot
 
 * OUTPUT COPIES
-* The sum diode and each copy are 4 in series by 2 in parallel of W4 L20 lvt,
-* 640 um2 a copy, under a self-cascode top device. Q rests on the copies' ratios.
+* The sum diode and the I_Q copy are 4 in series by 2 in parallel of W4 L20 lvt, 640 um2,
+* under a self-cascode top device. The copies for the core's diodes are four times that.
+* Q rests on the copies' ratios.
 Xsum_0_0 sum_0_0 sum vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; long lvt, near strong inversion at the top code
 Xsum_0_1 sum_0_1 sum sum_0_0 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
 Xsum_0_2 sum_0_2 sum sum_0_1 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
@@ -169,7 +170,7 @@ Xsum_1_2 sum_1_2 sum sum_1_1 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 A
 Xsum_1_3 sum_mid sum sum_1_2 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
 Xsum_top sum sum sum_mid vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58  ; self-cascode top, 80 times the string W/L
 
-Xcopy_r_0_0 copy_r_0_0 sum vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; long lvt, near strong inversion at the top code
+Xcopy_r_0_0 copy_r_0_0 sum vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; eight strings, 4 I for the diodes of 4 I in the core
 Xcopy_r_0_1 copy_r_0_1 sum copy_r_0_0 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
 Xcopy_r_0_2 copy_r_0_2 sum copy_r_0_1 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
 Xcopy_r_0_3 copy_r_mid sum copy_r_0_2 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
@@ -177,9 +178,33 @@ Xcopy_r_1_0 copy_r_1_0 sum vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.1
 Xcopy_r_1_1 copy_r_1_1 sum copy_r_1_0 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
 Xcopy_r_1_2 copy_r_1_2 sum copy_r_1_1 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
 Xcopy_r_1_3 copy_r_mid sum copy_r_1_2 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xcopy_r_top i_r sum copy_r_mid vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58  ; self-cascode top, 80 times the string W/L
+Xcopy_r_2_0 copy_r_2_0 sum vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xcopy_r_2_1 copy_r_2_1 sum copy_r_2_0 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xcopy_r_2_2 copy_r_2_2 sum copy_r_2_1 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xcopy_r_2_3 copy_r_mid sum copy_r_2_2 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xcopy_r_3_0 copy_r_3_0 sum vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xcopy_r_3_1 copy_r_3_1 sum copy_r_3_0 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xcopy_r_3_2 copy_r_3_2 sum copy_r_3_1 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xcopy_r_3_3 copy_r_mid sum copy_r_3_2 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xcopy_r_4_0 copy_r_4_0 sum vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xcopy_r_4_1 copy_r_4_1 sum copy_r_4_0 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xcopy_r_4_2 copy_r_4_2 sum copy_r_4_1 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xcopy_r_4_3 copy_r_mid sum copy_r_4_2 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xcopy_r_5_0 copy_r_5_0 sum vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xcopy_r_5_1 copy_r_5_1 sum copy_r_5_0 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xcopy_r_5_2 copy_r_5_2 sum copy_r_5_1 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xcopy_r_5_3 copy_r_mid sum copy_r_5_2 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xcopy_r_6_0 copy_r_6_0 sum vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xcopy_r_6_1 copy_r_6_1 sum copy_r_6_0 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xcopy_r_6_2 copy_r_6_2 sum copy_r_6_1 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xcopy_r_6_3 copy_r_mid sum copy_r_6_2 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xcopy_r_7_0 copy_r_7_0 sum vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xcopy_r_7_1 copy_r_7_1 sum copy_r_7_0 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xcopy_r_7_2 copy_r_7_2 sum copy_r_7_1 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xcopy_r_7_3 copy_r_mid sum copy_r_7_2 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xcopy_r_top i_r sum copy_r_mid vdda sky130_fd_pr__pfet_01v8_lvt W=32 L=1 AD=9.28 AS=9.28 PD=64.58 PS=64.58  ; self-cascode top, 80 times the string W/L
 
-Xcopy_a_0_0 copy_a_0_0 sum vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; long lvt, near strong inversion at the top code
+Xcopy_a_0_0 copy_a_0_0 sum vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; eight strings, 4 I for the diodes of 4 I in the core
 Xcopy_a_0_1 copy_a_0_1 sum copy_a_0_0 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
 Xcopy_a_0_2 copy_a_0_2 sum copy_a_0_1 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
 Xcopy_a_0_3 copy_a_mid sum copy_a_0_2 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
@@ -187,9 +212,33 @@ Xcopy_a_1_0 copy_a_1_0 sum vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.1
 Xcopy_a_1_1 copy_a_1_1 sum copy_a_1_0 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
 Xcopy_a_1_2 copy_a_1_2 sum copy_a_1_1 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
 Xcopy_a_1_3 copy_a_mid sum copy_a_1_2 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xcopy_a_top i_a sum copy_a_mid vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58  ; self-cascode top, 80 times the string W/L
+Xcopy_a_2_0 copy_a_2_0 sum vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xcopy_a_2_1 copy_a_2_1 sum copy_a_2_0 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xcopy_a_2_2 copy_a_2_2 sum copy_a_2_1 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xcopy_a_2_3 copy_a_mid sum copy_a_2_2 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xcopy_a_3_0 copy_a_3_0 sum vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xcopy_a_3_1 copy_a_3_1 sum copy_a_3_0 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xcopy_a_3_2 copy_a_3_2 sum copy_a_3_1 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xcopy_a_3_3 copy_a_mid sum copy_a_3_2 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xcopy_a_4_0 copy_a_4_0 sum vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xcopy_a_4_1 copy_a_4_1 sum copy_a_4_0 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xcopy_a_4_2 copy_a_4_2 sum copy_a_4_1 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xcopy_a_4_3 copy_a_mid sum copy_a_4_2 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xcopy_a_5_0 copy_a_5_0 sum vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xcopy_a_5_1 copy_a_5_1 sum copy_a_5_0 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xcopy_a_5_2 copy_a_5_2 sum copy_a_5_1 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xcopy_a_5_3 copy_a_mid sum copy_a_5_2 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xcopy_a_6_0 copy_a_6_0 sum vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xcopy_a_6_1 copy_a_6_1 sum copy_a_6_0 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xcopy_a_6_2 copy_a_6_2 sum copy_a_6_1 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xcopy_a_6_3 copy_a_mid sum copy_a_6_2 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xcopy_a_7_0 copy_a_7_0 sum vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xcopy_a_7_1 copy_a_7_1 sum copy_a_7_0 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xcopy_a_7_2 copy_a_7_2 sum copy_a_7_1 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xcopy_a_7_3 copy_a_mid sum copy_a_7_2 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xcopy_a_top i_a sum copy_a_mid vdda sky130_fd_pr__pfet_01v8_lvt W=32 L=1 AD=9.28 AS=9.28 PD=64.58 PS=64.58  ; self-cascode top, 80 times the string W/L
 
-Xcopy_b_0_0 copy_b_0_0 sum vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; long lvt, near strong inversion at the top code
+Xcopy_b_0_0 copy_b_0_0 sum vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; eight strings, 4 I for the diodes of 4 I in the core
 Xcopy_b_0_1 copy_b_0_1 sum copy_b_0_0 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
 Xcopy_b_0_2 copy_b_0_2 sum copy_b_0_1 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
 Xcopy_b_0_3 copy_b_mid sum copy_b_0_2 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
@@ -197,7 +246,31 @@ Xcopy_b_1_0 copy_b_1_0 sum vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.1
 Xcopy_b_1_1 copy_b_1_1 sum copy_b_1_0 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
 Xcopy_b_1_2 copy_b_1_2 sum copy_b_1_1 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
 Xcopy_b_1_3 copy_b_mid sum copy_b_1_2 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xcopy_b_top i_b sum copy_b_mid vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58  ; self-cascode top, 80 times the string W/L
+Xcopy_b_2_0 copy_b_2_0 sum vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xcopy_b_2_1 copy_b_2_1 sum copy_b_2_0 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xcopy_b_2_2 copy_b_2_2 sum copy_b_2_1 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xcopy_b_2_3 copy_b_mid sum copy_b_2_2 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xcopy_b_3_0 copy_b_3_0 sum vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xcopy_b_3_1 copy_b_3_1 sum copy_b_3_0 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xcopy_b_3_2 copy_b_3_2 sum copy_b_3_1 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xcopy_b_3_3 copy_b_mid sum copy_b_3_2 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xcopy_b_4_0 copy_b_4_0 sum vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xcopy_b_4_1 copy_b_4_1 sum copy_b_4_0 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xcopy_b_4_2 copy_b_4_2 sum copy_b_4_1 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xcopy_b_4_3 copy_b_mid sum copy_b_4_2 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xcopy_b_5_0 copy_b_5_0 sum vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xcopy_b_5_1 copy_b_5_1 sum copy_b_5_0 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xcopy_b_5_2 copy_b_5_2 sum copy_b_5_1 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xcopy_b_5_3 copy_b_mid sum copy_b_5_2 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xcopy_b_6_0 copy_b_6_0 sum vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xcopy_b_6_1 copy_b_6_1 sum copy_b_6_0 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xcopy_b_6_2 copy_b_6_2 sum copy_b_6_1 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xcopy_b_6_3 copy_b_mid sum copy_b_6_2 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xcopy_b_7_0 copy_b_7_0 sum vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xcopy_b_7_1 copy_b_7_1 sum copy_b_7_0 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xcopy_b_7_2 copy_b_7_2 sum copy_b_7_1 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xcopy_b_7_3 copy_b_mid sum copy_b_7_2 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xcopy_b_top i_b sum copy_b_mid vdda sky130_fd_pr__pfet_01v8_lvt W=32 L=1 AD=9.28 AS=9.28 PD=64.58 PS=64.58  ; self-cascode top, 80 times the string W/L
 
 Xcopy_q_0_0 copy_q_0_0 sum vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; long lvt, near strong inversion at the top code
 Xcopy_q_0_1 copy_q_0_1 sum copy_q_0_0 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58

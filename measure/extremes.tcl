@@ -19,7 +19,8 @@ proc extremes::pick {pairs sense} {
         set value [vectors::number $value "the figure of $setting"]
         if {$best eq ""
                 || ($sense eq "lowest" && $value < [lindex $best 1])
-                || ($sense eq "highest" && $value > [lindex $best 1])} {
+                || ($sense eq "highest" && $value > [lindex $best 1])
+                || ($sense eq "farthest" && abs($value) > abs([lindex $best 1]))} {
             set best [list $setting $value]
         }
     }
@@ -32,6 +33,11 @@ proc extremes::lowest {pairs} {
 
 proc extremes::highest {pairs} {
     return [pick $pairs highest]
+}
+
+# Farthest from zero, either sign, for a figure held inside a band around zero.
+proc extremes::farthest {pairs} {
+    return [pick $pairs farthest]
 }
 
 # COMMAND LINE

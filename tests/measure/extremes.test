@@ -36,6 +36,18 @@ test extremes-1.7 {a single setting is both} -body {
 } -result {{only 0.7} {only 0.7}}
 
 # BAD INPUT
+test extremes-1.8 {farthest from zero, negative value first} -body {
+    extremes::farthest {low_bottom -0.9 high_top 0.4}
+} -result {low_bottom -0.9}
+
+test extremes-1.9 {farthest from zero, positive value last} -body {
+    extremes::farthest {low_bottom -0.2 high_top 0.7}
+} -result {high_top 0.7}
+
+test extremes-1.10 {farthest from zero, equal sizes keep the first} -body {
+    extremes::farthest {low_bottom -0.5 high_top 0.5}
+} -result {low_bottom -0.5}
+
 test extremes-2.1 {nothing to pick from} -body {
     extremes::lowest {}
 } -returnCodes error -match glob -result {*setting and value pairs*}
