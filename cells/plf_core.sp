@@ -118,19 +118,4 @@ Xpark1 c1 pd_n vdda vdda sky130_fd_pr__pfet_01v8 W=0.42 L=1 AD=0.122 AS=0.122 PD
 Xpark2 c2 pd_n vdda vdda sky130_fd_pr__pfet_01v8 W=0.42 L=1 AD=0.122 AS=0.122 PD=1.42 PS=1.42
 Xpre1 c1 pre vr vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 AD=0.58 AS=0.58 PD=4.58 PS=4.58
 Xpre2 c2 pre vr vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-
-* WIRE LOADS
-Cw_b1 b1 vss 20f
-Cw_b2 b2 vss 20f
-Cw_r r vss 20f
-Cw_i_r i_r vss 10f
-Cw_i_a i_a vss 10f
-Cw_i_b i_b vss 10f
-Cw_iin iin vss 15f
-Cw_p2 p2 vss 10f
-Cw_c1 c1 vss 30f
-Cw_c2 c2 vss 30f
-Cw_yb1 yb1 vss 5f
-Cw_yb2 yb2 vss 5f
-Cw_yr yr vss 5f
 .ends plf_core
