@@ -1,12 +1,27 @@
 CONFIG = signoff/pellogfilter.toml
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR = /tmp
+PDK_ROOT ?= /opt/pdk
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all test function sweep oplist crossings clean
+.PHONY: all test function sweep oplist crossings picture clean
 
-all: build/plf_seq.sp
+all: build/plf_seq.sp build/gds/plf_core.gds
 
 include rtl/seq.mk
+
+# CORE LAYOUT
+# Magic runs the script in batch and carries on after a Tcl error, so the old GDS is removed
+# first and the target fails when none is written.
+build/gds/plf_core.gds: layout/plf_core.tcl
+	mkdir -p build/gds
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/plf_core.tcl < /dev/null > build/plf_core_layout.log 2>&1
+	test -f $@ || { grep -i error build/plf_core_layout.log; exit 1; }
+
+# The layout picture for the README, committed.
+picture: build/gds/plf_core.gds
+	$(PYTHON_EXE) layout/picture.py build/gds/plf_core.gds doc/plf_core_layout.png
 
 # TESTS
 # The Tcl tests, then every configuration in signoff/. All run, and the target fails if any fails.

@@ -42,6 +42,14 @@ proc post::tune {} {
     return $lines
 }
 
+# CORE
+proc post::core {} {
+    set response [response::read [file core.txt]]
+    return [list \
+        [vectors::figure fc_khz [expr {[response::natural_frequency $response] / 1e3}]] \
+        [vectors::figure q [response::q $response]]]
+}
+
 # THD
 # Two whole periods of 1 kHz at the end of a 3 ms record.
 proc post::thd {} {
@@ -134,8 +142,8 @@ proc post::sweep {} {
 }
 
 if {[info exists ::argv0] && [::file normalize $::argv0] eq [::file normalize [info script]]} {
-    if {[llength $::argv] != 1 || [lindex $::argv 0] ni {tune thd noise function sweep}} {
-        puts stderr "usage: tclsh benches/post.tcl tune|thd|noise|function|sweep"
+    if {[llength $::argv] != 1 || [lindex $::argv 0] ni {tune thd noise function sweep core}} {
+        puts stderr "usage: tclsh benches/post.tcl tune|thd|noise|function|sweep|core"
         exit 2
     }
     vectors::main [info script] post::[lindex $::argv 0] {}

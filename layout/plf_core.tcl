@@ -113,6 +113,11 @@ set channel_margin 1.5
 set dnwell_margin 3.0
 set ring_margin 4.0
 
+# MIM top plates are contacted on a fifth of their width. Magic counts met4 over the
+# plate as capacitance to the bottom plate, 0.084 fF/um2, some 6% more on C1 and C2 at
+# full coverage.
+set mim_contact 20
+
 set models {
     nfet     sky130_fd_pr__nfet_01v8
     pfet     sky130_fd_pr__pfet_01v8
@@ -208,7 +213,7 @@ proc generate {name} {
     box [expr {-20000 * $::generated}] -20000 [expr {-20000 * $::generated}] -20000
     if {$kind eq "mim"} {
         magic::gencell sky130::$model $name w [dict get $size w] l [dict get $size l] \
-            wmax 50 lmax 50
+            wmax 50 lmax 50 ccov $::mim_contact
     } else {
         magic::gencell sky130::$model $name w [dict get $size w] l [dict get $size l] \
             nf 1 guard 1 topc 1 botc 1
@@ -288,7 +293,7 @@ proc draw_array {name x0 y0 row} {
 
     # one unit, to size the pitch
     box 0 0 0 0
-    magic::gencell sky130::$model ${name}_0_0 w $w l $l wmax 50 lmax 50
+    magic::gencell sky130::$model ${name}_0_0 w $w l $l wmax 50 lmax 50 ccov $::mim_contact
     lassign [instance_box ${name}_0_0] ux1 uy1 ux2 uy2
     set uw [expr {$ux2 - $ux1}]
     set uh [expr {$uy2 - $uy1}]
@@ -315,7 +320,7 @@ proc draw_array {name x0 y0 row} {
             if {$column > 0 || $unit_row > 0} {
                 incr ::generated
                 box [expr {-20000 * $::generated}] -20000 [expr {-20000 * $::generated}] -20000
-                magic::gencell sky130::$model $unit w $w l $l wmax 50 lmax 50
+                magic::gencell sky130::$model $unit w $w l $l wmax 50 lmax 50 ccov $::mim_contact
             }
             set ux [expr {$grid_x + $column * $pitch_x}]
             set uy [expr {$grid_y + $unit_row * $pitch_y}]
@@ -324,10 +329,12 @@ proc draw_array {name x0 y0 row} {
             set dummy [expr {$column == 0 || $unit_row == 0 || $column == $columns - 1 || $unit_row == $rows - 1}]
             if {$dummy} {
                 # top plate to the end contact
-                rect m4 [expr {$ux + 0.2 + $w - 1.0}] [expr {$ycenter - 2.0}] [expr {$ux + $uw - 0.1}] [expr {$ycenter + 2.0}]
+                rect m4 $xcolumn [expr {$ycenter - 2.0}] [expr {$ux + $uw - 0.1}] [expr {$ycenter + 2.0}]
             } elseif {($column + $unit_row) % 2 == 0} {
+                rect m4 $x1strip [expr {$ycenter - 0.8}] $xcolumn [expr {$ycenter + 0.8}]
                 via4_pad $x1strip $ycenter
             } else {
+                rect m4 $xcolumn [expr {$ycenter - 0.8}] $x2strip [expr {$ycenter + 0.8}]
                 via4_pad $x2strip $ycenter
             }
         }
