@@ -48,8 +48,9 @@ subthreshold nfet_01v8, so fc = I/(2 pi C m V_T) and Q = I/I_Q.
 
 Schematic runs of `signoff run signoff/pellogfilter.toml` (tt 1.8 V 27 C, ss_cold 1.62 V
 -40 C with high R and C, ff_hot 1.98 V 85 C with low R and C), from the `.ci/run` on a clean
-clone of commit 37e06e8 on 2026-12-23, recorded below. No block is drawn yet, so no figure comes from an extracted layout, and no
-figure comes from the model, which is not built. Noise is estimated from .noise.
+clone of commit 37e06e8 on 2026-12-23, recorded below. No block was drawn at that commit, so no
+figure in this table comes from an extracted layout, and none comes from the model, which is
+not built. Noise is estimated from .noise.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
@@ -77,6 +78,42 @@ with ss and low resistors, 4.67% with ff and high resistors. `make crossings` re
 runs for the whole filter and was not run for this record.
 
 
+## Drawn core
+
+![plf_core layout](doc/plf_core_layout.png)
+
+layout/plf_core.tcl draws plf_core in Magic from the kit's device generators, and `make`
+writes build/gds/plf_core.gds from it. A table gives every device with its nets and size on
+one line, and a list of rows and well groups gives the placement, so a change of nets or
+size is a one-line edit.
+
+- Routing runs on one met2 spine a net at the left. Each row has a channel of met3 tracks
+  above it for the gates and one below for drains, sources and bulks, reached by a met2
+  stub from every terminal (met4 from the capacitors).
+- The loop pairs are common-centroid with a dummy at each row end. Xda and Xm2, Xdb and Xm3
+  alternate ABBA BAAB. Xdr and Xm1 sit between the two halves of Xc1 and Xdin.
+- C1 and C2 alternate unit by unit on an 8 by 4 grid inside a ring of 28 dummy units whose
+  plates are shorted. Their bottom plates share one met3 sheet. Met5 strips join the top plates.
+- Each follower pair sits in its own deep n-well, its n-well ring on vdda and its p-well tap
+  ring on the follower's source. A substrate tie ring on vss surrounds the core.
+
+| item | figure |
+|---|---|
+| area | 513 x 358 um, 0.184 mm2 |
+| DRC, Magic full rules and the kit's KLayout deck | no violation |
+| LVS, Magic and netgen | 86 devices and 14 ports match |
+| wiring capacitance | 3191 fF, of it 0.74 pF on each of C1 and C2 |
+| core Q at code 9, 30 mismatch samples, tt | 0.694 to 0.758 (0.6 to 0.85) |
+
+These come from `signoff run signoff/plf_core.toml` on the extracted layout. The whole
+filter's tune bench at tt (`signoff sim signoff/pellogfilter.toml tune --corner tt`) gives
+at code 9 of the high range:
+
+| netlist of the core | fc (kHz) | Q |
+|---|---|---|
+| schematic, no wire loads | 16.16 | 0.724 |
+| extracted layout | 15.68 | 0.727 |
+
 ## Commands
 
 The main job, the function bench at tt (the whole circuit woken by its sequencer):
@@ -87,7 +124,8 @@ The tests, which run the Tcl measurement tests and then the whole sign-off:
 
     make test
 
-`make` alone synthesises the sequencer into build/. `make sweep` rewrites
+`make` alone synthesises the sequencer and draws the core's layout into build/.
+`make picture` renders doc/plf_core_layout.png from the built GDS. `make sweep` rewrites
 benches/settings.sp from a sweep of fc against code at tt, and `make oplist` lists the
 operating point of every device at ss_cold.
 
@@ -96,8 +134,8 @@ operating point of every device at ss_cold.
 - signoff, the project's sign-off command. `make test` ends with its verdict, and only
   SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list
   in signoff/pending.
-- ngspice 45, Yosys with read_slang, Icarus Verilog, tclsh 8.6 with tcllib, GNU make, and
-  the sky130A kit under $PDK_ROOT.
+- ngspice 45, Yosys with read_slang, Icarus Verilog, Magic, netgen, KLayout with its Python
+  module at $PYTHON_EXE, tclsh 8.6 with tcllib, GNU make, and the sky130A kit under $PDK_ROOT.
 
 `.ci/run` checks these, installs what Debian serves, builds, runs `make test` and ends with
 a count of passed and failed steps.

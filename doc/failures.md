@@ -96,3 +96,46 @@ schematic runs at tt unless a corner is named.
 - Attempt 2: a 3 GOhm and 10 pF low-pass on the input-bias mirror gate, bypassed during pre.
   It cut the input-bias chain's share from about 134 to 40 pA, and the total from 639 to
   610 pA at tt. The row stays open.
+
+## MIM units clamped by the generator
+- Seen: the kit's cap_mim_m3_1 generator drew the 30.5 um units of C1 and C2 and the 44.6 um
+  decoupling plate at 30 um, with a warning only, so LVS would have missed 3% of C.
+- Cause: its defaults hold wmax and lmax at 30 um, the range that the model was fitted on.
+- Fix: the layout script passes wmax and lmax of 50 um. DRC holds no such limit.
+
+## Generators broken by a procedure named snap
+- Seen: the first run of the layout script stopped inside the generator with a non-numeric
+  operand.
+- Cause: a rounding helper named snap replaced Magic's own snap command, which every
+  generator calls to save and restore the grid.
+- Fix: the helper is on_grid.
+
+## Identical devices at one point
+- Seen: Magic refused the second of two equal devices with "Can't place a cell on an exact
+  copy of itself", and the devices that followed were never placed.
+- Cause: each device was generated at the origin and moved afterwards, and equal parameters
+  give the same cell.
+- Fix: each device is generated at a point of its own before it is moved into place.
+
+## MIM plate spacing to other metal3
+- Seen: Magic's full rules gave 373 capm.11 errors between the array and the first
+  compensation capacitor, and between the small capacitors.
+- Cause: capacitors stood 1 um apart, so the bottom plate of one came within 1.2 um of the
+  next one's MIM plate, where 1.34 um is the minimum.
+- Fix: capacitors stand 3 um apart, transistors still 1 um.
+
+## Wire loads in the schematic
+- Seen: LVS refused the core's schematic at once.
+- Cause: the estimated wire loads Cw_* are ideal capacitors, which no layout can hold.
+- Fix: they are deleted. The extraction now carries the wiring.
+
+## Extracted fc 6% low
+- Seen: the whole filter's tune bench at tt gave 15.14 kHz at code 9 with the first extracted
+  core, against 16.16 kHz on the schematic. C1 and C2 each had 1.79 pF of wiring to vss and
+  0.29 pF between them.
+- Cause: the generator covers the whole MIM plate with contacts and metal4, and Magic counts
+  metal4 over the plate as 0.084 fF/um2 to the bottom plate. The metal5 strips of C1 also
+  crossed the metal4 of C2's units.
+- Fix: the contacts cover a fifth of each plate's width, and a metal4 bar takes each unit to
+  its own strip only. Wiring is now 0.74 pF on each, 22 fF between them, and the core bench
+  gives 15.94 kHz against 16.42 kHz on the schematic.
