@@ -1,4 +1,3 @@
-"""Renders build/gds/plf_core.gds to doc/plf_core_layout.png, one colour a layer."""
 import os
 import sys
 

@@ -1,9 +1,6 @@
-# Draws plf_core from the kit's device generators and writes build/gds/plf_core.gds.
-# Run from the project root: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/plf_core.tcl
-
 # DEVICES
 # One line a device. MOS nets are drain gate source bulk, capacitor nets top bottom.
-# A dummy has every terminal on vss. The array line holds C1 and C2: its nets are the
+# A dummy has every terminal on vss. The array line holds C1 and C2. Its nets are the
 # top plates of C1 and C2 and the shared bottom plate, its size the unit and the grid of
 # active units, which a ring of dummy units surrounds.
 set devices {
@@ -89,9 +86,10 @@ set rows {
         {psub   Dloop_2 Xdin_0 Xdin_1 Xm1 Xdin_2 Xdin_3 Dloop_3}
         {psub   Dloop_4 Xda_0 Xm2_0 Xm2_1 Xda_1 Xm2_2 Xda_2 Xda_3 Xm2_3 Dloop_5}
         {psub   Dloop_6 Xdb_0 Xm3_0 Xm3_1 Xdb_1 Xm3_2 Xdb_2 Xdb_3 Xm3_3 Dloop_7}
+        {psub   Xcc_b1 Xcc_r Xcc_b2 Xcf}
     }
     {
-        {psub   Xcap Xcc_b1 Xcc_r Xcc_b2 Xcf}
+        {psub   Xcap}
     }
 }
 
@@ -185,7 +183,7 @@ foreach {name kind nets size} $devices {
     set device($name,size) $size
 }
 
-# Terminals: a list of {net x y layer direction} for each channel. A terminal's stub runs
+# Terminals, a list of {net x y layer} for each channel. A terminal's stub runs
 # from (x, y) up or down to its net's track, in met2 (landing with via2) or met4 (via3).
 set terminals [dict create]
 proc terminal {channel net x y layer} {
@@ -229,7 +227,7 @@ proc place {name x y} {
 }
 
 # MOS terminals
-# The generator centres a single finger on its origin: drain contact at -(L/2 + 0.145),
+# The generator centres a single finger on its origin, drain contact at -(L/2 + 0.145),
 # source at +(L/2 + 0.145), gate contacts above and below, tap ring on the box less the
 # well margin. Bulk goes through the tap ring unless it is the substrate (vss in psub).
 proc mos_terminals {name well row} {
@@ -263,8 +261,8 @@ proc mos_terminals {name well row} {
 }
 
 # MIM terminals
-# Top plate: a met4 stub from the middle of its bottom edge. Bottom plate: the generator's
-# met4 end contact on the right.
+# Top plate through a met4 stub from the middle of its bottom edge, bottom plate through
+# the generator's met4 end contact on the right.
 proc mim_terminals {name row} {
     lassign $::device($name,nets) top bottom
     lassign [instance_box $name] x1 y1 x2 y2
@@ -281,7 +279,7 @@ proc mim_terminals {name row} {
 # Units on a grid, C1 and C2 alternating unit by unit, a dummy ring around them with its
 # top plates shorted to the bottom plate. Bottom plates share one met3 sheet. Each column
 # carries a met5 strip for C1 and one for C2, joined by a bus above (C1) and below (C2).
-# Returns the array's width and height; terminals sit below its lower edge.
+# Returns the array's width and height. Its terminals sit below its lower edge.
 proc draw_array {name x0 y0 row} {
     lassign $::device($name,nets) top1 top2 bottom
     set size $::device($name,size)
@@ -339,7 +337,7 @@ proc draw_array {name x0 y0 row} {
             }
         }
     }
-    # C1 bus above, led down the left side; C2 bus below
+    # C1 bus above and down the left side, C2 bus below
     set xdown [expr {$grid_x - 4.0}]
     rect m5 [expr {$xdown - 0.8}] [expr {$bus_high - 1.0}] [expr {$grid_right}] [expr {$bus_high + 1.0}]
     rect m5 [expr {$xdown - 0.8}] [expr {$y0 + 0.2}] [expr {$xdown + 0.8}] [expr {$bus_high + 1.0}]
@@ -376,21 +374,7 @@ foreach net $nets {
 }
 set area_left [expr {$spine_left + [llength $nets] * $spine_pitch + 4.0}]
 
-# Tracks of a channel: one a net, in order of first use
-proc channel_nets {channel} {
-    set result {}
-    if {[dict exists $::terminals $channel]} {
-        foreach terminal [dict get $::terminals $channel] {
-            set net [lindex $terminal 0]
-            if {$net ni $result} {lappend result $net}
-        }
-    }
-    return $result
-}
-
-# Each row is drawn once at y = 0 to learn its channels, then moved into place. Simpler:
-# rows are drawn bottom up, the channel below a row is reserved from the nets its devices
-# name before the row is placed.
+# Nets of a row's channels, from its devices' nets before any is placed
 proc row_below_nets {row_groups} {
     set result {}
     foreach group $row_groups {
@@ -511,8 +495,7 @@ foreach row_groups $rows {
         set right_edge [expr {max($right_edge, $x_cursor)}]
         set x_cursor [expr {$x_cursor + $group_gap}]
     }
-    set row_height [expr {max($height, $array_height + 0.0)}]
-    if {$array_height > 0} {set row_height [expr {max($row_height, $array_height)}]}
+    set row_height [expr {max($height, $array_height)}]
     set row_top [expr {$row_bottom + $row_height + 2.0 * $dnwell_margin}]
 
     # channel above

@@ -99,11 +99,11 @@ size is a one-line edit.
 
 | item | figure |
 |---|---|
-| area | 513 x 358 um, 0.184 mm2 |
+| area | 389 x 367 um, 0.143 mm2 |
 | DRC, Magic full rules and the kit's KLayout deck | no violation |
 | LVS, Magic and netgen | 86 devices and 14 ports match |
-| wiring capacitance | 3191 fF, of it 0.74 pF on each of C1 and C2 |
-| core Q at code 9, 30 mismatch samples, tt | 0.694 to 0.758 (0.6 to 0.85) |
+| wiring capacitance | 3134 fF, of it 0.74 pF on each of C1 and C2 |
+| core Q at code 9, 30 mismatch samples, tt | 0.697 to 0.753 (0.6 to 0.85) |
 
 These come from `signoff run signoff/plf_core.toml` on the extracted layout. The whole
 filter's tune bench at tt (`signoff sim signoff/pellogfilter.toml tune --corner tt`) gives
