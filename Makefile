@@ -1,8 +1,9 @@
 CONFIG = signoff/pellogfilter.toml
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR = /tmp
+comma = ,
 
-.PHONY: all test function sweep oplist crossings clean
+.PHONY: all test function sweep oplist crossings drift deviation clean
 
 all: build/plf_seq.sp
 
@@ -32,12 +33,53 @@ oplist: all
 	signoff sim $(CONFIG) oplist --corner ss_cold
 
 # CROSSED CORNERS
-# The block runs at the crossings that the specification's ranges allow, once, outside CI.
+# The block runs at the crossings that the specification's ranges allow, once, outside CI,
+# then one table of their figures in build/crossings.txt. A missed row, a missing figure or
+# the missing bias-start deck fails the target after the table is written.
+CROSSINGS = ss_cold_res_low,ff_hot_res_high,ff_hot_low_supply,ss_cold_high_supply
+CROSSING_BENCHES = inbias_temp,tune,thd,noise
+
 crossings: all
 	mkdir -p build
-	for corner in ss_cold_res_low ff_hot_res_high ff_hot_low_supply ss_cold_high_supply; do \
-	    signoff sim runs/crossings.toml inbias_temp tune thd --corner $$corner --samples 0; \
-	done 2>&1 | tee build/crossings.log
+	status=0; \
+	signoff sim runs/crossings.toml $(subst $(comma), ,$(CROSSING_BENCHES)) --corner $(CROSSINGS) --samples 0 -j 2 \
+	    --out build/crossings > build/crossings.log 2>&1 || status=1; \
+	cat build/crossings.log; \
+	if [ -f benches/bias_start.sp ]; then \
+	    signoff sim runs/crossings.toml bias_start --corner $(CROSSINGS) --samples 0 -j 2 \
+	        --out build/crossings_bias_start > build/crossings_bias_start.log 2>&1 || status=1; \
+	    cat build/crossings_bias_start.log; \
+	else \
+	    echo "crossings: FAILED, benches/bias_start.sp is missing, so the bias start was not run" >&2; \
+	    rm -rf build/crossings_bias_start; \
+	    status=1; \
+	fi; \
+	tclsh measure/crossings.tcl $(CROSSINGS) $(CROSSING_BENCHES),bias_start \
+	    build/crossings/spec build/crossings_bias_start/spec > build/crossings.txt || status=1; \
+	cat build/crossings.txt; \
+	exit $$status
+
+# BUFFER DEVIATION
+# A PMOS source follower against the core's flipped follower on the b1 load, at ss_cold and
+# 1.62 V, once, outside CI.
+deviation:
+	mkdir -p build
+	signoff sim runs/deviation.toml pmos_follower --corner ss_cold > build/deviation.log 2>&1; \
+	status=$$?; cat build/deviation.log; exit $$status
+
+# DRIFT
+# fc at the two fixed codes from -40 to 85 C at tt and 1.8 V, once, outside CI. The 27 C
+# reference is interpolated between the runs at 10 and 35 C.
+DRIFT_RUNS = build/signoff/drift.sim.drift/spec/drift
+
+drift:
+	mkdir -p build
+	signoff sim runs/drift.toml drift --corner tt_m40,tt_m15,tt_10,tt_35,tt_60,tt_85 -j 2
+	tclsh measure/drift.tcl table \
+	    -40 $(DRIFT_RUNS)/tt_m40/post.log -15 $(DRIFT_RUNS)/tt_m15/post.log \
+	    10 $(DRIFT_RUNS)/tt_10/post.log 35 $(DRIFT_RUNS)/tt_35/post.log \
+	    60 $(DRIFT_RUNS)/tt_60/post.log 85 $(DRIFT_RUNS)/tt_85/post.log > build/drift.txt
+	cat build/drift.txt
 
 clean:
 	rm -rf build
