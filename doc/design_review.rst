@@ -114,3 +114,108 @@ schematic runs named in the README's results table.
      - Flipped voltage followers, as above. This changes the architecture, so it is listed
        here for the next review.
      - loading and stability benches
+
+Buffer deviation
+----------------
+
+The specification names balanced up-down PMOS source-follower buffers for the capacitors.
+The core uses flipped voltage followers of nfet_01v8 instead, each balanced by an identical
+follower on the reference node. We compared the two on the same load in one block run,
+outside CI: ``make deviation`` runs the deck runs/pmos_follower.sp through ``signoff sim``
+with runs/deviation.toml at ss_cold (ss, 1.62 V, -40 C, high R and C), on the schematic, at
+the top code of the high range.
+
+- The PMOS follower is two pfet_01v8_lvt units of W20 L4 (160 um2, as the flipped
+  follower's input device) with the bulk on the source in its own n-well and the drain at
+  vss. Its 250 nA source copies the core's follower bias. The lvt device is the kinder
+  choice for headroom, and pfet_01v8 was not run.
+- Both followers carry the core's b1 devices: I_C1 through four units under the diode of
+  I on r, the I2 product at 2 I when I_C1 is 4 I, and the I3 diode. I comes from copies of
+  plf_bias and plf_dac at the same code. r is held by a source, and so is the capacitor
+  node.
+- The loading factor is taken in two ways. The capacitor sense is v(c)/v(b) at 10 kHz, the
+  ratio of the capacitor's effective value to the ideal. The loading-bench sense is
+  1 + abs(Z_b) I_C1/V_T with a test current into b, as the loading bench reads it.
+- A PMOS follower puts the loops' sources above the capacitors, so no product device can
+  drain into a capacitor, and each capacitor current must come from a mirror output. The
+  capacitor then rests at the lowest level at which a sink of four units at 800 nA keeps
+  98% of its saturated current (0.107 V).
+- The iin level of the PMOS arrangement is that floor, plus the PMOS shift at rest, plus
+  the input diode's V_GS as the filter has it (0.552 V).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure (ss_cold, 1.62 V, schematic)
+     - PMOS source follower
+     - Flipped follower, block
+     - Filter as built
+   * - Loading, capacitor sense, I_C1 of 400 nA
+     - 2.38
+     - 1.011
+     -
+   * - Loading, capacitor sense, I_C1 of 800 nA
+     - 2.16
+     - 1.012
+     -
+   * - Loading, loading-bench sense, 400 nA
+     - 1.42
+     - 1.009
+     - 1.0009 (338 nA)
+   * - Loading, loading-bench sense, 800 nA
+     - 1.57
+     - 1.011
+     -
+   * - DC shift from capacitor to loops at 400 nA (V)
+     - 0.688 up
+     - 0.522 down
+     - 0.522 down
+   * - Change of that shift from 400 to 800 nA (mV)
+     - 31
+     - 0.2
+     -
+   * - Gate of the loop diodes, i_r (V)
+     - 1.485
+     - 0.716
+     - 0.716
+   * - iin level (V)
+     - 1.347
+     -
+     - 0.700
+   * - Current taken by the 10 MOhm source (nA)
+     - 135
+     -
+     - 70
+   * - vdda less iin (V)
+     - 0.27
+     -
+     - 0.92
+   * - Input bias that plf_inbias delivers at that level (nA)
+     - 388.4
+     -
+     - 390.0
+
+What the run shows:
+
+- The PMOS follower loads the capacitor by 2.2 to 2.4 in the capacitor sense, worse than
+  the 1.5 to 2 of the plan, against 1.1 allowed. The loading-bench sense reads 1.42 to 1.57
+  for it, because that sense counts the loads' own conductance in parallel with the
+  follower, which matters once the follower's output resistance is as high as theirs.
+  The factor falls at 800 nA because the follower carries the loop currents and its gm
+  rises with them.
+- The flipped follower reads 1.009 to 1.012 in the block with its capacitor held, and 1.0009
+  in the filter, where the state loop through C1 also holds b1.
+- The PMOS shift moves by 31 mV with the state current, which adds a signal-dependent
+  error. The flipped follower's shift moves by 0.2 mV, since its shunt device takes the
+  load.
+- The loops rise to r = 0.80 V, and the gates of their diodes to 1.48 V, 0.14 V under vdda,
+  where the DAC's self-cascoded copies must still source I.
+- iin rises to 1.35 V, where the 10 MOhm source takes 135 nA of the bias rather than 70 nA.
+- The plan expected iin near 1.2 V and no headroom for the input-bias mirror. The run puts
+  iin higher, but the mirror does better than the plan said: at 1.35 V it still delivers
+  388.4 nA against 390.0 nA at 0.70 V, with 0.27 V left for the signal swing.
+
+The deviation therefore stands for loading, the load-dependent shift and the headroom of
+the loop gates and the DAC copies. The input-bias mirror alone would not have ruled the
+PMOS follower out at this corner.

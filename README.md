@@ -9,6 +9,16 @@ its Applications in Hearing Instruments" (Masmoudi et al., sections 2 and 3): ea
 capacitor current is a product of currents formed by up-down translinear loops of
 subthreshold nfet_01v8, so fc = I/(2 pi C m V_T) and Q = I/I_Q.
 
+The capacitors are buffered by NMOS flipped voltage followers, each balanced by an identical
+follower on the reference node. This is a deviation from the specification, which names
+balanced up-down PMOS source-follower buffers. A PMOS follower lifts the loops one V_SG
+above the capacitors that their product devices must feed. In a block run at ss_cold and
+1.62 V on the top code's b1 load (`make deviation`, schematic) it loaded the capacitor by a
+factor of 2.2 to 2.4, where the flipped follower gives 1.01 and the limit is 1.1. It also
+lifted iin from 0.70 to 1.35 V, so the 10 MOhm source takes 135 nA of the input bias
+rather than 70 nA, and it put the loop diodes' gates within 0.14 V of vdda. The figures are
+in the design review notes under "Buffer deviation".
+
 ## Block diagram
 
 ```
