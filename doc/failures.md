@@ -95,7 +95,42 @@ schematic runs at tt unless a corner is named.
 - Attempt 1: a pseudo-resistor low-pass on vr, removed because of leakage (above).
 - Attempt 2: a 3 GOhm and 10 pF low-pass on the input-bias mirror gate, bypassed during pre.
   It cut the input-bias chain's share from about 134 to 40 pA, and the total from 639 to
-  610 pA at tt. The row stays open.
+  610 pA at tt. The row stayed open.
+- Attempt 3, with the per-block listing of the noise bench:
+  - An ideal noiseless low-pass on vr gave 488 pA (49.2 dB). The iref diodes and plf_vc
+    leave the listing.
+  - Low-passes on the loop diodes' gates (a pseudo-resistor to the product devices' gates,
+    a MIM to the diode's source) gave 398 pA, but THD rose from 0.37 to 2.9%, the 1 kHz
+    gain fell by 16% and Q rose from 0.72 to 0.88. With the bulk at vss a diode's gate
+    follows its source with slope m, and a capacitor passes slope one, so the loops lost
+    the translinear law. A MIM of 100 pF changed nothing, which ruled out the divider.
+  - The bottom plates of C1 and C2 on vr gave 393 pA without a filter, but THD 1.66% and
+    up to 2.5 dB of follower peaking. vr is a 136 kOhm diode node, and the capacitor
+    currents move it.
+  - A pseudo-resistor at zero gate-source voltage, about 1e11 Ohm, stopped the operating
+    point: gmin and source stepping failed, the transient fallback left vr unsettled, and
+    tune read 0.56 kHz at tt. A four-device chain feeding the replica did the same at
+    ss_cold.
+- Fix:
+  - vr is low-passed in plf_vc by a series device biased from a replica at about 1 nA
+    (0.7 to 11 GOhm over the corners) and 20 pF, bypassed during pre. Every device on vr
+    sits in a well on vp, so the leak of the first attempt has no path. vr is within 5 uV
+    of vp at every corner.
+  - The diodes of I on r, a and b carry 4 I in four times the W/L, fed by copies four
+    times larger. Their shot noise and the copies' fall by half in amplitude.
+  - The followers run at 500 nA.
+  - 400 pA at tt (50.97 dB), 412 at ss_cold (50.72) and 415 at ff_hot (50.66), schematic,
+    signoff sim of the noise bench on commit bfeda50. THD is 0.37, 0.42 and 0.29%.
+
+## Follower peaking with the larger diodes
+- Seen: with the diodes at 4 I and the followers at 500 nA, the 0.8 pF compensation gave
+  1.7, 1.9 and 4.0 dB of peaking (b1, b2, r) at the top code, tt.
+- Cause: the larger diodes load b1, b2 and r, so the second pole of each follower falls
+  toward the crossover, which the higher current had raised.
+- Fix: 6 pF on each follower's high-impedance node. The worst setting of the four now
+  reads 0.81 to 0.87 dB (b2), on commit bfeda50.
+- Cost: the slower followers raise Q at the top code. Q at tt, code 31 of the high range,
+  went from 0.766 to 0.808, and 2 of 30 mismatch samples passed 0.85.
 
 ## MIM units clamped by the generator
 - Seen: the kit's cap_mim_m3_1 generator drew the 30.5 um units of C1 and C2 and the 44.6 um
