@@ -174,11 +174,14 @@ proc post::wake {} {
         error "wake_settled.txt: no settled level"
     }
     set settled [vectors::positive $settled "the settled level"]
-    set result [settling::measure [vectors::read [file wake.txt]] 1 5e-6 $settled]
+    set data [vectors::read [file wake.txt]]
+    set result [settling::measure $data iout_signal 5e-6 $settled]
+    set lowest [tcl::mathfunc::min {*}[vectors::signal $data reference_node]]
     return [list \
         [vectors::figure settle_us [expr {[dict get $result settle] * 1e6}]] \
         [vectors::figure end_error_pct [expr {[dict get $result end_error] * 100}]] \
-        [vectors::figure settled_na [expr {$settled * 1e9}]]]
+        [vectors::figure settled_na [expr {$settled * 1e9}]] \
+        [vectors::figure r_lowest_mv [expr {$lowest * 1e3}]]]
 }
 
 # SWEEP

@@ -17,6 +17,7 @@ set wr_vecnames
 * WAKE-UP
 tran 0.1u 0.45m 0 250n
 let iout_signal = i(viout)
-wrdata wake.txt iout_signal
+let reference_node = v(xdut.xfilter.xcore.r)
+wrdata wake.txt iout_signal reference_node
 .endc
 .end
