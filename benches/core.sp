@@ -1,7 +1,8 @@
 pellogfilter core, fc and Q of plf_core alone at the code nearest 16 kHz, high range
 * Bench sources carry the currents and vr that the blocks deliver at tt, code 9, high range,
 * read from an operating point of the whole filter on the tune bench's setting (schematic).
-.param i_loop = 90.6n
+* The DAC feeds 4 I into each diode of I.
+.param i_loop = 362.4n
 .param i_q = 151.5n
 .param i_bias = 240.3n
 .param i_input = 396.3n
@@ -20,6 +21,8 @@ Ib vdda i_b {i_loop}
 Iq vdda c1 {i_q}
 Icore i_core 0 {i_bias}
 Vr vr 0 {v_ref}
+* precharge level, vr before its filter
+Vp vp 0 {v_ref}
 
 * INPUT
 * 400 nA bias through the front end's 10 MOhm and 1 pF, signal on top
@@ -33,7 +36,7 @@ Isig 0 iin dc 0 ac 1
 Vout out out_diode 0
 Xdiode out_diode out_diode vdda vdda sky130_fd_pr__pfet_01v8_lvt W=30 L=7 AD=8.7 AS=8.7 PD=60.58 PS=60.58
 
-xdut vdda 0 pd pd_n pre pre_n iin out i_r i_a i_b c1 i_core vr plf_core
+xdut vdda 0 pd pd_n pre pre_n iin out i_r i_a i_b c1 i_core vr vp plf_core
 
 .control
 set num_threads=1

@@ -1,10 +1,14 @@
 # DEVICES
-# One line a device. MOS nets are drain gate source bulk, capacitor nets top bottom.
-# A dummy has every terminal on vss. The array line holds C1 and C2. Its nets are the
-# top plates of C1 and C2 and the shared bottom plate, its size the unit and the grid of
-# active units, which a ring of dummy units surrounds.
+# One line a device. MOS nets are drain gate source bulk, capacitor nets top bottom. A MOS
+# size gives the total width and, for a wide device, the fingers it is drawn in. A dummy
+# has every terminal on vss. The array line holds C1 and C2. Its nets are the top plates of
+# C1 and C2 and the shared bottom plate, its size the unit and the grid of active units,
+# which a ring of dummy units surrounds.
 set devices {
-    Xdr       nfet     {i_r i_r r vss}        {w 32 l 4}
+    Xdr_0     nfet     {i_r i_r r vss}        {w 32 l 4 fingers 2}
+    Xdr_1     nfet     {i_r i_r r vss}        {w 32 l 4 fingers 2}
+    Xdr_2     nfet     {i_r i_r r vss}        {w 32 l 4 fingers 2}
+    Xdr_3     nfet     {i_r i_r r vss}        {w 32 l 4 fingers 2}
     Xc1_0     nfet     {out i_r b1 vss}       {w 16 l 2}
     Xc1_1     nfet     {out i_r b1 vss}       {w 16 l 2}
     Xc1_2     nfet     {out i_r b1 vss}       {w 16 l 2}
@@ -13,19 +17,19 @@ set devices {
     Xdin_1    nfet     {iin iin b2 vss}       {w 16 l 2}
     Xdin_2    nfet     {iin iin b2 vss}       {w 16 l 2}
     Xdin_3    nfet     {iin iin b2 vss}       {w 16 l 2}
-    Xm1       nfet     {c2 iin r vss}         {w 34.4 l 4}
-    Xda_0     nfet     {i_a i_a b2 vss}       {w 16 l 2}
-    Xda_1     nfet     {i_a i_a b2 vss}       {w 16 l 2}
-    Xda_2     nfet     {i_a i_a b2 vss}       {w 16 l 2}
-    Xda_3     nfet     {i_a i_a b2 vss}       {w 16 l 2}
+    Xm1       nfet     {c2 iin r vss}         {w 34.4 l 4 fingers 2}
+    Xda_0     nfet     {i_a i_a b2 vss}       {w 64 l 2 fingers 4}
+    Xda_1     nfet     {i_a i_a b2 vss}       {w 64 l 2 fingers 4}
+    Xda_2     nfet     {i_a i_a b2 vss}       {w 64 l 2 fingers 4}
+    Xda_3     nfet     {i_a i_a b2 vss}       {w 64 l 2 fingers 4}
     Xm2_0     nfet     {p2 i_a b1 vss}        {w 16 l 2}
     Xm2_1     nfet     {p2 i_a b1 vss}        {w 16 l 2}
     Xm2_2     nfet     {p2 i_a b1 vss}        {w 16 l 2}
     Xm2_3     nfet     {p2 i_a b1 vss}        {w 16 l 2}
-    Xdb_0     nfet     {i_b i_b b1 vss}       {w 16 l 2}
-    Xdb_1     nfet     {i_b i_b b1 vss}       {w 16 l 2}
-    Xdb_2     nfet     {i_b i_b b1 vss}       {w 16 l 2}
-    Xdb_3     nfet     {i_b i_b b1 vss}       {w 16 l 2}
+    Xdb_0     nfet     {i_b i_b b1 vss}       {w 64 l 2 fingers 4}
+    Xdb_1     nfet     {i_b i_b b1 vss}       {w 64 l 2 fingers 4}
+    Xdb_2     nfet     {i_b i_b b1 vss}       {w 64 l 2 fingers 4}
+    Xdb_3     nfet     {i_b i_b b1 vss}       {w 64 l 2 fingers 4}
     Xm3_0     nfet     {c1 i_b b2 vss}        {w 16 l 2}
     Xm3_1     nfet     {c1 i_b b2 vss}        {w 16 l 2}
     Xm3_2     nfet     {c1 i_b b2 vss}        {w 16 l 2}
@@ -35,9 +39,9 @@ set devices {
     Xp2off    pfet     {p2 pd_n vdda vdda}    {w 0.42 l 1}
     Xbias     pfet_lvt {i_core i_core vdda vdda} {w 4 l 8}
     Xbiasoff  pfet     {i_core pd_n vdda vdda} {w 0.42 l 1}
-    Xsrc_b1   pfet_lvt {yb1 i_core vdda vdda} {w 4 l 8}
-    Xsrc_b2   pfet_lvt {yb2 i_core vdda vdda} {w 4 l 8}
-    Xsrc_r    pfet_lvt {yr i_core vdda vdda}  {w 4 l 8}
+    Xsrc_b1   pfet_lvt {yb1 i_core vdda vdda} {w 8 l 8}
+    Xsrc_b2   pfet_lvt {yb2 i_core vdda vdda} {w 8 l 8}
+    Xsrc_r    pfet_lvt {yr i_core vdda vdda}  {w 8 l 8}
     Xf1_b1a   nfet     {yb1 c1 b1 b1}         {w 20 l 4}
     Xf1_b1b   nfet     {yb1 c1 b1 b1}         {w 20 l 4}
     Xf2_b1    nfet     {b1 yb1 vss vss}       {w 8 l 1}
@@ -52,12 +56,11 @@ set devices {
     Xyoff_r   nfet     {yr pd vss vss}        {w 1 l 0.5}
     Xpark1    pfet     {c1 pd_n vdda vdda}    {w 0.42 l 1}
     Xpark2    pfet     {c2 pd_n vdda vdda}    {w 0.42 l 1}
-    Xpre1     nfet     {c1 pre vr vss}        {w 2 l 0.5}
-    Xpre2     nfet     {c2 pre vr vss}        {w 2 l 0.5}
-    Xcc_b1    mim      {yb1 vss}              {w 20 l 20}
-    Xcc_b2    mim      {yb2 vss}              {w 20 l 20}
-    Xcc_r     mim      {yr vss}               {w 20 l 20}
-    Xcf       mim      {vr vss}               {w 44.6 l 44.6}
+    Xpre1     nfet     {c1 pre vp vss}        {w 2 l 0.5}
+    Xpre2     nfet     {c2 pre vp vss}        {w 2 l 0.5}
+    Xcc_b1    mim      {yb1 vss}              {w 54.8 l 54.8}
+    Xcc_b2    mim      {yb2 vss}              {w 54.8 l 54.8}
+    Xcc_r     mim      {yr vss}               {w 54.8 l 54.8}
     Xcap      array    {c1 c2 vss}            {w 30.5 l 30.5 columns 8 rows 4}
     Dloop_0   nfet     {vss vss vss vss}      {w 16 l 2}
     Dloop_1   nfet     {vss vss vss vss}      {w 16 l 2}
@@ -72,9 +75,11 @@ set devices {
 # PLACEMENT
 # Rows from the bottom up, each a list of groups from left to right. A group is a well
 # (psub, nwell or dnwell) and its devices in order. Each loop pair is common-centroid in
-# its row, with a dummy at both ends.
+# its group, its diode units mirrored about the group's middle, with a dummy at both ends.
+# The input loop sits under the loop of I_C1, with which it shares r.
 set rows {
     {
+        {psub   Dloop_2 Xdin_0 Xdin_1 Xm1 Xdin_2 Xdin_3 Dloop_3}
         {nwell  Xpark1 Xp2off Xp2d Xp2o Xbiasoff Xbias Xsrc_b1 Xsrc_b2 Xsrc_r Xpark2}
         {psub   Xpre1 Xyoff_b1 Xf2_b1 Xyoff_b2 Xf2_b2 Xyoff_r Xf2_r Xpre2}
         {dnwell Xf1_b1a Xf1_b1b}
@@ -82,11 +87,12 @@ set rows {
         {dnwell Xf1_b2a Xf1_b2b}
     }
     {
-        {psub   Dloop_0 Xc1_0 Xc1_1 Xdr Xc1_2 Xc1_3 Dloop_1}
-        {psub   Dloop_2 Xdin_0 Xdin_1 Xm1 Xdin_2 Xdin_3 Dloop_3}
-        {psub   Dloop_4 Xda_0 Xm2_0 Xm2_1 Xda_1 Xm2_2 Xda_2 Xda_3 Xm2_3 Dloop_5}
-        {psub   Dloop_6 Xdb_0 Xm3_0 Xm3_1 Xdb_1 Xm3_2 Xdb_2 Xdb_3 Xm3_3 Dloop_7}
-        {psub   Xcc_b1 Xcc_r Xcc_b2 Xcf}
+        {psub   Dloop_0 Xdr_0 Xc1_0 Xdr_1 Xc1_1 Xc1_2 Xdr_2 Xc1_3 Xdr_3 Dloop_1}
+        {psub   Dloop_4 Xda_0 Xm2_0 Xda_1 Xm2_1 Xm2_2 Xda_2 Xm2_3 Xda_3 Dloop_5}
+        {psub   Dloop_6 Xdb_0 Xm3_0 Xdb_1 Xm3_1 Xm3_2 Xdb_2 Xm3_3 Xdb_3 Dloop_7}
+    }
+    {
+        {psub   Xcc_b1 Xcc_r Xcc_b2}
     }
     {
         {psub   Xcap}
@@ -94,7 +100,7 @@ set rows {
 }
 
 # Ports in the schematic's order
-set ports {vdda vss pd pd_n pre pre_n iin out i_r i_a i_b c1 i_core vr}
+set ports {vdda vss pd pd_n pre pre_n iin out i_r i_a i_b c1 i_core vr vp}
 
 # RULES AND PITCHES
 # Distances in um. Tracks are met3, stubs met2 (MOS) or met4 (MIM), spines met2.
@@ -115,6 +121,9 @@ set ring_margin 4.0
 # plate as capacitance to the bottom plate, 0.084 fF/um2, some 6% more on C1 and C2 at
 # full coverage.
 set mim_contact 20
+
+# The generator clamps MIM sides to its wmax and lmax, 30 um by default.
+set mim_max 60
 
 set models {
     nfet     sky130_fd_pr__nfet_01v8
@@ -201,8 +210,15 @@ proc instance_box {name} {
 
 # DEVICE GENERATION
 # Each device is generated at the origin and then moved, so that its box's lower left sits
-# at (x, y). Returns the box's width and height.
+# at (x, y). Returns the box's width and height. The generator takes a finger's width.
 set generated 0
+proc fingers {name} {
+    if {[dict exists $::device($name,size) fingers]} {
+        return [dict get $::device($name,size) fingers]
+    }
+    return 1
+}
+
 proc generate {name} {
     set kind $::device($name,kind)
     set size $::device($name,size)
@@ -211,10 +227,11 @@ proc generate {name} {
     box [expr {-20000 * $::generated}] -20000 [expr {-20000 * $::generated}] -20000
     if {$kind eq "mim"} {
         magic::gencell sky130::$model $name w [dict get $size w] l [dict get $size l] \
-            wmax 50 lmax 50 ccov $::mim_contact
+            wmax $::mim_max lmax $::mim_max ccov $::mim_contact
     } else {
-        magic::gencell sky130::$model $name w [dict get $size w] l [dict get $size l] \
-            nf 1 guard 1 topc 1 botc 1
+        set fingers [fingers $name]
+        magic::gencell sky130::$model $name w [expr {[dict get $size w] / double($fingers)}] \
+            l [dict get $size l] nf $fingers guard 1 topc 1 botc 1
     }
     lassign [instance_box $name] x1 y1 x2 y2
     return [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
@@ -227,18 +244,21 @@ proc place {name x y} {
 }
 
 # MOS terminals
-# The generator centres a single finger on its origin, drain contact at -(L/2 + 0.145),
-# source at +(L/2 + 0.145), gate contacts above and below, tap ring on the box less the
-# well margin. Bulk goes through the tap ring unless it is the substrate (vss in psub).
+# The generator centres the fingers on its origin. Neighbouring fingers share a diffusion
+# contact, so the contacts stand L + 0.29 apart, drains on the even ones counted from the
+# left and sources on the odd ones. Gate contacts sit above and below each finger, the tap
+# ring on the box less the well margin. Bulk goes through the tap ring unless it is the
+# substrate (vss in psub).
 proc mos_terminals {name well row} {
     set kind $::device($name,kind)
     lassign $::device($name,nets) drain gate source bulk
-    set w [dict get $::device($name,size) w]
+    set fingers [fingers $name]
+    set w [expr {[dict get $::device($name,size) w] / double($fingers)}]
     set l [dict get $::device($name,size) l]
     lassign [instance_box $name] x1 y1 x2 y2
     set xc [expr {($x1 + $x2) / 2.0}]
     set yc [expr {($y1 + $y2) / 2.0}]
-    set contact [expr {$l / 2.0 + 0.145}]
+    set pitch [expr {$l + 0.29}]
     if {$kind eq "nfet"} {set polycont 0.275} else {set polycont 0.32}
     if {$w >= 0.8} {
         set ysd [expr {$yc - $w / 2.0 + 0.2}]
@@ -246,12 +266,17 @@ proc mos_terminals {name well row} {
         set ysd $yc
     }
     set ygate [expr {$yc + $w / 2.0 + $polycont + 0.06}]
-    foreach {net x} [list $drain [expr {$xc - $contact}] $source [expr {$xc + $contact}]] {
+    for {set k 0} {$k <= $fingers} {incr k} {
+        set x [expr {$xc + ($k - $fingers / 2.0) * $pitch}]
+        if {$k % 2 == 0} {set net $drain} else {set net $source}
         via1_pad $x $ysd
         terminal "$row,below" $net $x $ysd m2
     }
-    via1_pad $xc $ygate
-    terminal "$row,above" $gate $xc $ygate m2
+    for {set k 0} {$k < $fingers} {incr k} {
+        set x [expr {$xc + ($k + 0.5 - $fingers / 2.0) * $pitch}]
+        via1_pad $x $ygate
+        terminal "$row,above" $gate $x $ygate m2
+    }
     if {!($well eq "psub" && $bulk eq "vss")} {
         set ring_x [expr {$x1 + 0.265}]
         set ring_y [expr {$y1 + 0.265}]
@@ -291,7 +316,7 @@ proc draw_array {name x0 y0 row} {
 
     # one unit, to size the pitch
     box 0 0 0 0
-    magic::gencell sky130::$model ${name}_0_0 w $w l $l wmax 50 lmax 50 ccov $::mim_contact
+    magic::gencell sky130::$model ${name}_0_0 w $w l $l wmax $::mim_max lmax $::mim_max ccov $::mim_contact
     lassign [instance_box ${name}_0_0] ux1 uy1 ux2 uy2
     set uw [expr {$ux2 - $ux1}]
     set uh [expr {$uy2 - $uy1}]
@@ -318,7 +343,7 @@ proc draw_array {name x0 y0 row} {
             if {$column > 0 || $unit_row > 0} {
                 incr ::generated
                 box [expr {-20000 * $::generated}] -20000 [expr {-20000 * $::generated}] -20000
-                magic::gencell sky130::$model $unit w $w l $l wmax 50 lmax 50 ccov $::mim_contact
+                magic::gencell sky130::$model $unit w $w l $l wmax $::mim_max lmax $::mim_max ccov $::mim_contact
             }
             set ux [expr {$grid_x + $column * $pitch_x}]
             set uy [expr {$grid_y + $unit_row * $pitch_y}]
