@@ -90,29 +90,37 @@ size is a one-line edit.
 - Routing runs on one met2 spine a net at the left. Each row has a channel of met3 tracks
   above it for the gates and one below for drains, sources and bulks, reached by a met2
   stub from every terminal (met4 from the capacitors).
-- The loop pairs are common-centroid with a dummy at each row end. Xda and Xm2, Xdb and Xm3
-  alternate ABBA BAAB. Xdr and Xm1 sit between the two halves of Xc1 and Xdin.
+- The loop pairs are common-centroid with a dummy at each end of their group. The diode
+  units of I alternate with the product units and mirror about the group's middle (ABAB
+  BABA). Xm1 sits between the two halves of Xdin, under the loop of I_C1.
+- The diodes of 4 I are drawn in fingers of the product unit's width, Xda and Xdb in four
+  of W16 L2, Xdr in two of W16 L4, and Xm1 in two of W17.2 L4.
 - C1 and C2 alternate unit by unit on an 8 by 4 grid inside a ring of 28 dummy units whose
   plates are shorted. Their bottom plates share one met3 sheet. Met5 strips join the top plates.
+- The three 6 pF follower plates stand in a row of their own under the array. A plate's met3
+  bottom cannot cross a row's met3 tracks, so none sits over the devices.
 - Each follower pair sits in its own deep n-well, its n-well ring on vdda and its p-well tap
   ring on the follower's source. A substrate tie ring on vss surrounds the core.
 
 | item | figure |
 |---|---|
-| area | 389 x 367 um, 0.143 mm2 |
+| area | 390 x 406 um, 0.159 mm2 |
 | DRC, Magic full rules and the kit's KLayout deck | no violation |
-| LVS, Magic and netgen | 86 devices and 14 ports match |
-| wiring capacitance | 3134 fF, of it 0.74 pF on each of C1 and C2 |
-| core Q at code 9, 30 mismatch samples, tt | 0.697 to 0.753 (0.6 to 0.85) |
+| LVS, Magic and netgen | 88 devices and 15 ports match |
+| wiring capacitance | 3398 fF, of it 0.75 pF from C1 and 0.74 pF from C2 to vss, 23 fF between them |
+| core Q at code 9, 30 mismatch samples, tt | 0.713 to 0.776 (0.6 to 0.85) |
 
-These come from `signoff run signoff/plf_core.toml` on the extracted layout. The whole
-filter's tune bench at tt (`signoff sim signoff/pellogfilter.toml tune --corner tt`) gives
-at code 9 of the high range:
+These come from `signoff run signoff/plf_core.toml` (SIGNOFF PASS) on the extracted layout of
+commit 2da47a1, 2026-12-23, which also caught the planted layout fault by LVS. The core bench
+alone at tt (`signoff sim signoff/plf_core.toml core --corner tt --samples 0`) gives 16.09 kHz
+and Q 0.744 on the extraction, 16.42 kHz and Q 0.735 on the schematic. The whole filter at tt,
+code 9 of the high range, from `signoff sim signoff/pellogfilter.toml tune --corner tt
+--samples 0` and `noise --corner tt` (with `--schematic` for the schematic core):
 
-| netlist of the core | fc (kHz) | Q |
-|---|---|---|
-| schematic, no wire loads | 16.16 | 0.724 |
-| extracted layout | 15.68 | 0.727 |
+| netlist of the core | fc (kHz) | Q | output noise (pA rms) | dynamic range (dB) |
+|---|---|---|---|---|
+| schematic | 16.18 | 0.744 | 400.2 | 50.97 |
+| extracted layout | 15.83 | 0.753 | 394.1 | 51.10 |
 
 ## Commands
 

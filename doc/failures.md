@@ -102,6 +102,7 @@ schematic runs at tt unless a corner is named.
   decoupling plate at 30 um, with a warning only, so LVS would have missed 3% of C.
 - Cause: its defaults hold wmax and lmax at 30 um, the range that the model was fitted on.
 - Fix: the layout script passes wmax and lmax of 50 um. DRC holds no such limit.
+- The 54.8 um follower plates of the quieter core are past 50 um, so the limit is now 60 um.
 
 ## Generators broken by a procedure named snap
 - Seen: the first run of the layout script stopped inside the generator with a non-numeric
