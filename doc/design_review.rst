@@ -3,9 +3,10 @@ Design review
 
 The plan was reviewed before design by reviewers who had no part in it, working concrete
 cases by hand. A second review of the plan added three cases, and a review of the first
-circuit's CI record added its run time. The table keeps every case that held, with what the
-design does about it and the test or run that covers it. Figures quoted here come from the
-schematic runs named in the README's results table.
+circuit's CI record added its run time. A third review read the first circuit's record and
+the revised plan (findings 13 to 21 of the plan's second review). The table keeps every
+case that held, with what the design does about it and the test or run that covers it.
+Figures quoted here come from the runs named in the README's results table.
 
 .. list-table::
    :header-rows: 1
@@ -114,6 +115,61 @@ schematic runs named in the README's results table.
      - Flipped voltage followers, as above. This changes the architecture, so it is listed
        here for the next review.
      - loading and stability benches
+   * - Dynamic range 47.0 to 47.3 dB. Of 605 pA rms at tt, 395 came from the reference
+       chain: noise on vr is not common to the capacitors, so above fc it reaches I_C1 as
+       I_C1 v_r / V_T. The loop devices at I gave most of the rest.
+     - blocks dynamic range
+     - The reference is made quiet, and the plates stay on vss. plf_vc low-passes vr through
+       a replica-biased series device and 20 pF, bypassed during pre, and the precharge
+       takes the unfiltered vp. The diodes of I on r, a and b carry 4 I in four times the
+       W/L. The followers run at 500 nA with 6 pF of compensation. The plates on r and a
+       low-pass on the loop diodes' gates were tried and dropped (failure notes, "Dynamic
+       range short of 50 dB").
+     - noise bench at every corner with block shares and the device listing, thd at every
+       corner, stability bench at both ends of both ranges, make crossings
+   * - The whole circuit latched after wake-up at ss_cold. Gate lines of the bias side were
+       slewed by the tuning current itself, and the coupling kicks were right at one corner.
+     - blocks function and both wake rows at ss_cold
+     - BIAS_START_FIX
+     - bias_start bench (project row bias_start) at every corner, low code 0 and high code
+       31; core_states bench from both extreme capacitor states; function and wake at every
+       corner
+   * - Tuning span. fc of one code moved -18.6% and +22.6% around tt over the corners, and the
+       range ends missed at ss_cold and ff_hot.
+     - blocks two tuning rows
+     - TUNING_FIX
+     - tune at every corner with fc at both fixed codes; make drift; make crossings
+   * - The buffers are NMOS flipped voltage followers, where the specification names balanced
+       up-down PMOS source-follower buffers.
+     - deviation from the specification
+     - Kept, with the block run under "Buffer deviation" below as the evidence, and stated in
+       the README. The followers are feedback loops, so their peaking is a locked row.
+     - make deviation (once, outside CI); stability bench
+   * - CI took 33 minutes, and on a slower machine three clocked benches passed their limits.
+     - costs CI time
+     - See the CI-time case above. Each clocked bench is held to 12 minutes.
+     - CI wall time in the README
+   * - Holding r at one rail in power-down fails either way when the plates are on r.
+     - blocks power-down or wake-up with the plates on r
+     - The plates stay on vss, so r carries no capacitor charge. In power-down the followers'
+       shunts are off and the capacitors park at vdda, as in the first circuit, and pre
+       shares them with vp, not with r.
+     - powerdown at every corner; the wake benches print r_lowest_mv, the lowest level of r
+       over the record
+   * - Presets from fixed-current branches cannot bring up lines that carry I itself.
+     - blocks the bias-start rule and wake_low at ss_cold
+     - PRESET_FIX
+     - bias_start bench, which times the copies, I_Q, vr and the nodes i_r, i_a and i_b
+   * - A model with one slope factor misses 5% at the range ends.
+     - wrong measurement
+     - Not built here. The real-number model takes fc/I and Q as tables against code, and is
+       compared at the four range ends and the two fixed codes. The row stays pending.
+     - model bench (pending)
+   * - The clocked runs could not reach the 12-minute cap with trtol 0.1 and the reference
+       filter carried through the transient.
+     - costs CI time
+     - Both costs removed, as in the CI-time case above.
+     - CI wall time; signoff time limits
 
 Buffer deviation
 ----------------
