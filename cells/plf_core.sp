@@ -45,8 +45,14 @@ Xm3_2 c1 i_b b2 vss sky130_fd_pr__nfet_01v8 W=16 L=2 AD=4.64 AS=4.64 PD=32.58 PS
 Xm3_3 c1 i_b b2 vss sky130_fd_pr__nfet_01v8 W=16 L=2 AD=4.64 AS=4.64 PD=32.58 PS=32.58
 
 * I2 MIRROR
-Xp2d p2 p2 vdda vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=4 AD=2.32 AS=2.32 PD=16.58 PS=16.58  ; 1:1, lvt for headroom, 32 um2
-Xp2o c2 p2 vdda vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=4 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+* Each side sits under a matched limiter, a copy of the followers' bias at 20 times its
+* W/L. Below 5 uA it is in triode and degenerates the mirror, and it caps I2 there. Without
+* the cap the core held a second state at ss_cold from C2 high: c2 lifted b2 and i_a, so
+* I2 grew faster than I1 and the mirror kept c2 up with I_C1 near 3.7 uA.
+Xp2d p2 p2 p2d_source vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=4 AD=2.32 AS=2.32 PD=16.58 PS=16.58  ; 1:1, lvt for headroom, 32 um2
+Xp2o c2 p2 p2o_source vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=4 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+Xlimit_d p2d_source i_core vdda vdda sky130_fd_pr__pfet_01v8_lvt W=80 L=8 AD=23.2 AS=23.2 PD=160.58 PS=160.58  ; 5 uA at saturation, off in power-down with i_core
+Xlimit_o p2o_source i_core vdda vdda sky130_fd_pr__pfet_01v8_lvt W=80 L=8 AD=23.2 AS=23.2 PD=160.58 PS=160.58
 Xp2off p2 pd_n vdda vdda sky130_fd_pr__pfet_01v8 W=0.42 L=1 AD=0.122 AS=0.122 PD=1.42 PS=1.42  ; gate to rail in power-down, standard Vt because an lvt switch leaks 0.1 uA at ff 85 C
 
 * CAPACITORS
