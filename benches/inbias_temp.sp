@@ -19,14 +19,15 @@ Vclamp clamp_node 0 2.0
 Viref iref_src iref 0
 
 * LOADS
-* i_inb drives the input-bias mirror's diode, the other outputs drive diodes of their own blocks
+* i_inb drives the input-bias mirror's diode, the other outputs drive diodes of their own blocks,
+* i_dac the DAC's PMOS line
 Vinb inb_load i_inb 0
 Xinb inb_load inb_load vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=8 AD=1.16 AS=1.16 PD=8.58 PS=8.58
 Xcore i_core i_core vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=8 AD=1.16 AS=1.16 PD=8.58 PS=8.58
 Xvc i_vc i_vc vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=8 AD=1.16 AS=1.16 PD=8.58 PS=8.58
 Xauxin i_auxin i_auxin vdda vdda sky130_fd_pr__pfet_01v8_lvt W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
 Xauxout i_auxout i_auxout vdda vdda sky130_fd_pr__pfet_01v8_lvt W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xdac i_dac i_dac 0 0 sky130_fd_pr__nfet_01v8 W=4 L=8 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xdac i_dac i_dac vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=8 AD=1.16 AS=1.16 PD=8.58 PS=8.58
 
 Xbias vdda 0 iref pd pd_n pre pre_n i_dac i_core i_vc i_inb i_auxin i_auxout plf_bias
 

@@ -4,6 +4,7 @@ source [file join [file dirname [file dirname [file normalize [info script]]]] m
 source [file join [file dirname [file dirname [file normalize [info script]]]] measure settling.tcl]
 source [file join [file dirname [file dirname [file normalize [info script]]]] measure noise.tcl]
 source [file join [file dirname [file dirname [file normalize [info script]]]] measure gain.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] measure start.tcl]
 
 namespace eval post {}
 
@@ -28,12 +29,16 @@ proc post::tune {} {
         high_min fc_high_min_khz
         high_max fc_high_max_khz
         high_16k fc_high_16k_khz
+        low_4k fc_low_4k_khz
     } {
         set response [response::read [file tune_$setting.txt]]
         set q [response::q $response]
         lappend lines [vectors::figure $figure [expr {[response::natural_frequency $response] / 1e3}]]
         lappend lines [vectors::figure q_$setting $q]
-        lappend q_pairs $setting $q
+        # Q rows cover the end codes and the 16 kHz code
+        if {$setting ne "low_4k"} {
+            lappend q_pairs $setting $q
+        }
     }
     lassign [extremes::lowest $q_pairs] lowest_setting lowest
     lassign [extremes::highest $q_pairs] highest_setting highest
@@ -133,9 +138,16 @@ proc post::sweep {} {
     return $lines
 }
 
+# BIAS START
+# The deck wakes the filter at 5 us and writes one record and one file of final values for
+# each setting.
+proc post::bias_start {} {
+    return [start::command [folder] 5e-6 low_code0 high_code31]
+}
+
 if {[info exists ::argv0] && [::file normalize $::argv0] eq [::file normalize [info script]]} {
-    if {[llength $::argv] != 1 || [lindex $::argv 0] ni {tune thd noise function sweep}} {
-        puts stderr "usage: tclsh benches/post.tcl tune|thd|noise|function|sweep"
+    if {[llength $::argv] != 1 || [lindex $::argv 0] ni {tune thd noise function sweep bias_start}} {
+        puts stderr "usage: tclsh benches/post.tcl tune|thd|noise|function|sweep|bias_start"
         exit 2
     }
     vectors::main [info script] post::[lindex $::argv 0] {}

@@ -5,63 +5,78 @@
 * W40 L1 top device twenty times stronger, so the output holds within 1% from 0.4 to 1.5 V
 * with no bias line. The reference diode is two such units, 50 nA each at 27 C.
 Xswitch iref pd_n ref vss sky130_fd_pr__nfet_01v8 W=1 L=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58  ; opens iref in power-down
-Xref_0 ref_mid ref vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 AD=2.32 AS=2.32 PD=16.58 PS=16.58  ; unit bottom, 32 um2 for matching
-Xref_top_0 ref ref ref_mid vss sky130_fd_pr__nfet_01v8 W=40 L=1 AD=11.6 AS=11.6 PD=80.58 PS=80.58  ; unit top, 20 times the bottom W/L
-Xref_1 ref_mid ref vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-Xref_top_1 ref ref ref_mid vss sky130_fd_pr__nfet_01v8 W=40 L=1 AD=11.6 AS=11.6 PD=80.58 PS=80.58
+Xref_0 ref_mid ref vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; unit bottom, 32 um2 for matching
+Xref_top_0 ref ref ref_mid vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 AD=5.8 AS=5.8 PD=40.58 PS=40.58  ; unit top, 20 times the bottom W/L
+Xref_1 ref_mid ref vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xref_top_1 ref ref ref_mid vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 AD=5.8 AS=5.8 PD=40.58 PS=40.58
 Xref_off ref pd vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58  ; gate to rail in power-down
 
 * CORE BIAS
-Xcore_0 core ref vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 AD=2.32 AS=2.32 PD=16.58 PS=16.58  ; five units, 250 nA
-Xcore_1 core ref vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-Xcore_2 core ref vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-Xcore_3 core ref vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-Xcore_4 core ref vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-Xcore_top_0 i_core ref core vss sky130_fd_pr__nfet_01v8 W=40 L=1 AD=11.6 AS=11.6 PD=80.58 PS=80.58
-Xcore_top_1 i_core ref core vss sky130_fd_pr__nfet_01v8 W=40 L=1 AD=11.6 AS=11.6 PD=80.58 PS=80.58
-Xcore_top_2 i_core ref core vss sky130_fd_pr__nfet_01v8 W=40 L=1 AD=11.6 AS=11.6 PD=80.58 PS=80.58
-Xcore_top_3 i_core ref core vss sky130_fd_pr__nfet_01v8 W=40 L=1 AD=11.6 AS=11.6 PD=80.58 PS=80.58
-Xcore_top_4 i_core ref core vss sky130_fd_pr__nfet_01v8 W=40 L=1 AD=11.6 AS=11.6 PD=80.58 PS=80.58
+Xcore_0 core ref vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; five units, 250 nA
+Xcore_1 core ref vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xcore_2 core ref vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xcore_3 core ref vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xcore_4 core ref vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xcore_top_0 i_core ref core vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 AD=5.8 AS=5.8 PD=40.58 PS=40.58
+Xcore_top_1 i_core ref core vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 AD=5.8 AS=5.8 PD=40.58 PS=40.58
+Xcore_top_2 i_core ref core vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 AD=5.8 AS=5.8 PD=40.58 PS=40.58
+Xcore_top_3 i_core ref core vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 AD=5.8 AS=5.8 PD=40.58 PS=40.58
+Xcore_top_4 i_core ref core vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 AD=5.8 AS=5.8 PD=40.58 PS=40.58
 
 * V_C BIAS
-Xvc_0 vc ref vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 AD=2.32 AS=2.32 PD=16.58 PS=16.58  ; five units, 250 nA
-Xvc_1 vc ref vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-Xvc_2 vc ref vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-Xvc_3 vc ref vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-Xvc_4 vc ref vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-Xvc_top_0 i_vc ref vc vss sky130_fd_pr__nfet_01v8 W=40 L=1 AD=11.6 AS=11.6 PD=80.58 PS=80.58
-Xvc_top_1 i_vc ref vc vss sky130_fd_pr__nfet_01v8 W=40 L=1 AD=11.6 AS=11.6 PD=80.58 PS=80.58
-Xvc_top_2 i_vc ref vc vss sky130_fd_pr__nfet_01v8 W=40 L=1 AD=11.6 AS=11.6 PD=80.58 PS=80.58
-Xvc_top_3 i_vc ref vc vss sky130_fd_pr__nfet_01v8 W=40 L=1 AD=11.6 AS=11.6 PD=80.58 PS=80.58
-Xvc_top_4 i_vc ref vc vss sky130_fd_pr__nfet_01v8 W=40 L=1 AD=11.6 AS=11.6 PD=80.58 PS=80.58
+Xvc_0 vc ref vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; five units, 250 nA
+Xvc_1 vc ref vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xvc_2 vc ref vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xvc_3 vc ref vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xvc_4 vc ref vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xvc_top_0 i_vc ref vc vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 AD=5.8 AS=5.8 PD=40.58 PS=40.58
+Xvc_top_1 i_vc ref vc vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 AD=5.8 AS=5.8 PD=40.58 PS=40.58
+Xvc_top_2 i_vc ref vc vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 AD=5.8 AS=5.8 PD=40.58 PS=40.58
+Xvc_top_3 i_vc ref vc vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 AD=5.8 AS=5.8 PD=40.58 PS=40.58
+Xvc_top_4 i_vc ref vc vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 AD=5.8 AS=5.8 PD=40.58 PS=40.58
+
+* DAC LINE
+* Eight units sink 400 nA from the DAC's PMOS line, a fixed current at every code.
+Xdac_0 dac ref vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; eight units, 400 nA
+Xdac_1 dac ref vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xdac_2 dac ref vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xdac_3 dac ref vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xdac_4 dac ref vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xdac_5 dac ref vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xdac_6 dac ref vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xdac_7 dac ref vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xdac_top_0 i_dac ref dac vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 AD=5.8 AS=5.8 PD=40.58 PS=40.58
+Xdac_top_1 i_dac ref dac vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 AD=5.8 AS=5.8 PD=40.58 PS=40.58
+Xdac_top_2 i_dac ref dac vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 AD=5.8 AS=5.8 PD=40.58 PS=40.58
+Xdac_top_3 i_dac ref dac vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 AD=5.8 AS=5.8 PD=40.58 PS=40.58
+Xdac_top_4 i_dac ref dac vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 AD=5.8 AS=5.8 PD=40.58 PS=40.58
+Xdac_top_5 i_dac ref dac vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 AD=5.8 AS=5.8 PD=40.58 PS=40.58
+Xdac_top_6 i_dac ref dac vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 AD=5.8 AS=5.8 PD=40.58 PS=40.58
+Xdac_top_7 i_dac ref dac vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 AD=5.8 AS=5.8 PD=40.58 PS=40.58
 
 * CASCODE BIAS OF THE INPUT-BIAS MIRROR
-Xauxin_0 auxin ref vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 AD=2.32 AS=2.32 PD=16.58 PS=16.58  ; two units, 100 nA
-Xauxin_1 auxin ref vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-Xauxin_top_0 i_auxin ref auxin vss sky130_fd_pr__nfet_01v8 W=40 L=1 AD=11.6 AS=11.6 PD=80.58 PS=80.58
-Xauxin_top_1 i_auxin ref auxin vss sky130_fd_pr__nfet_01v8 W=40 L=1 AD=11.6 AS=11.6 PD=80.58 PS=80.58
+Xauxin_0 auxin ref vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; two units, 100 nA
+Xauxin_1 auxin ref vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xauxin_top_0 i_auxin ref auxin vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 AD=5.8 AS=5.8 PD=40.58 PS=40.58
+Xauxin_top_1 i_auxin ref auxin vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 AD=5.8 AS=5.8 PD=40.58 PS=40.58
 
 * CASCODE BIAS OF THE OUTPUT MIRROR
-Xauxout_0 auxout ref vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 AD=2.32 AS=2.32 PD=16.58 PS=16.58  ; two units, 100 nA
-Xauxout_1 auxout ref vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-Xauxout_top_0 i_auxout ref auxout vss sky130_fd_pr__nfet_01v8 W=40 L=1 AD=11.6 AS=11.6 PD=80.58 PS=80.58
-Xauxout_top_1 i_auxout ref auxout vss sky130_fd_pr__nfet_01v8 W=40 L=1 AD=11.6 AS=11.6 PD=80.58 PS=80.58
+Xauxout_0 auxout ref vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; two units, 100 nA
+Xauxout_1 auxout ref vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xauxout_top_0 i_auxout ref auxout vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 AD=5.8 AS=5.8 PD=40.58 PS=40.58
+Xauxout_top_1 i_auxout ref auxout vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 AD=5.8 AS=5.8 PD=40.58 PS=40.58
 
 * PMOS MIRROR
-* Two units pull 100 nA from a self-cascode PMOS diode, which sources the DAC reference
-* and the current of the V_GS stack.
-Xleg_0 leg ref vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 AD=2.32 AS=2.32 PD=16.58 PS=16.58  ; two units, 100 nA
-Xleg_1 leg ref vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-Xleg_top_0 pmirror ref leg vss sky130_fd_pr__nfet_01v8 W=40 L=1 AD=11.6 AS=11.6 PD=80.58 PS=80.58
-Xleg_top_1 pmirror ref leg vss sky130_fd_pr__nfet_01v8 W=40 L=1 AD=11.6 AS=11.6 PD=80.58 PS=80.58
+* Two units pull 100 nA from a self-cascode PMOS diode, which sources the current of the
+* V_GS stack.
+Xleg_0 leg ref vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; two units, 100 nA
+Xleg_1 leg ref vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xleg_top_0 pmirror ref leg vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 AD=5.8 AS=5.8 PD=40.58 PS=40.58
+Xleg_top_1 pmirror ref leg vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 AD=5.8 AS=5.8 PD=40.58 PS=40.58
 Xpdiode_0 pdiode_mid pmirror vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=16 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; PMOS unit bottom, long for low output conductance
 Xpdiode_top_0 pmirror pmirror pdiode_mid vdda sky130_fd_pr__pfet_01v8_lvt W=40 L=1 AD=11.6 AS=11.6 PD=80.58 PS=80.58  ; PMOS unit top, 160 times the bottom W/L
 Xpdiode_1 pdiode_mid pmirror vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=16 AD=1.16 AS=1.16 PD=8.58 PS=8.58
 Xpdiode_top_1 pmirror pmirror pdiode_mid vdda sky130_fd_pr__pfet_01v8_lvt W=40 L=1 AD=11.6 AS=11.6 PD=80.58 PS=80.58
-Xdac_0 dac_mid pmirror vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=16 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; two units, 100 nA to the DAC
-Xdac_top_0 i_dac pmirror dac_mid vdda sky130_fd_pr__pfet_01v8_lvt W=40 L=1 AD=11.6 AS=11.6 PD=80.58 PS=80.58
-Xdac_1 dac_mid pmirror vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=16 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xdac_top_1 i_dac pmirror dac_mid vdda sky130_fd_pr__pfet_01v8_lvt W=40 L=1 AD=11.6 AS=11.6 PD=80.58 PS=80.58
 Xstack stack_mid pmirror vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=16 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; one unit, 50 nA into the stack
 Xstack_top stack pmirror stack_mid vdda sky130_fd_pr__pfet_01v8_lvt W=40 L=1 AD=11.6 AS=11.6 PD=80.58 PS=80.58
 Xpmirror_off pmirror pd_n vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58  ; standard Vt, an lvt switch leaks 0.1 uA at ff_hot
@@ -72,45 +87,28 @@ Xpmirror_off pmirror pd_n vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS
 * sees a small, steeply falling voltage. Its CTAT current adds to a PTAT share of the
 * reference, 88 nA and 308 nA at 27 C. The resistor's 15% corner spread acts on the CTAT
 * share alone and sets the error at the crossed corners.
-Xstack_low stack_low stack_low vss vss sky130_fd_pr__nfet_01v8 W=40 L=2 AD=11.6 AS=11.6 PD=80.58 PS=80.58  ; wide, weak inversion for a steep V_GS
-Xstack_high stack stack stack_low vss sky130_fd_pr__nfet_01v8 W=40 L=2 AD=11.6 AS=11.6 PD=80.58 PS=80.58  ; same as the lower diode
+Xstack_low stack_low stack_low vss vss sky130_fd_pr__nfet_01v8 W=10 L=2 AD=2.9 AS=2.9 PD=20.58 PS=20.58  ; weak inversion for a steep V_GS, small for a fast start
+Xstack_high stack stack stack_low vss sky130_fd_pr__nfet_01v8 W=10 L=2 AD=2.9 AS=2.9 PD=20.58 PS=20.58  ; same as the lower diode
 Xfollower i_inb stack ctat vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 AD=0.145 AS=0.145 PD=1.58 PS=1.58  ; narrow and long, 0.3 V above the upper diode
-Xres_0 ctat r1 vss sky130_fd_pr__res_high_po_0p35 L=245  ; 4 legs, 0.92 MOhm in all, res_high_po for its modelled TC
-Xres_1 r1 r2 vss sky130_fd_pr__res_high_po_0p35 L=245
-Xres_2 r2 r3 vss sky130_fd_pr__res_high_po_0p35 L=245
-Xres_3 r3 vss vss sky130_fd_pr__res_high_po_0p35 L=245
+Xres_0 ctat r1 vss sky130_fd_pr__res_high_po_0p35 L=292  ; 4 legs, 0.92 MOhm in all, res_high_po for its modelled TC
+Xres_1 r1 r2 vss sky130_fd_pr__res_high_po_0p35 L=292
+Xres_2 r2 r3 vss sky130_fd_pr__res_high_po_0p35 L=292
+Xres_3 r3 vss vss sky130_fd_pr__res_high_po_0p35 L=292
 Xstack_off stack pd vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58  ; gate to rail in power-down
 
 * PTAT SHARE
-Xinb_0 inb ref vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 AD=2.32 AS=2.32 PD=16.58 PS=16.58  ; PTAT share, 6 units
-Xinb_1 inb ref vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-Xinb_2 inb ref vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-Xinb_3 inb ref vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-Xinb_4 inb ref vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-Xinb_5 inb ref vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-Xinb_top_0 i_inb ref inb vss sky130_fd_pr__nfet_01v8 W=40 L=1 AD=11.6 AS=11.6 PD=80.58 PS=80.58
-Xinb_top_1 i_inb ref inb vss sky130_fd_pr__nfet_01v8 W=40 L=1 AD=11.6 AS=11.6 PD=80.58 PS=80.58
-Xinb_top_2 i_inb ref inb vss sky130_fd_pr__nfet_01v8 W=40 L=1 AD=11.6 AS=11.6 PD=80.58 PS=80.58
-Xinb_top_3 i_inb ref inb vss sky130_fd_pr__nfet_01v8 W=40 L=1 AD=11.6 AS=11.6 PD=80.58 PS=80.58
-Xinb_top_4 i_inb ref inb vss sky130_fd_pr__nfet_01v8 W=40 L=1 AD=11.6 AS=11.6 PD=80.58 PS=80.58
-Xinb_top_5 i_inb ref inb vss sky130_fd_pr__nfet_01v8 W=40 L=1 AD=11.6 AS=11.6 PD=80.58 PS=80.58
-Xinb_trim inb ref vss vss sky130_fd_pr__nfet_01v8 W=3.5 L=4 AD=1.015 AS=1.015 PD=7.58 PS=7.58  ; fraction of a unit, centres the bias at 400 nA
-Xinb_trim_top i_inb ref inb vss sky130_fd_pr__nfet_01v8 W=17.5 L=1 AD=5.075 AS=5.075 PD=35.58 PS=35.58
-
-* PRESET
-* Each preset capacitor couples its diode node to a local copy of pd. Both plates sit at
-* the same rail in power-down, so nothing leaks, and the step of the local line at wake
-* moves the node most of the way to its working level at once. The diode then settles the
-* last part in a few microseconds instead of slewing the whole swing on its own current.
-* The ports pre and pre_n are unused here, because the sequencer lowers pd on the same
-* clock edge that raises pre.
-Xkick_up_p kick_up pd vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58  ; local inverter, keeps the pd line free of the kick load
-Xkick_up_n kick_up pd vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 AD=0.145 AS=0.145 PD=1.58 PS=1.58
-Xkick_down_p kick_down pd_n vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58  ; local inverter, keeps the pd line free of the kick load
-Xkick_down_n kick_down pd_n vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 AD=0.145 AS=0.145 PD=1.58 PS=1.58
-Xpreset_ref ref kick_up sky130_fd_pr__cap_mim_m3_1 W=32 L=32  ; 2 pF against the reference gates
-Xpreset_pmirror pmirror kick_down sky130_fd_pr__cap_mim_m3_1 W=16 L=16  ; 0.5 pF against the PMOS mirror gates
-Xpreset_stack stack kick_up sky130_fd_pr__cap_mim_m3_1 W=12 L=12  ; 0.3 pF against the stack gates
+Xinb_0 inb ref vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; PTAT share, 6 units
+Xinb_1 inb ref vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xinb_2 inb ref vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xinb_3 inb ref vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xinb_4 inb ref vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xinb_top_0 i_inb ref inb vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 AD=5.8 AS=5.8 PD=40.58 PS=40.58
+Xinb_top_1 i_inb ref inb vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 AD=5.8 AS=5.8 PD=40.58 PS=40.58
+Xinb_top_2 i_inb ref inb vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 AD=5.8 AS=5.8 PD=40.58 PS=40.58
+Xinb_top_3 i_inb ref inb vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 AD=5.8 AS=5.8 PD=40.58 PS=40.58
+Xinb_top_4 i_inb ref inb vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 AD=5.8 AS=5.8 PD=40.58 PS=40.58
+Xinb_trim inb ref vss vss sky130_fd_pr__nfet_01v8 W=2.3 L=2 AD=0.667 AS=0.667 PD=5.18 PS=5.18  ; fraction of a unit, centres the bias at 400 nA
+Xinb_trim_top i_inb ref inb vss sky130_fd_pr__nfet_01v8 W=11.5 L=0.5 AD=3.335 AS=3.335 PD=23.58 PS=23.58
 
 * WIRE LOADS
 Cw_ref ref vss 10f
@@ -119,6 +117,5 @@ Cw_stack stack vss 5f
 Cw_stack_low stack_low vss 2f
 Cw_ctat ctat vss 20f
 Cw_leg leg vss 2f
-Cw_kick_up kick_up vss 5f
-Cw_kick_down kick_down vss 5f
+Cw_dac dac vss 2f
 .ends plf_bias

@@ -1,7 +1,9 @@
-.subckt plf_dac vdda vss pd pd_n pre pre_n code0 code1 code2 code3 code4 range i_dac i_r i_a i_b i_q
+.subckt plf_dac vdda vss pd pd_n pre pre_n code0 code1 code2 code3 code4 range line i_r i_a i_b
++ code0_n code1_n code2_n code3_n code4_n
 
 * CODE INVERTERS
-* Static CMOS with long channels, so they leak only picoamperes at ff_hot.
+* Static CMOS with long channels, so they leak only picoamperes at ff_hot. The inverted bits
+* also drive the switches of plf_iq.
 Xcode0_p code0_n code0 vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 Xcode0_n code0_n code0 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 AD=0.145 AS=0.145 PD=1.58 PS=1.58
 Xcode1_p code1_n code1 vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
@@ -16,220 +18,260 @@ Xrange_p range_n range vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.
 Xrange_n range_n range vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 AD=0.145 AS=0.145 PD=1.58 PS=1.58
 
 * REFERENCE DIODE
-* Every unit is a W2 L8 bottom device under a shared top device with 20 times its W/L
-* per unit. The self-cascode holds the unit current within 1% over its drain range, so the
-* reference diode and the units agree without a bias line.
-* RATIO SET: the 15 reference units below against one unit per LSB set I_LSB to
-* i_dac/15, 6.4 nA from 96 nA delivered. Add or remove units here to move I_LSB by 7% a unit.
-* The ratio is above the ideal 5.85 nA because the core's source slope factor lowers fc.
-Xref_0 ref_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58  ; unit, long for low output conductance
-Xref_1 ref_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xref_2 ref_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xref_3 ref_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xref_4 ref_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xref_5 ref_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xref_6 ref_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xref_7 ref_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xref_8 ref_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xref_9 ref_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xref_10 ref_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xref_11 ref_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xref_12 ref_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xref_13 ref_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xref_14 ref_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xref_top i_dac i_dac ref_mid vss sky130_fd_pr__nfet_01v8 W=75 L=1 AD=21.75 AS=21.75 PD=150.58 PS=150.58
-Xref_off i_dac pd vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58  ; gate to rail in power-down
+* Every copy of I and I_Q is a steering array on this one line, and the line carries a fixed
+* 400 nA from plf_bias at every code and in both ranges. No gate line therefore carries I
+* itself, and the line starts at the same pace at every setting. Every unit is a W0.42 L20
+* bottom, the same as the copies' units, so the narrow-width shift of the threshold cancels
+* at every corner, under a self-cascode top with 20 times the W/L of its units.
+* RATIO SET: 50 units in the high range set I_LSB to 400/50 = 8 nA.
+Xref_0 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42  ; unit, 50 in all
+Xref_1 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_2 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_3 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_4 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_5 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_6 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_7 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_8 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_9 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_10 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_11 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_12 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_13 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_14 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_15 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_16 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_17 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_18 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_19 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_20 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_21 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_22 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_23 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_24 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_25 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_26 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_27 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_28 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_29 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_30 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_31 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_32 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_33 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_34 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_35 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_36 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_37 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_38 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_39 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_40 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_41 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_42 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_43 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_44 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_45 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_46 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_47 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_48 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_49 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_top line line ref_mid vdda sky130_fd_pr__pfet_01v8_lvt W=21 L=1 AD=6.09 AS=6.09 PD=42.58 PS=42.58  ; self-cascode top of the 50
+Xline_off line pd_n vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58  ; standard Vt, an lvt switch leaks 0.1 uA at ff_hot
 
 * LOW RANGE
-* 45 more units join the reference diode, so I_LSB falls by four.
-Xlow_0 low_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xlow_1 low_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xlow_2 low_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xlow_3 low_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xlow_4 low_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xlow_5 low_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xlow_6 low_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xlow_7 low_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xlow_8 low_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xlow_9 low_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xlow_10 low_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xlow_11 low_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xlow_12 low_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xlow_13 low_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xlow_14 low_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xlow_15 low_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xlow_16 low_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xlow_17 low_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xlow_18 low_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xlow_19 low_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xlow_20 low_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xlow_21 low_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xlow_22 low_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xlow_23 low_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xlow_24 low_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xlow_25 low_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xlow_26 low_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xlow_27 low_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xlow_28 low_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xlow_29 low_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xlow_30 low_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xlow_31 low_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xlow_32 low_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xlow_33 low_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xlow_34 low_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xlow_35 low_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xlow_36 low_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xlow_37 low_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xlow_38 low_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xlow_39 low_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xlow_40 low_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xlow_41 low_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xlow_42 low_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xlow_43 low_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xlow_44 low_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xlow_top low_drain i_dac low_mid vss sky130_fd_pr__nfet_01v8 W=225 L=1 AD=65.25 AS=65.25 PD=450.58 PS=450.58
-Xlow_switch i_dac range_n low_drain vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 AD=0.58 AS=0.58 PD=4.58 PS=4.58  ; closed in the low range
+* 144 more unit widths join the diode, so I_LSB falls by 3.9. They are W0.42 L5 units, four
+* unit widths each in a quarter of the gate area, so the line keeps its pace in the low
+* range. Their gates go to vdda in the high range.
+Xlow_0 low_mid low_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42  ; four unit widths at a quarter of the length, 36 in all
+Xlow_1 low_mid low_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xlow_2 low_mid low_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xlow_3 low_mid low_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xlow_4 low_mid low_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xlow_5 low_mid low_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xlow_6 low_mid low_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xlow_7 low_mid low_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xlow_8 low_mid low_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xlow_9 low_mid low_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xlow_10 low_mid low_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xlow_11 low_mid low_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xlow_12 low_mid low_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xlow_13 low_mid low_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xlow_14 low_mid low_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xlow_15 low_mid low_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xlow_16 low_mid low_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xlow_17 low_mid low_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xlow_18 low_mid low_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xlow_19 low_mid low_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xlow_20 low_mid low_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xlow_21 low_mid low_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xlow_22 low_mid low_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xlow_23 low_mid low_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xlow_24 low_mid low_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xlow_25 low_mid low_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xlow_26 low_mid low_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xlow_27 low_mid low_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xlow_28 low_mid low_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xlow_29 low_mid low_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xlow_30 low_mid low_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xlow_31 low_mid low_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xlow_32 low_mid low_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xlow_33 low_mid low_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xlow_34 low_mid low_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xlow_35 low_mid low_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xlow_top line low_gate low_mid vdda sky130_fd_pr__pfet_01v8_lvt W=60.5 L=1 AD=17.55 AS=17.55 PD=121.6 PS=121.6
+Xlow_join_p low_gate range line vdda sky130_fd_pr__pfet_01v8 W=4 L=0.5 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; joins the gates in the low range, wide for 12 pF at ss_cold
+Xlow_join_n low_gate range_n line vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xlow_park low_gate range_n vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58  ; parks them in the high range
 
-* UNIT ARRAY
-* Off units steer into the dump diode, which sits near the sum node, so every unit keeps
-* its current and no switch turns a unit's gate off.
-Xbase_0 base_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58  ; 5 units
-Xbase_1 base_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xbase_2 base_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xbase_3 base_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xbase_4 base_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xbase_top base_drain i_dac base_mid vss sky130_fd_pr__nfet_01v8 W=25 L=1 AD=7.25 AS=7.25 PD=50.58 PS=50.58
-Xbase_on sum pd_n base_drain vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58  ; always on, matches the bit switches
+* COPIES OF I
+* One steering array for each copy, N0 = 3 base units and the five bits, so a copy's
+* current changes with the code while its gate line does not. Each group is its units under
+* one self-cascode top, with a switch in its drain. An off group's drain floats to vdda and
+* passes no current, so the line's load and the other groups stay as they are.
+Xcopy_r_base_0 copy_r_base_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42  ; unit W0.42 L20, N0 = 3 units on while awake
+Xcopy_r_base_1 copy_r_base_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_r_base_2 copy_r_base_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_r_base_top copy_r_base_drain line copy_r_base_mid vdda sky130_fd_pr__pfet_01v8_lvt W=1.26 L=1 AD=0.3654 AS=0.3654 PD=3.1 PS=3.1  ; self-cascode top, 20 times the units' W/L
+Xcopy_r_base_on i_r pd copy_r_base_drain vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58  ; switch in the drain, gate at pd
+Xcopy_r_bit0_0 copy_r_bit0_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42  ; 1 unit
+Xcopy_r_bit0_top copy_r_bit0_drain line copy_r_bit0_mid vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_r_bit0_on i_r code0_n copy_r_bit0_drain vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+Xcopy_r_bit1_0 copy_r_bit1_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42  ; 2 units
+Xcopy_r_bit1_1 copy_r_bit1_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_r_bit1_top copy_r_bit1_drain line copy_r_bit1_mid vdda sky130_fd_pr__pfet_01v8_lvt W=0.84 L=1 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
+Xcopy_r_bit1_on i_r code1_n copy_r_bit1_drain vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+Xcopy_r_bit2_0 copy_r_bit2_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42  ; 4 units
+Xcopy_r_bit2_1 copy_r_bit2_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_r_bit2_2 copy_r_bit2_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_r_bit2_3 copy_r_bit2_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_r_bit2_top copy_r_bit2_drain line copy_r_bit2_mid vdda sky130_fd_pr__pfet_01v8_lvt W=1.68 L=1 AD=0.4872 AS=0.4872 PD=3.94 PS=3.94
+Xcopy_r_bit2_on i_r code2_n copy_r_bit2_drain vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+Xcopy_r_bit3_0 copy_r_bit3_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42  ; 8 units
+Xcopy_r_bit3_1 copy_r_bit3_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_r_bit3_2 copy_r_bit3_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_r_bit3_3 copy_r_bit3_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_r_bit3_4 copy_r_bit3_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_r_bit3_5 copy_r_bit3_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_r_bit3_6 copy_r_bit3_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_r_bit3_7 copy_r_bit3_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_r_bit3_top copy_r_bit3_drain line copy_r_bit3_mid vdda sky130_fd_pr__pfet_01v8_lvt W=3.36 L=1 AD=0.9744 AS=0.9744 PD=7.3 PS=7.3
+Xcopy_r_bit3_on i_r code3_n copy_r_bit3_drain vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+Xcopy_r_bit4_0 copy_r_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42  ; 16 units
+Xcopy_r_bit4_1 copy_r_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_r_bit4_2 copy_r_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_r_bit4_3 copy_r_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_r_bit4_4 copy_r_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_r_bit4_5 copy_r_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_r_bit4_6 copy_r_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_r_bit4_7 copy_r_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_r_bit4_8 copy_r_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_r_bit4_9 copy_r_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_r_bit4_10 copy_r_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_r_bit4_11 copy_r_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_r_bit4_12 copy_r_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_r_bit4_13 copy_r_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_r_bit4_14 copy_r_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_r_bit4_15 copy_r_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_r_bit4_top copy_r_bit4_drain line copy_r_bit4_mid vdda sky130_fd_pr__pfet_01v8_lvt W=6.72 L=1 AD=1.9488 AS=1.9488 PD=14.02 PS=14.02
+Xcopy_r_bit4_on i_r code4_n copy_r_bit4_drain vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 
-Xbit0_0 bit0_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58  ; 1 unit
-Xbit0_top bit0_drain i_dac bit0_mid vss sky130_fd_pr__nfet_01v8 W=5 L=1 AD=1.45 AS=1.45 PD=10.58 PS=10.58
-Xbit0_on sum code0 bit0_drain vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58  ; steering switch, gate at vdda when on
-Xbit0_dump dump code0_n bit0_drain vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+Xcopy_a_base_0 copy_a_base_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_a_base_1 copy_a_base_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_a_base_2 copy_a_base_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_a_base_top copy_a_base_drain line copy_a_base_mid vdda sky130_fd_pr__pfet_01v8_lvt W=1.26 L=1 AD=0.3654 AS=0.3654 PD=3.1 PS=3.1
+Xcopy_a_base_on i_a pd copy_a_base_drain vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+Xcopy_a_bit0_0 copy_a_bit0_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_a_bit0_top copy_a_bit0_drain line copy_a_bit0_mid vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_a_bit0_on i_a code0_n copy_a_bit0_drain vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+Xcopy_a_bit1_0 copy_a_bit1_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_a_bit1_1 copy_a_bit1_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_a_bit1_top copy_a_bit1_drain line copy_a_bit1_mid vdda sky130_fd_pr__pfet_01v8_lvt W=0.84 L=1 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
+Xcopy_a_bit1_on i_a code1_n copy_a_bit1_drain vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+Xcopy_a_bit2_0 copy_a_bit2_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_a_bit2_1 copy_a_bit2_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_a_bit2_2 copy_a_bit2_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_a_bit2_3 copy_a_bit2_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_a_bit2_top copy_a_bit2_drain line copy_a_bit2_mid vdda sky130_fd_pr__pfet_01v8_lvt W=1.68 L=1 AD=0.4872 AS=0.4872 PD=3.94 PS=3.94
+Xcopy_a_bit2_on i_a code2_n copy_a_bit2_drain vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+Xcopy_a_bit3_0 copy_a_bit3_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_a_bit3_1 copy_a_bit3_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_a_bit3_2 copy_a_bit3_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_a_bit3_3 copy_a_bit3_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_a_bit3_4 copy_a_bit3_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_a_bit3_5 copy_a_bit3_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_a_bit3_6 copy_a_bit3_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_a_bit3_7 copy_a_bit3_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_a_bit3_top copy_a_bit3_drain line copy_a_bit3_mid vdda sky130_fd_pr__pfet_01v8_lvt W=3.36 L=1 AD=0.9744 AS=0.9744 PD=7.3 PS=7.3
+Xcopy_a_bit3_on i_a code3_n copy_a_bit3_drain vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+Xcopy_a_bit4_0 copy_a_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_a_bit4_1 copy_a_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_a_bit4_2 copy_a_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_a_bit4_3 copy_a_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_a_bit4_4 copy_a_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_a_bit4_5 copy_a_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_a_bit4_6 copy_a_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_a_bit4_7 copy_a_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_a_bit4_8 copy_a_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_a_bit4_9 copy_a_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_a_bit4_10 copy_a_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_a_bit4_11 copy_a_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_a_bit4_12 copy_a_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_a_bit4_13 copy_a_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_a_bit4_14 copy_a_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_a_bit4_15 copy_a_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_a_bit4_top copy_a_bit4_drain line copy_a_bit4_mid vdda sky130_fd_pr__pfet_01v8_lvt W=6.72 L=1 AD=1.9488 AS=1.9488 PD=14.02 PS=14.02
+Xcopy_a_bit4_on i_a code4_n copy_a_bit4_drain vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 
-Xbit1_0 bit1_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58  ; 2 units
-Xbit1_1 bit1_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xbit1_top bit1_drain i_dac bit1_mid vss sky130_fd_pr__nfet_01v8 W=10 L=1 AD=2.9 AS=2.9 PD=20.58 PS=20.58
-Xbit1_on sum code1 bit1_drain vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
-Xbit1_dump dump code1_n bit1_drain vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
-
-Xbit2_0 bit2_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58  ; 4 units
-Xbit2_1 bit2_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xbit2_2 bit2_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xbit2_3 bit2_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xbit2_top bit2_drain i_dac bit2_mid vss sky130_fd_pr__nfet_01v8 W=20 L=1 AD=5.8 AS=5.8 PD=40.58 PS=40.58
-Xbit2_on sum code2 bit2_drain vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
-Xbit2_dump dump code2_n bit2_drain vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
-
-Xbit3_0 bit3_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58  ; 8 units
-Xbit3_1 bit3_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xbit3_2 bit3_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xbit3_3 bit3_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xbit3_4 bit3_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xbit3_5 bit3_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xbit3_6 bit3_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xbit3_7 bit3_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xbit3_top bit3_drain i_dac bit3_mid vss sky130_fd_pr__nfet_01v8 W=40 L=1 AD=11.6 AS=11.6 PD=80.58 PS=80.58
-Xbit3_on sum code3 bit3_drain vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
-Xbit3_dump dump code3_n bit3_drain vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
-
-Xbit4_0 bit4_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58  ; 16 units
-Xbit4_1 bit4_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xbit4_2 bit4_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xbit4_3 bit4_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xbit4_4 bit4_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xbit4_5 bit4_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xbit4_6 bit4_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xbit4_7 bit4_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xbit4_8 bit4_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xbit4_9 bit4_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xbit4_10 bit4_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xbit4_11 bit4_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xbit4_12 bit4_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xbit4_13 bit4_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xbit4_14 bit4_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xbit4_15 bit4_mid i_dac vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xbit4_top bit4_drain i_dac bit4_mid vss sky130_fd_pr__nfet_01v8 W=80 L=1 AD=23.2 AS=23.2 PD=160.58 PS=160.58
-Xbit4_on sum code4 bit4_drain vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
-Xbit4_dump dump code4_n bit4_drain vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
-
-* DUMP
-Xdump dump dump vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; same W/L as the sum diode, so dump sits near sum
-Xdump_off dump pd_n vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58  ; standard Vt, an lvt switch leaks 0.1 uA at ff_hot
-
-* OUTPUT COPIES
-* The sum diode and each copy are 4 in series by 2 in parallel of W4 L20 lvt,
-* 640 um2 a copy, under a self-cascode top device. Q rests on the copies' ratios.
-Xsum_0_0 sum_0_0 sum vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; long lvt, near strong inversion at the top code
-Xsum_0_1 sum_0_1 sum sum_0_0 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xsum_0_2 sum_0_2 sum sum_0_1 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xsum_0_3 sum_mid sum sum_0_2 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xsum_1_0 sum_1_0 sum vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xsum_1_1 sum_1_1 sum sum_1_0 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xsum_1_2 sum_1_2 sum sum_1_1 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xsum_1_3 sum_mid sum sum_1_2 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xsum_top sum sum sum_mid vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58  ; self-cascode top, 80 times the string W/L
-
-Xcopy_r_0_0 copy_r_0_0 sum vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; long lvt, near strong inversion at the top code
-Xcopy_r_0_1 copy_r_0_1 sum copy_r_0_0 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xcopy_r_0_2 copy_r_0_2 sum copy_r_0_1 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xcopy_r_0_3 copy_r_mid sum copy_r_0_2 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xcopy_r_1_0 copy_r_1_0 sum vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xcopy_r_1_1 copy_r_1_1 sum copy_r_1_0 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xcopy_r_1_2 copy_r_1_2 sum copy_r_1_1 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xcopy_r_1_3 copy_r_mid sum copy_r_1_2 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xcopy_r_top i_r sum copy_r_mid vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58  ; self-cascode top, 80 times the string W/L
-
-Xcopy_a_0_0 copy_a_0_0 sum vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; long lvt, near strong inversion at the top code
-Xcopy_a_0_1 copy_a_0_1 sum copy_a_0_0 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xcopy_a_0_2 copy_a_0_2 sum copy_a_0_1 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xcopy_a_0_3 copy_a_mid sum copy_a_0_2 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xcopy_a_1_0 copy_a_1_0 sum vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xcopy_a_1_1 copy_a_1_1 sum copy_a_1_0 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xcopy_a_1_2 copy_a_1_2 sum copy_a_1_1 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xcopy_a_1_3 copy_a_mid sum copy_a_1_2 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xcopy_a_top i_a sum copy_a_mid vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58  ; self-cascode top, 80 times the string W/L
-
-Xcopy_b_0_0 copy_b_0_0 sum vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; long lvt, near strong inversion at the top code
-Xcopy_b_0_1 copy_b_0_1 sum copy_b_0_0 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xcopy_b_0_2 copy_b_0_2 sum copy_b_0_1 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xcopy_b_0_3 copy_b_mid sum copy_b_0_2 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xcopy_b_1_0 copy_b_1_0 sum vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xcopy_b_1_1 copy_b_1_1 sum copy_b_1_0 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xcopy_b_1_2 copy_b_1_2 sum copy_b_1_1 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xcopy_b_1_3 copy_b_mid sum copy_b_1_2 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xcopy_b_top i_b sum copy_b_mid vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58  ; self-cascode top, 80 times the string W/L
-
-Xcopy_q_0_0 copy_q_0_0 sum vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; long lvt, near strong inversion at the top code
-Xcopy_q_0_1 copy_q_0_1 sum copy_q_0_0 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xcopy_q_0_2 copy_q_0_2 sum copy_q_0_1 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xcopy_q_0_3 copy_q_mid sum copy_q_0_2 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xcopy_q_1_0 copy_q_1_0 sum vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xcopy_q_1_1 copy_q_1_1 sum copy_q_1_0 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xcopy_q_1_2 copy_q_1_2 sum copy_q_1_1 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xcopy_q_1_3 copy_q_mid sum copy_q_1_2 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xcopy_q_top i_q sum copy_q_mid vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58  ; self-cascode top, 80 times the string W/L
-
-Xsum_off sum pd_n vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58  ; gate to rail in power-down
-
-* PRESET
-* Each preset capacitor couples its diode node to a local copy of pd. Both plates sit at
-* the same rail in power-down, so nothing leaks, and the step of the local line at wake
-* moves the node most of the way to its working level at once. The diode then settles the
-* last part in a few microseconds instead of slewing the whole swing on its own current.
-* The ports pre and pre_n are unused here, because the sequencer lowers pd on the same
-* clock edge that raises pre.
-Xkick_up_p kick_up pd vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58  ; local inverter, keeps the pd line free of the kick load
-Xkick_up_n kick_up pd vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 AD=0.145 AS=0.145 PD=1.58 PS=1.58
-Xkick_down_p kick_down pd_n vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58  ; local inverter, keeps the pd line free of the kick load
-Xkick_down_n kick_down pd_n vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 AD=0.145 AS=0.145 PD=1.58 PS=1.58
-Xpreset_ref i_dac kick_up sky130_fd_pr__cap_mim_m3_1 W=32 L=32  ; 2 pF against the unit gates
-Xpreset_sum sum kick_down sky130_fd_pr__cap_mim_m3_1 W=40 L=40  ; 3.2 pF against the copy gates
+Xcopy_b_base_0 copy_b_base_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_b_base_1 copy_b_base_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_b_base_2 copy_b_base_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_b_base_top copy_b_base_drain line copy_b_base_mid vdda sky130_fd_pr__pfet_01v8_lvt W=1.26 L=1 AD=0.3654 AS=0.3654 PD=3.1 PS=3.1
+Xcopy_b_base_on i_b pd copy_b_base_drain vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+Xcopy_b_bit0_0 copy_b_bit0_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_b_bit0_top copy_b_bit0_drain line copy_b_bit0_mid vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_b_bit0_on i_b code0_n copy_b_bit0_drain vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+Xcopy_b_bit1_0 copy_b_bit1_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_b_bit1_1 copy_b_bit1_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_b_bit1_top copy_b_bit1_drain line copy_b_bit1_mid vdda sky130_fd_pr__pfet_01v8_lvt W=0.84 L=1 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
+Xcopy_b_bit1_on i_b code1_n copy_b_bit1_drain vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+Xcopy_b_bit2_0 copy_b_bit2_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_b_bit2_1 copy_b_bit2_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_b_bit2_2 copy_b_bit2_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_b_bit2_3 copy_b_bit2_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_b_bit2_top copy_b_bit2_drain line copy_b_bit2_mid vdda sky130_fd_pr__pfet_01v8_lvt W=1.68 L=1 AD=0.4872 AS=0.4872 PD=3.94 PS=3.94
+Xcopy_b_bit2_on i_b code2_n copy_b_bit2_drain vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+Xcopy_b_bit3_0 copy_b_bit3_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_b_bit3_1 copy_b_bit3_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_b_bit3_2 copy_b_bit3_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_b_bit3_3 copy_b_bit3_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_b_bit3_4 copy_b_bit3_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_b_bit3_5 copy_b_bit3_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_b_bit3_6 copy_b_bit3_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_b_bit3_7 copy_b_bit3_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_b_bit3_top copy_b_bit3_drain line copy_b_bit3_mid vdda sky130_fd_pr__pfet_01v8_lvt W=3.36 L=1 AD=0.9744 AS=0.9744 PD=7.3 PS=7.3
+Xcopy_b_bit3_on i_b code3_n copy_b_bit3_drain vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+Xcopy_b_bit4_0 copy_b_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_b_bit4_1 copy_b_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_b_bit4_2 copy_b_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_b_bit4_3 copy_b_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_b_bit4_4 copy_b_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_b_bit4_5 copy_b_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_b_bit4_6 copy_b_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_b_bit4_7 copy_b_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_b_bit4_8 copy_b_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_b_bit4_9 copy_b_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_b_bit4_10 copy_b_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_b_bit4_11 copy_b_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_b_bit4_12 copy_b_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_b_bit4_13 copy_b_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_b_bit4_14 copy_b_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_b_bit4_15 copy_b_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_b_bit4_top copy_b_bit4_drain line copy_b_bit4_mid vdda sky130_fd_pr__pfet_01v8_lvt W=6.72 L=1 AD=1.9488 AS=1.9488 PD=14.02 PS=14.02
+Xcopy_b_bit4_on i_b code4_n copy_b_bit4_drain vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 
 * WIRE LOADS
-Cw_i_dac i_dac vss 20f
-Cw_sum sum vss 20f
-Cw_dump dump vss 10f
-Cw_low_drain low_drain vss 5f
-Cw_kick_up kick_up vss 5f
-Cw_kick_down kick_down vss 5f
+Cw_line line vss 30f
+Cw_low_gate low_gate vss 10f
+Cw_i_r i_r vss 5f
+Cw_i_a i_a vss 5f
+Cw_i_b i_b vss 5f
 .ends plf_dac

@@ -20,7 +20,7 @@ xcascode_bias i_aux i_aux vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12 ad=0
 * pulls the gate away from the input through the gigaohms. The series device is a single
 * device because a floating node inside a chain stops the slow-corner operating point.
 xfilter      gate filter_bias i_inb i_inb sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 1/400 of the replica W/L
-xfilter_cap  gate vdda sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 10 pF to vdda, so supply steps do not reach the gate-source voltage
+xfilter_cap  gate vdda sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF to vdda, so supply steps do not reach the gate-source voltage
 xreplica     filter_bias filter_bias i_inb i_inb sky130_fd_pr__pfet_01v8_lvt w=16.8 l=2 ad=4.87 as=4.87 pd=34.18 ps=34.18 $ replica diode of the series device
 xsink        filter_bias sink_gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 1 nA, 1/25 of the sink diode
 xsink_diode  sink_gate sink_gate vss vss sky130_fd_pr__nfet_01v8 w=10.5 l=2 ad=3.05 as=3.05 pd=21.58 ps=21.58 $ 25 nA
@@ -42,24 +42,12 @@ xnor_n_pd    bypass_n pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as
 xsleep_gate    i_inb pd_n vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, long for low leakage
 xsleep_cascode i_aux pd_n vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, long for low leakage
 
-* PRESET
-* Each preset capacitor couples its diode node to a local copy of pd. Both plates sit at
-* vdda in power-down, so nothing leaks, and the fall of the local line at wake pulls the
-* input node, and through the bypass the filtered gate, most of the way to its working
-* level. No switch touches the filtered gate, and pre has no part in the preset, so pd
-* and pre high together never join vdda to vss.
-xkick_p        kick_down pd_n vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ local inverter, keeps the pd line free of the kick load
-xkick_n        kick_down pd_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xpreset_gate    i_inb kick_down sky130_fd_pr__cap_mim_m3_1 w=67 l=67 $ 9 pF, most of the filter capacitor and the mirror gates
-xpreset_cascode i_aux kick_down sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 0.05 pF against the cascode gates
-
 * WIRE LOADS
 cwire_source_in   source_in      vss 3f
 cwire_source_out  source_out     vss 3f
 cwire_input       i_inb          vss 6f
 cwire_gate        gate           vss 6f
 cwire_cascode     i_aux          vss 4f
-cwire_kick        kick_down      vss 5f
 cwire_filter_bias filter_bias    vss 2f
 cwire_sink_gate   sink_gate      vss 2f
 cwire_bypass_n    bypass_n       vss 2f

@@ -1,86 +1,57 @@
-.subckt plf_iq vdda vss pd pd_n pre pre_n i_in i_q
+.subckt plf_iq vdda vss pd line code0_n code1_n code2_n code3_n code4_n i_q
 
-* INPUT DIODE
-* Every NMOS unit is one W4 L20, every PMOS unit 2 W4 L20 lvt in series, each group
-* under a self-cascode top device. I_Q = 1.67 I comes from units alone, 6 against 6 in
-* the NMOS stage and 6 against 10 in the PMOS stage. The ratio is set above the ideal 1.40
-* because the core's loops raise Q by about a fifth (sky130 source slope factor). Both
-* stages carry I or more, so each gate settles in a few time constants of a 1:1 mirror.
-Xin_0 in_mid i_in vss vss sky130_fd_pr__nfet_01v8 W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; NMOS unit, 80 um2 sets the ratio
-Xin_1 in_mid i_in vss vss sky130_fd_pr__nfet_01v8 W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xin_2 in_mid i_in vss vss sky130_fd_pr__nfet_01v8 W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xin_3 in_mid i_in vss vss sky130_fd_pr__nfet_01v8 W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xin_4 in_mid i_in vss vss sky130_fd_pr__nfet_01v8 W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xin_5 in_mid i_in vss vss sky130_fd_pr__nfet_01v8 W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xin_top i_in i_in in_mid vss sky130_fd_pr__nfet_01v8 W=96 L=1 AD=27.84 AS=27.84 PD=192.58 PS=192.58  ; self-cascode top, 80 times the unit W/L
-Xin_off i_in pd vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58  ; gate to rail in power-down
-
-* NMOS STAGE
-Xleg_0 leg_mid i_in vss vss sky130_fd_pr__nfet_01v8 W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; 6 units, I
-Xleg_1 leg_mid i_in vss vss sky130_fd_pr__nfet_01v8 W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xleg_2 leg_mid i_in vss vss sky130_fd_pr__nfet_01v8 W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xleg_3 leg_mid i_in vss vss sky130_fd_pr__nfet_01v8 W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xleg_4 leg_mid i_in vss vss sky130_fd_pr__nfet_01v8 W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xleg_5 leg_mid i_in vss vss sky130_fd_pr__nfet_01v8 W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xleg_top pmirror i_in leg_mid vss sky130_fd_pr__nfet_01v8 W=96 L=1 AD=27.84 AS=27.84 PD=192.58 PS=192.58
-
-* PMOS STAGE
-Xpdiode_0_0 pdiode_0 pmirror vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; PMOS unit, 160 um2 sets the ratio
-Xpdiode_0_1 pdiode_mid pmirror pdiode_0 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xpdiode_1_0 pdiode_1 pmirror vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xpdiode_1_1 pdiode_mid pmirror pdiode_1 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xpdiode_2_0 pdiode_2 pmirror vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xpdiode_2_1 pdiode_mid pmirror pdiode_2 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xpdiode_3_0 pdiode_3 pmirror vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xpdiode_3_1 pdiode_mid pmirror pdiode_3 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xpdiode_4_0 pdiode_4 pmirror vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xpdiode_4_1 pdiode_mid pmirror pdiode_4 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xpdiode_5_0 pdiode_5 pmirror vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xpdiode_5_1 pdiode_mid pmirror pdiode_5 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xpdiode_top pmirror pmirror pdiode_mid vdda sky130_fd_pr__pfet_01v8_lvt W=96 L=1 AD=27.84 AS=27.84 PD=192.58 PS=192.58  ; self-cascode top, 160 times the unit W/L
-Xout_0_0 out_0 pmirror vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; 10 units, 1.67 I
-Xout_0_1 out_mid pmirror out_0 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xout_1_0 out_1 pmirror vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xout_1_1 out_mid pmirror out_1 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xout_2_0 out_2 pmirror vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xout_2_1 out_mid pmirror out_2 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xout_3_0 out_3 pmirror vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xout_3_1 out_mid pmirror out_3 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xout_4_0 out_4 pmirror vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xout_4_1 out_mid pmirror out_4 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xout_5_0 out_5 pmirror vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xout_5_1 out_mid pmirror out_5 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xout_6_0 out_6 pmirror vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xout_6_1 out_mid pmirror out_6 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xout_7_0 out_7 pmirror vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xout_7_1 out_mid pmirror out_7 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xout_8_0 out_8 pmirror vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xout_8_1 out_mid pmirror out_8 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xout_9_0 out_9 pmirror vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xout_9_1 out_mid pmirror out_9 vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xout_top i_q pmirror out_mid vdda sky130_fd_pr__pfet_01v8_lvt W=160 L=1 AD=46.4 AS=46.4 PD=320.58 PS=320.58
-Xpmirror_off pmirror pd_n vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58  ; standard Vt, an lvt switch leaks 0.1 uA at ff_hot
-
-* PRESET
-* Each preset capacitor couples its diode node to a local copy of pd. Both plates sit at
-* the same rail in power-down, so nothing leaks, and the step of the local line at wake
-* moves the node most of the way to its working level at once. The diode then settles the
-* last part in a few microseconds instead of slewing the whole swing on its own current.
-* The ports pre and pre_n are unused here, because the sequencer lowers pd on the same
-* clock edge that raises pre.
-Xkick_up_p kick_up pd vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58  ; local inverter, keeps the pd line free of the kick load
-Xkick_up_n kick_up pd vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 AD=0.145 AS=0.145 PD=1.58 PS=1.58
-Xkick_down_p kick_down pd_n vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58  ; local inverter, keeps the pd line free of the kick load
-Xkick_down_n kick_down pd_n vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 AD=0.145 AS=0.145 PD=1.58 PS=1.58
-Xpreset_in i_in kick_up sky130_fd_pr__cap_mim_m3_1 W=30 L=30  ; 1.8 pF against the NMOS unit gates
-Xpreset_p pmirror kick_down sky130_fd_pr__cap_mim_m3_1 W=36 L=36  ; 2.6 pF against the PMOS unit gates
+* I_Q ARRAY
+* A steering array on the DAC's line like the copies of I, with units of the same W at
+* L12.6 against L20, so I_Q = 1.67 I from one stage and no gate here carries I_Q. The ratio
+* is set above the ideal 1.40 because the core's loops raise Q by about a fifth (sky130
+* source slope factor), and trimmed by the unit length to centre Q over the corners.
+Xcopy_q_base_0 copy_q_base_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=12.6 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42  ; unit W0.42 L12.6, N0 = 3 units on while awake
+Xcopy_q_base_1 copy_q_base_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=12.6 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_q_base_2 copy_q_base_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=12.6 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_q_base_top copy_q_base_drain line copy_q_base_mid vdda sky130_fd_pr__pfet_01v8_lvt W=1.26 L=0.6 AD=0.3654 AS=0.3654 PD=3.1 PS=3.1  ; self-cascode top, 20 times the units' W/L
+Xcopy_q_base_on i_q pd copy_q_base_drain vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58  ; switch in the drain, gate at pd
+Xcopy_q_bit0_0 copy_q_bit0_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=12.6 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_q_bit0_top copy_q_bit0_drain line copy_q_bit0_mid vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.6 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_q_bit0_on i_q code0_n copy_q_bit0_drain vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+Xcopy_q_bit1_0 copy_q_bit1_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=12.6 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_q_bit1_1 copy_q_bit1_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=12.6 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_q_bit1_top copy_q_bit1_drain line copy_q_bit1_mid vdda sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.6 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
+Xcopy_q_bit1_on i_q code1_n copy_q_bit1_drain vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+Xcopy_q_bit2_0 copy_q_bit2_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=12.6 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_q_bit2_1 copy_q_bit2_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=12.6 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_q_bit2_2 copy_q_bit2_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=12.6 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_q_bit2_3 copy_q_bit2_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=12.6 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_q_bit2_top copy_q_bit2_drain line copy_q_bit2_mid vdda sky130_fd_pr__pfet_01v8_lvt W=1.68 L=0.6 AD=0.4872 AS=0.4872 PD=3.94 PS=3.94
+Xcopy_q_bit2_on i_q code2_n copy_q_bit2_drain vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+Xcopy_q_bit3_0 copy_q_bit3_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=12.6 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_q_bit3_1 copy_q_bit3_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=12.6 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_q_bit3_2 copy_q_bit3_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=12.6 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_q_bit3_3 copy_q_bit3_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=12.6 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_q_bit3_4 copy_q_bit3_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=12.6 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_q_bit3_5 copy_q_bit3_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=12.6 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_q_bit3_6 copy_q_bit3_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=12.6 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_q_bit3_7 copy_q_bit3_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=12.6 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_q_bit3_top copy_q_bit3_drain line copy_q_bit3_mid vdda sky130_fd_pr__pfet_01v8_lvt W=3.36 L=0.6 AD=0.9744 AS=0.9744 PD=7.3 PS=7.3
+Xcopy_q_bit3_on i_q code3_n copy_q_bit3_drain vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+Xcopy_q_bit4_0 copy_q_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=12.6 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42  ; 16 units
+Xcopy_q_bit4_1 copy_q_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=12.6 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_q_bit4_2 copy_q_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=12.6 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_q_bit4_3 copy_q_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=12.6 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_q_bit4_4 copy_q_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=12.6 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_q_bit4_5 copy_q_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=12.6 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_q_bit4_6 copy_q_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=12.6 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_q_bit4_7 copy_q_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=12.6 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_q_bit4_8 copy_q_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=12.6 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_q_bit4_9 copy_q_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=12.6 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_q_bit4_10 copy_q_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=12.6 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_q_bit4_11 copy_q_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=12.6 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_q_bit4_12 copy_q_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=12.6 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_q_bit4_13 copy_q_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=12.6 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_q_bit4_14 copy_q_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=12.6 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_q_bit4_15 copy_q_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=12.6 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_q_bit4_top copy_q_bit4_drain line copy_q_bit4_mid vdda sky130_fd_pr__pfet_01v8_lvt W=6.72 L=0.6 AD=1.9488 AS=1.9488 PD=14.02 PS=14.02
+Xcopy_q_bit4_on i_q code4_n copy_q_bit4_drain vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 
 * WIRE LOADS
-Cw_i_in i_in vss 10f
-Cw_pmirror pmirror vss 10f
-Cw_in_mid in_mid vss 5f
-Cw_leg_mid leg_mid vss 5f
-Cw_out_mid out_mid vss 5f
-Cw_kick_up kick_up vss 5f
-Cw_kick_down kick_down vss 5f
+Cw_i_q i_q vss 5f
 .ends plf_iq
