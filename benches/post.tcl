@@ -5,6 +5,7 @@ source [file join [file dirname [file dirname [file normalize [info script]]]] m
 source [file join [file dirname [file dirname [file normalize [info script]]]] measure noise.tcl]
 source [file join [file dirname [file dirname [file normalize [info script]]]] measure gain.tcl]
 source [file join [file dirname [file dirname [file normalize [info script]]]] measure start.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] measure states.tcl]
 
 namespace eval post {}
 
@@ -145,9 +146,47 @@ proc post::bias_start {} {
     return [start::command [folder] 5e-6 low_code0 high_code31]
 }
 
+# CORE STATES
+# The awake filter from C1 low with C2 high and the reverse, at two settings. A setting's
+# figure is the larger distance of its two settled I_C1 from the operating point, or their
+# spread over the last 100 us if larger, so two starts caught in one limit cycle still
+# fail. The worse setting gives ic1_error_pct.
+proc post::core_states {} {
+    set lines {}
+    set pairs {}
+    foreach setting {high_16k low_0} {
+        set op [start::finals [file ${setting}_op.txt]]
+        set low [vectors::read [file ${setting}_c1_low.txt]]
+        set high [vectors::read [file ${setting}_c1_high.txt]]
+        set results {}
+        foreach column {i_c1 c1 c2} {
+            if {![dict exists $op $column]} {
+                error "${setting}_op.txt: no operating point for $column"
+            }
+            dict set results $column [states::compare $low $high $column [dict get $op $column] 100e-6]
+        }
+        set current [dict get $results i_c1]
+        set error [expr {max(abs([dict get $current first]), abs([dict get $current second]),
+            [dict get $current spread])}]
+        lappend pairs $setting $error
+        lappend lines [vectors::figure ${setting}_ic1_error_pct $error]
+        lappend lines [vectors::figure ${setting}_ic1_from_c1_low_pct [dict get $current first]]
+        lappend lines [vectors::figure ${setting}_ic1_from_c1_high_pct [dict get $current second]]
+        lappend lines [vectors::figure ${setting}_ic1_spread_pct [dict get $current spread]]
+        foreach column {c1 c2} {
+            set scale [expr {abs([dict get $op $column]) * 10}]
+            lappend lines [vectors::figure ${setting}_${column}_diff_mv \
+                [expr {[dict get $results $column difference] * $scale}]]
+        }
+    }
+    lassign [extremes::highest $pairs] setting error
+    lappend lines [vectors::figure ic1_error_pct $error] "ic1_error_pct from $setting"
+    return $lines
+}
+
 if {[info exists ::argv0] && [::file normalize $::argv0] eq [::file normalize [info script]]} {
-    if {[llength $::argv] != 1 || [lindex $::argv 0] ni {tune thd noise function sweep bias_start}} {
-        puts stderr "usage: tclsh benches/post.tcl tune|thd|noise|function|sweep|bias_start"
+    if {[llength $::argv] != 1 || [lindex $::argv 0] ni {tune thd noise function sweep bias_start core_states}} {
+        puts stderr "usage: tclsh benches/post.tcl tune|thd|noise|function|sweep|bias_start|core_states"
         exit 2
     }
     vectors::main [info script] post::[lindex $::argv 0] {}

@@ -1,11 +1,11 @@
-.subckt plf_bias vdda vss iref pd pd_n pre pre_n i_dac i_core i_vc i_inb i_auxin i_auxout
+.subckt plf_bias vdda vss iref pd pd_n pre pre_n ref i_dac i_core i_vc i_inb i_auxin i_auxout
 
 * REFERENCE INPUT
 * Every NMOS mirror unit is a self-cascode pair: a W8 L4 bottom device for matching under a
 * W40 L1 top device twenty times stronger, so the output holds within 1% from 0.4 to 1.5 V
 * with no bias line. The reference diode is two such units, 50 nA each at 27 C.
 Xswitch iref pd_n ref vss sky130_fd_pr__nfet_01v8 W=1 L=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58  ; opens iref in power-down
-Xref_0 ref_mid ref vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; unit bottom, 32 um2 for matching
+Xref_0 ref_mid ref vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; unit bottom, 32 um2 for matching and against flicker noise
 Xref_top_0 ref ref ref_mid vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 AD=5.8 AS=5.8 PD=40.58 PS=40.58  ; unit top, 20 times the bottom W/L
 Xref_1 ref_mid ref vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 AD=1.16 AS=1.16 PD=8.58 PS=8.58
 Xref_top_1 ref ref ref_mid vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 AD=5.8 AS=5.8 PD=40.58 PS=40.58
@@ -73,12 +73,12 @@ Xleg_0 leg ref vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 AD=1.16 AS=1.16 PD=8.58 P
 Xleg_1 leg ref vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 AD=1.16 AS=1.16 PD=8.58 PS=8.58
 Xleg_top_0 pmirror ref leg vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 AD=5.8 AS=5.8 PD=40.58 PS=40.58
 Xleg_top_1 pmirror ref leg vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 AD=5.8 AS=5.8 PD=40.58 PS=40.58
-Xpdiode_0 pdiode_mid pmirror vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=16 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; PMOS unit bottom, long for low output conductance
-Xpdiode_top_0 pmirror pmirror pdiode_mid vdda sky130_fd_pr__pfet_01v8_lvt W=40 L=1 AD=11.6 AS=11.6 PD=80.58 PS=80.58  ; PMOS unit top, 160 times the bottom W/L
-Xpdiode_1 pdiode_mid pmirror vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=16 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xpdiode_top_1 pmirror pmirror pdiode_mid vdda sky130_fd_pr__pfet_01v8_lvt W=40 L=1 AD=11.6 AS=11.6 PD=80.58 PS=80.58
-Xstack stack_mid pmirror vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=16 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; one unit, 50 nA into the stack
-Xstack_top stack pmirror stack_mid vdda sky130_fd_pr__pfet_01v8_lvt W=40 L=1 AD=11.6 AS=11.6 PD=80.58 PS=80.58
+Xpdiode_0 pdiode_mid pmirror vdda vdda sky130_fd_pr__pfet_01v8_lvt W=1 L=4 AD=0.29 AS=0.29 PD=2.58 PS=2.58  ; PMOS unit bottom, long for low output conductance
+Xpdiode_top_0 pmirror pmirror pdiode_mid vdda sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 AD=2.9 AS=2.9 PD=20.58 PS=20.58  ; PMOS unit top, 160 times the bottom W/L
+Xpdiode_1 pdiode_mid pmirror vdda vdda sky130_fd_pr__pfet_01v8_lvt W=1 L=4 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+Xpdiode_top_1 pmirror pmirror pdiode_mid vdda sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 AD=2.9 AS=2.9 PD=20.58 PS=20.58
+Xstack stack_mid pmirror vdda vdda sky130_fd_pr__pfet_01v8_lvt W=1 L=4 AD=0.29 AS=0.29 PD=2.58 PS=2.58  ; one unit, 50 nA into the stack
+Xstack_top stack pmirror stack_mid vdda sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 AD=2.9 AS=2.9 PD=20.58 PS=20.58
 Xpmirror_off pmirror pd_n vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58  ; standard Vt, an lvt switch leaks 0.1 uA at ff_hot
 
 * FLAT INPUT BIAS

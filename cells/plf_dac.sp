@@ -1,4 +1,4 @@
-.subckt plf_dac vdda vss pd pd_n pre pre_n code0 code1 code2 code3 code4 range line i_r i_a i_b
+.subckt plf_dac vdda vss pd pd_n pre pre_n code0 code1 code2 code3 code4 range ref diode line i_r i_a i_b
 + code0_n code1_n code2_n code3_n code4_n
 
 * CODE INVERTERS
@@ -24,58 +24,74 @@ Xrange_n range_n range vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 AD=0.145 AS=0
 * bottom, the same as the copies' units, so the narrow-width shift of the threshold cancels
 * at every corner, under a self-cascode top with 20 times the W/L of its units.
 * RATIO SET: 50 units in the high range set I_LSB to 400/50 = 8 nA.
-Xref_0 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42  ; unit, 50 in all
-Xref_1 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-Xref_2 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-Xref_3 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-Xref_4 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-Xref_5 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-Xref_6 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-Xref_7 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-Xref_8 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-Xref_9 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-Xref_10 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-Xref_11 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-Xref_12 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-Xref_13 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-Xref_14 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-Xref_15 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-Xref_16 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-Xref_17 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-Xref_18 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-Xref_19 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-Xref_20 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-Xref_21 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-Xref_22 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-Xref_23 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-Xref_24 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-Xref_25 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-Xref_26 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-Xref_27 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-Xref_28 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-Xref_29 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-Xref_30 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-Xref_31 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-Xref_32 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-Xref_33 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-Xref_34 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-Xref_35 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-Xref_36 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-Xref_37 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-Xref_38 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-Xref_39 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-Xref_40 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-Xref_41 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-Xref_42 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-Xref_43 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-Xref_44 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-Xref_45 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-Xref_46 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-Xref_47 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-Xref_48 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-Xref_49 ref_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-Xref_top line line ref_mid vdda sky130_fd_pr__pfet_01v8_lvt W=21 L=1 AD=6.09 AS=6.09 PD=42.58 PS=42.58  ; self-cascode top of the 50
-Xline_off line pd_n vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58  ; standard Vt, an lvt switch leaks 0.1 uA at ff_hot
+Xref_0 ref_mid diode vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42  ; unit, 50 in all
+Xref_1 ref_mid diode vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_2 ref_mid diode vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_3 ref_mid diode vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_4 ref_mid diode vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_5 ref_mid diode vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_6 ref_mid diode vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_7 ref_mid diode vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_8 ref_mid diode vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_9 ref_mid diode vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_10 ref_mid diode vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_11 ref_mid diode vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_12 ref_mid diode vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_13 ref_mid diode vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_14 ref_mid diode vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_15 ref_mid diode vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_16 ref_mid diode vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_17 ref_mid diode vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_18 ref_mid diode vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_19 ref_mid diode vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_20 ref_mid diode vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_21 ref_mid diode vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_22 ref_mid diode vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_23 ref_mid diode vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_24 ref_mid diode vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_25 ref_mid diode vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_26 ref_mid diode vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_27 ref_mid diode vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_28 ref_mid diode vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_29 ref_mid diode vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_30 ref_mid diode vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_31 ref_mid diode vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_32 ref_mid diode vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_33 ref_mid diode vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_34 ref_mid diode vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_35 ref_mid diode vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_36 ref_mid diode vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_37 ref_mid diode vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_38 ref_mid diode vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_39 ref_mid diode vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_40 ref_mid diode vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_41 ref_mid diode vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_42 ref_mid diode vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_43 ref_mid diode vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_44 ref_mid diode vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_45 ref_mid diode vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_46 ref_mid diode vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_47 ref_mid diode vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_48 ref_mid diode vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_49 ref_mid diode vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xref_top diode diode ref_mid vdda sky130_fd_pr__pfet_01v8_lvt W=21 L=1 AD=6.09 AS=6.09 PD=42.58 PS=42.58  ; self-cascode top of the 50
+Xdiode_off diode pd_n vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58  ; standard Vt, an lvt switch leaks 0.1 uA at ff_hot
+
+* NOISE FILTER
+* The copies' line follows the diode through a pseudo-resistor of some 100 MOhm, which with
+* the copies' gates puts a pole of a few hundred hertz on the noise of iref and the line's
+* sink. The series device runs in weak inversion at the gate voltage of a replica with ten
+* times its W/L that carries 2.6 nA from the diode, 0.7% of the line's current. No DC
+* current flows through the series device, and both sit in an n-well tied to the diode, so
+* no junction on the filtered side pulls the line. A chain of devices in series was tried
+* and dropped: its inner nodes lag the line through pre and pull it by 0.2% after.
+* The filter is shorted while pre is high, so the line starts with the diode.
+Xfilter line filter_bias diode diode sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42  ; series device, weak inversion
+Xfilter_replica filter_bias filter_bias diode diode sky130_fd_pr__pfet_01v8_lvt W=4.2 L=20 AD=1.218 AS=1.218 PD=9.98 PS=9.98  ; ten times the W/L
+Xfilter_sink filter_bias ref vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42  ; 2.6 nA, 1/19 of a plf_bias unit
+Xbypass_p line pre_n diode diode sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 AD=0.29 AS=0.29 PD=2.58 PS=2.58  ; shorts the filter during pre, lvt for 0.9 V at ss_cold, small against charge injection
+Xbypass_n line pre diode vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AD=0.12 AS=0.12 PD=1.42 PS=1.42
+Xline_off line pd_n vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 
 * LOW RANGE
 * 144 more unit widths join the diode, so I_LSB falls by 3.9. They are W0.42 L5 units, four
@@ -117,9 +133,9 @@ Xlow_32 low_mid low_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=5 AD=0.1
 Xlow_33 low_mid low_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 Xlow_34 low_mid low_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 Xlow_35 low_mid low_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-Xlow_top line low_gate low_mid vdda sky130_fd_pr__pfet_01v8_lvt W=60.5 L=1 AD=17.55 AS=17.55 PD=121.6 PS=121.6
-Xlow_join_p low_gate range line vdda sky130_fd_pr__pfet_01v8 W=4 L=0.5 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; joins the gates in the low range, wide for 12 pF at ss_cold
-Xlow_join_n low_gate range_n line vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xlow_top diode low_gate low_mid vdda sky130_fd_pr__pfet_01v8_lvt W=60.5 L=1 AD=17.55 AS=17.55 PD=121.6 PS=121.6
+Xlow_join_p low_gate range diode vdda sky130_fd_pr__pfet_01v8 W=4 L=0.5 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; joins the gates in the low range, wide for 12 pF at ss_cold
+Xlow_join_n low_gate range_n diode vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 AD=1.16 AS=1.16 PD=8.58 PS=8.58
 Xlow_park low_gate range_n vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58  ; parks them in the high range
 
 * COPIES OF I
@@ -130,20 +146,20 @@ Xlow_park low_gate range_n vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 A
 Xcopy_r_base_0 copy_r_base_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42  ; unit W0.42 L20, N0 = 3 units on while awake
 Xcopy_r_base_1 copy_r_base_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 Xcopy_r_base_2 copy_r_base_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-Xcopy_r_base_top copy_r_base_drain line copy_r_base_mid vdda sky130_fd_pr__pfet_01v8_lvt W=1.26 L=1 AD=0.3654 AS=0.3654 PD=3.1 PS=3.1  ; self-cascode top, 20 times the units' W/L
+Xcopy_r_base_top copy_r_base_drain diode copy_r_base_mid vdda sky130_fd_pr__pfet_01v8_lvt W=1.26 L=1 AD=0.3654 AS=0.3654 PD=3.1 PS=3.1  ; self-cascode top, 20 times the units' W/L
 Xcopy_r_base_on i_r pd copy_r_base_drain vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58  ; switch in the drain, gate at pd
 Xcopy_r_bit0_0 copy_r_bit0_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42  ; 1 unit
-Xcopy_r_bit0_top copy_r_bit0_drain line copy_r_bit0_mid vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_r_bit0_top copy_r_bit0_drain diode copy_r_bit0_mid vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 Xcopy_r_bit0_on i_r code0_n copy_r_bit0_drain vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 Xcopy_r_bit1_0 copy_r_bit1_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42  ; 2 units
 Xcopy_r_bit1_1 copy_r_bit1_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-Xcopy_r_bit1_top copy_r_bit1_drain line copy_r_bit1_mid vdda sky130_fd_pr__pfet_01v8_lvt W=0.84 L=1 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
+Xcopy_r_bit1_top copy_r_bit1_drain diode copy_r_bit1_mid vdda sky130_fd_pr__pfet_01v8_lvt W=0.84 L=1 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
 Xcopy_r_bit1_on i_r code1_n copy_r_bit1_drain vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 Xcopy_r_bit2_0 copy_r_bit2_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42  ; 4 units
 Xcopy_r_bit2_1 copy_r_bit2_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 Xcopy_r_bit2_2 copy_r_bit2_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 Xcopy_r_bit2_3 copy_r_bit2_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-Xcopy_r_bit2_top copy_r_bit2_drain line copy_r_bit2_mid vdda sky130_fd_pr__pfet_01v8_lvt W=1.68 L=1 AD=0.4872 AS=0.4872 PD=3.94 PS=3.94
+Xcopy_r_bit2_top copy_r_bit2_drain diode copy_r_bit2_mid vdda sky130_fd_pr__pfet_01v8_lvt W=1.68 L=1 AD=0.4872 AS=0.4872 PD=3.94 PS=3.94
 Xcopy_r_bit2_on i_r code2_n copy_r_bit2_drain vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 Xcopy_r_bit3_0 copy_r_bit3_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42  ; 8 units
 Xcopy_r_bit3_1 copy_r_bit3_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
@@ -153,7 +169,7 @@ Xcopy_r_bit3_4 copy_r_bit3_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42
 Xcopy_r_bit3_5 copy_r_bit3_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 Xcopy_r_bit3_6 copy_r_bit3_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 Xcopy_r_bit3_7 copy_r_bit3_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-Xcopy_r_bit3_top copy_r_bit3_drain line copy_r_bit3_mid vdda sky130_fd_pr__pfet_01v8_lvt W=3.36 L=1 AD=0.9744 AS=0.9744 PD=7.3 PS=7.3
+Xcopy_r_bit3_top copy_r_bit3_drain diode copy_r_bit3_mid vdda sky130_fd_pr__pfet_01v8_lvt W=3.36 L=1 AD=0.9744 AS=0.9744 PD=7.3 PS=7.3
 Xcopy_r_bit3_on i_r code3_n copy_r_bit3_drain vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 Xcopy_r_bit4_0 copy_r_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42  ; 16 units
 Xcopy_r_bit4_1 copy_r_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
@@ -171,26 +187,26 @@ Xcopy_r_bit4_12 copy_r_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.4
 Xcopy_r_bit4_13 copy_r_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 Xcopy_r_bit4_14 copy_r_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 Xcopy_r_bit4_15 copy_r_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-Xcopy_r_bit4_top copy_r_bit4_drain line copy_r_bit4_mid vdda sky130_fd_pr__pfet_01v8_lvt W=6.72 L=1 AD=1.9488 AS=1.9488 PD=14.02 PS=14.02
+Xcopy_r_bit4_top copy_r_bit4_drain diode copy_r_bit4_mid vdda sky130_fd_pr__pfet_01v8_lvt W=6.72 L=1 AD=1.9488 AS=1.9488 PD=14.02 PS=14.02
 Xcopy_r_bit4_on i_r code4_n copy_r_bit4_drain vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 
 Xcopy_a_base_0 copy_a_base_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 Xcopy_a_base_1 copy_a_base_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 Xcopy_a_base_2 copy_a_base_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-Xcopy_a_base_top copy_a_base_drain line copy_a_base_mid vdda sky130_fd_pr__pfet_01v8_lvt W=1.26 L=1 AD=0.3654 AS=0.3654 PD=3.1 PS=3.1
+Xcopy_a_base_top copy_a_base_drain diode copy_a_base_mid vdda sky130_fd_pr__pfet_01v8_lvt W=1.26 L=1 AD=0.3654 AS=0.3654 PD=3.1 PS=3.1
 Xcopy_a_base_on i_a pd copy_a_base_drain vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 Xcopy_a_bit0_0 copy_a_bit0_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-Xcopy_a_bit0_top copy_a_bit0_drain line copy_a_bit0_mid vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_a_bit0_top copy_a_bit0_drain diode copy_a_bit0_mid vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 Xcopy_a_bit0_on i_a code0_n copy_a_bit0_drain vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 Xcopy_a_bit1_0 copy_a_bit1_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 Xcopy_a_bit1_1 copy_a_bit1_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-Xcopy_a_bit1_top copy_a_bit1_drain line copy_a_bit1_mid vdda sky130_fd_pr__pfet_01v8_lvt W=0.84 L=1 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
+Xcopy_a_bit1_top copy_a_bit1_drain diode copy_a_bit1_mid vdda sky130_fd_pr__pfet_01v8_lvt W=0.84 L=1 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
 Xcopy_a_bit1_on i_a code1_n copy_a_bit1_drain vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 Xcopy_a_bit2_0 copy_a_bit2_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 Xcopy_a_bit2_1 copy_a_bit2_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 Xcopy_a_bit2_2 copy_a_bit2_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 Xcopy_a_bit2_3 copy_a_bit2_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-Xcopy_a_bit2_top copy_a_bit2_drain line copy_a_bit2_mid vdda sky130_fd_pr__pfet_01v8_lvt W=1.68 L=1 AD=0.4872 AS=0.4872 PD=3.94 PS=3.94
+Xcopy_a_bit2_top copy_a_bit2_drain diode copy_a_bit2_mid vdda sky130_fd_pr__pfet_01v8_lvt W=1.68 L=1 AD=0.4872 AS=0.4872 PD=3.94 PS=3.94
 Xcopy_a_bit2_on i_a code2_n copy_a_bit2_drain vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 Xcopy_a_bit3_0 copy_a_bit3_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 Xcopy_a_bit3_1 copy_a_bit3_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
@@ -200,7 +216,7 @@ Xcopy_a_bit3_4 copy_a_bit3_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42
 Xcopy_a_bit3_5 copy_a_bit3_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 Xcopy_a_bit3_6 copy_a_bit3_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 Xcopy_a_bit3_7 copy_a_bit3_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-Xcopy_a_bit3_top copy_a_bit3_drain line copy_a_bit3_mid vdda sky130_fd_pr__pfet_01v8_lvt W=3.36 L=1 AD=0.9744 AS=0.9744 PD=7.3 PS=7.3
+Xcopy_a_bit3_top copy_a_bit3_drain diode copy_a_bit3_mid vdda sky130_fd_pr__pfet_01v8_lvt W=3.36 L=1 AD=0.9744 AS=0.9744 PD=7.3 PS=7.3
 Xcopy_a_bit3_on i_a code3_n copy_a_bit3_drain vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 Xcopy_a_bit4_0 copy_a_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 Xcopy_a_bit4_1 copy_a_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
@@ -218,26 +234,26 @@ Xcopy_a_bit4_12 copy_a_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.4
 Xcopy_a_bit4_13 copy_a_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 Xcopy_a_bit4_14 copy_a_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 Xcopy_a_bit4_15 copy_a_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-Xcopy_a_bit4_top copy_a_bit4_drain line copy_a_bit4_mid vdda sky130_fd_pr__pfet_01v8_lvt W=6.72 L=1 AD=1.9488 AS=1.9488 PD=14.02 PS=14.02
+Xcopy_a_bit4_top copy_a_bit4_drain diode copy_a_bit4_mid vdda sky130_fd_pr__pfet_01v8_lvt W=6.72 L=1 AD=1.9488 AS=1.9488 PD=14.02 PS=14.02
 Xcopy_a_bit4_on i_a code4_n copy_a_bit4_drain vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 
 Xcopy_b_base_0 copy_b_base_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 Xcopy_b_base_1 copy_b_base_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 Xcopy_b_base_2 copy_b_base_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-Xcopy_b_base_top copy_b_base_drain line copy_b_base_mid vdda sky130_fd_pr__pfet_01v8_lvt W=1.26 L=1 AD=0.3654 AS=0.3654 PD=3.1 PS=3.1
+Xcopy_b_base_top copy_b_base_drain diode copy_b_base_mid vdda sky130_fd_pr__pfet_01v8_lvt W=1.26 L=1 AD=0.3654 AS=0.3654 PD=3.1 PS=3.1
 Xcopy_b_base_on i_b pd copy_b_base_drain vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 Xcopy_b_bit0_0 copy_b_bit0_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-Xcopy_b_bit0_top copy_b_bit0_drain line copy_b_bit0_mid vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+Xcopy_b_bit0_top copy_b_bit0_drain diode copy_b_bit0_mid vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 Xcopy_b_bit0_on i_b code0_n copy_b_bit0_drain vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 Xcopy_b_bit1_0 copy_b_bit1_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 Xcopy_b_bit1_1 copy_b_bit1_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-Xcopy_b_bit1_top copy_b_bit1_drain line copy_b_bit1_mid vdda sky130_fd_pr__pfet_01v8_lvt W=0.84 L=1 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
+Xcopy_b_bit1_top copy_b_bit1_drain diode copy_b_bit1_mid vdda sky130_fd_pr__pfet_01v8_lvt W=0.84 L=1 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
 Xcopy_b_bit1_on i_b code1_n copy_b_bit1_drain vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 Xcopy_b_bit2_0 copy_b_bit2_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 Xcopy_b_bit2_1 copy_b_bit2_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 Xcopy_b_bit2_2 copy_b_bit2_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 Xcopy_b_bit2_3 copy_b_bit2_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-Xcopy_b_bit2_top copy_b_bit2_drain line copy_b_bit2_mid vdda sky130_fd_pr__pfet_01v8_lvt W=1.68 L=1 AD=0.4872 AS=0.4872 PD=3.94 PS=3.94
+Xcopy_b_bit2_top copy_b_bit2_drain diode copy_b_bit2_mid vdda sky130_fd_pr__pfet_01v8_lvt W=1.68 L=1 AD=0.4872 AS=0.4872 PD=3.94 PS=3.94
 Xcopy_b_bit2_on i_b code2_n copy_b_bit2_drain vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 Xcopy_b_bit3_0 copy_b_bit3_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 Xcopy_b_bit3_1 copy_b_bit3_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
@@ -247,7 +263,7 @@ Xcopy_b_bit3_4 copy_b_bit3_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42
 Xcopy_b_bit3_5 copy_b_bit3_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 Xcopy_b_bit3_6 copy_b_bit3_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 Xcopy_b_bit3_7 copy_b_bit3_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-Xcopy_b_bit3_top copy_b_bit3_drain line copy_b_bit3_mid vdda sky130_fd_pr__pfet_01v8_lvt W=3.36 L=1 AD=0.9744 AS=0.9744 PD=7.3 PS=7.3
+Xcopy_b_bit3_top copy_b_bit3_drain diode copy_b_bit3_mid vdda sky130_fd_pr__pfet_01v8_lvt W=3.36 L=1 AD=0.9744 AS=0.9744 PD=7.3 PS=7.3
 Xcopy_b_bit3_on i_b code3_n copy_b_bit3_drain vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 Xcopy_b_bit4_0 copy_b_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 Xcopy_b_bit4_1 copy_b_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
@@ -265,11 +281,13 @@ Xcopy_b_bit4_12 copy_b_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.4
 Xcopy_b_bit4_13 copy_b_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 Xcopy_b_bit4_14 copy_b_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 Xcopy_b_bit4_15 copy_b_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-Xcopy_b_bit4_top copy_b_bit4_drain line copy_b_bit4_mid vdda sky130_fd_pr__pfet_01v8_lvt W=6.72 L=1 AD=1.9488 AS=1.9488 PD=14.02 PS=14.02
+Xcopy_b_bit4_top copy_b_bit4_drain diode copy_b_bit4_mid vdda sky130_fd_pr__pfet_01v8_lvt W=6.72 L=1 AD=1.9488 AS=1.9488 PD=14.02 PS=14.02
 Xcopy_b_bit4_on i_b code4_n copy_b_bit4_drain vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 
 * WIRE LOADS
+Cw_diode diode vss 20f
 Cw_line line vss 30f
+Cw_filter_bias filter_bias vss 2f
 Cw_low_gate low_gate vss 10f
 Cw_i_r i_r vss 5f
 Cw_i_a i_a vss 5f
