@@ -36,9 +36,9 @@ subthreshold nfet_01v8, so fc = I/(2 pi C m V_T) and Q = I/I_Q.
 |---|---|---|
 | plf_core | cells/plf_core.sp | translinear loops, C1 and C2 (16 MIM units each), flipped followers, I2 mirror, park and precharge switches |
 | plf_vc | cells/plf_vc.sp | self-cascode reference vr, one follower shift above r |
-| plf_bias | cells/plf_bias.sp | iref intake with series switch, fixed biases, flat 400 nA from a PTAT and a CTAT share |
-| plf_dac | cells/plf_dac.sp | 5-bit current-steering DAC, I = I_LSB (5 + code), range bit times four, three copies and one for I_Q |
-| plf_iq | cells/plf_iq.sp | ratioed mirror, I_Q = 1.67 I |
+| plf_bias | cells/plf_bias.sp | iref intake with series switch, fixed biases, the DAC line's 400 nA, flat 400 nA from a PTAT and a CTAT share |
+| plf_dac | cells/plf_dac.sp | 5-bit DAC, I = I_LSB (3 + code), range bit about four, a steering array of units for each copy of I on one line of fixed current, filtered after the precharge |
+| plf_iq | cells/plf_iq.sp | steering array for I_Q = 1.67 I on the DAC's line |
 | plf_inbias | cells/plf_inbias.sp | cascoded 1:1 PMOS mirror of the flat bias into iin |
 | plf_outmirror | cells/plf_outmirror.sp | cascoded 1:1 PMOS mirror of I_C1 into iout |
 | plf_seq | rtl/plf_seq.sv | wake-up sequencer, synthesised to sky130_fd_sc_hd cells by `make` |

@@ -96,3 +96,73 @@ schematic runs at tt unless a corner is named.
 - Attempt 2: a 3 GOhm and 10 pF low-pass on the input-bias mirror gate, bypassed during pre.
   It cut the input-bias chain's share from about 134 to 40 pA, and the total from 639 to
   610 pA at tt. The row stays open.
+
+## Preset kicks right at one corner only
+- Seen: the function bench read -19.1 dB at ss_cold and neither wake bench settled within 2%
+  there, while tt passed with the coupling-capacitor kicks of the bias side.
+- Cause: the DAC's sum line carried 3,200 um2 of gate and was slewed by I itself, 8 nA at the
+  low range's code 0, and plf_iq's gates by I and I_Q. A kick that lands one line near its
+  working level at one corner is far from it at another, and the rest is slewed by nA.
+- Fix: every copy of I and I_Q is a steering array of W0.42 L20 units with drain switches on
+  one PMOS line, which carries a fixed 400 nA at every code. The kicks are gone. The bias
+  start bench times every line from the fall of pd.
+
+## Wide bit devices made the DAC non-monotonic
+- Seen: with each bit drawn as one device of 2^k unit widths, fc fell from code 7 to code 8
+  (4.29 to 4.03 kHz) and from code 15 to code 16 in the tt sweep, and the low range's lowest
+  code reached 2.27 kHz at ff_hot.
+- Cause: the narrow-width shift of the threshold of pfet_01v8_lvt. A W0.42 device carries
+  more current per micron than a W3.36 one, by a margin that grows in weak inversion and with
+  temperature.
+- Fix: every group is made of W0.42 L20 units, and so is the DAC diode, so the shift cancels
+  at every corner. The low range's extra diode width is W0.42 L5 units.
+
+## A weaker input-bias filter moved the operating point
+- Seen: with the replica of the input-bias filter at 0.5 nA, the operating point at ss_cold
+  gave 57 nA at iout for 400 nA in at five of ten codes, with C1 and C2 near 0.87 V, and the
+  tune bench failed there. A transient from the right state held it.
+- Cause: the core has a second DC solution at ss_cold (see the core-states bench). A weaker
+  series device on the filtered gate let gmin stepping lead the solver into it.
+- Fix: the replica stays at 1 nA. The filter capacitor is 2 pF, so the pole is five times
+  higher than before and the input line settles within the precharge at ss_cold.
+
+## Short tops starved the core and V_C mirrors
+- Seen: plf_bias units with W10 L0.25 self-cascode tops gave 25 nA where the reference gave
+  36 nA at ss_cold, and the awake operating point there put I_C1 at 57 nA.
+- Cause: at L0.25 the top's threshold rises at ss_cold, so the bottom device sits at 20 mV
+  and the unit no longer copies the reference diode.
+- Fix: every top in plf_bias is at least L0.5.
+
+## Smaller units raised the noise of iref
+- Seen: with W4 L2 units in plf_bias and the DAC line unfiltered, the noise bench read 699 pA
+  at tt (46.1 dB), from 610 pA, with the two iref diodes at 313 pA each.
+- Cause: the DAC line now carries 400 nA from iref with little capacitance, so the reference's
+  noise reaches I up to tens of kHz, where the old sum line's 28 pF had filtered it. The
+  smaller units also have four times the flicker.
+- Fix: the copies' line follows the DAC diode through a weak-inversion series device of some
+  100 MOhm, shorted while pre is high. The noise bench reads 618 pA at tt.
+
+## A series filter chain pulled the DAC line after pre
+- Seen: with sixteen PMOS devices in series as the DAC line's filter, every copy ended 2%
+  low at ss_cold, 250 us after pre.
+- Cause: the chain's inner nodes sit on 1 pF of channel that the bypass does not reach. They
+  lagged the line through pre and shared their charge with it afterwards.
+- Fix: one series device biased in weak inversion from a replica, as in the input-bias filter.
+
+## DAC units leaked into the loop diodes in power-down
+- Seen: 254 nA in the powerdown bench at ff_hot, 85 C, against 6.5 nA before.
+- Cause: in power-down the DAC line sits at vdda, but the code switches stayed closed, and
+  the lvt units' leakage lifted i_r until the product devices conducted from the output
+  mirror's sleep switch into the b1 follower.
+- Fix: each code line is a NAND with pd_n, so every switch opens in power-down. 5.2 nA at
+  ff_hot.
+
+## Loop diodes slow at the low range's code 0
+- Seen: in the bias-start bench the copies, I_Q and the input bias are within 1% by 19 to
+  22 us at tt and 26 to 29 us at ss_cold, but the loop diodes' V_GS takes 50 us (i_r) to
+  290 us (i_b) at the low range's code 0.
+- Cause: i_r, i_a and i_b carry some 1 pF of loop-device gate, charged by I itself (6 nA),
+  and their sources r, b1 and b2 move with the capacitors after pre, which also moves V_GS
+  through the body effect.
+- Fix: open. It needs the core: smaller loop devices on the diode nodes, the diodes at a
+  multiple of I, or a precharge that leaves C1 and C2 at their working voltages.
