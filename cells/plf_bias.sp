@@ -1,9 +1,11 @@
 .subckt plf_bias vdda vss iref pd pd_n pre pre_n ref i_dac i_core i_vc i_inb i_auxin i_auxout
 
 * REFERENCE INPUT
-* Every NMOS mirror unit is a self-cascode pair: a W8 L4 bottom device for matching under a
-* W40 L1 top device twenty times stronger, so the output holds within 1% from 0.4 to 1.5 V
-* with no bias line. The reference diode is two such units, 50 nA each at 27 C.
+* Every NMOS mirror unit is a self-cascode pair: a W4 L2 bottom device under a W20 L0.5 top
+* device twenty times stronger, so the output holds within 1% from 0.4 to 1.5 V with no bias
+* line. The reference diode is two such units, 50 nA each at 27 C. The units are small so
+* that iref alone charges the reference line within 10 us at ss_cold. Every top is L0.5 or
+* longer, because at L0.25 the top's threshold starves the unit at ss_cold.
 Xswitch iref pd_n ref vss sky130_fd_pr__nfet_01v8 W=1 L=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58  ; opens iref in power-down
 Xref_0 ref_mid ref vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; unit bottom, 32 um2 for matching and against flicker noise
 Xref_top_0 ref ref ref_mid vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 AD=5.8 AS=5.8 PD=40.58 PS=40.58  ; unit top, 20 times the bottom W/L
@@ -36,7 +38,8 @@ Xvc_top_3 i_vc ref vc vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 AD=5.8 AS=5.8 PD=40
 Xvc_top_4 i_vc ref vc vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 AD=5.8 AS=5.8 PD=40.58 PS=40.58
 
 * DAC LINE
-* Eight units sink 400 nA from the DAC's PMOS line, a fixed current at every code.
+* Eight units sink 400 nA from the DAC's PMOS diode, a fixed current at every code, so the
+* line of every copy of I and I_Q starts at the same pace at every setting.
 Xdac_0 dac ref vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; eight units, 400 nA
 Xdac_1 dac ref vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 AD=1.16 AS=1.16 PD=8.58 PS=8.58
 Xdac_2 dac ref vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 AD=1.16 AS=1.16 PD=8.58 PS=8.58
@@ -68,7 +71,7 @@ Xauxout_top_1 i_auxout ref auxout vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 AD=5.8 
 
 * PMOS MIRROR
 * Two units pull 100 nA from a self-cascode PMOS diode, which sources the current of the
-* V_GS stack.
+* V_GS stack. Its units are W1 L4 under W10 L0.5 tops, small for a fast start.
 Xleg_0 leg ref vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; two units, 100 nA
 Xleg_1 leg ref vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 AD=1.16 AS=1.16 PD=8.58 PS=8.58
 Xleg_top_0 pmirror ref leg vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 AD=5.8 AS=5.8 PD=40.58 PS=40.58
@@ -82,22 +85,24 @@ Xstack_top stack pmirror stack_mid vdda sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 A
 Xpmirror_off pmirror pd_n vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58  ; standard Vt, an lvt switch leaks 0.1 uA at ff_hot
 
 * FLAT INPUT BIAS
-* Two wide diodes in weak inversion stack two V_GS on the PTAT stack current. The narrow
-* follower runs far denser and drops about 0.3 V more than the upper diode, so the resistor
-* sees a small, steeply falling voltage. Its CTAT current adds to a PTAT share of the
-* reference, 88 nA and 308 nA at 27 C. The resistor's 15% corner spread acts on the CTAT
-* share alone and sets the error at the crossed corners.
+* Two diodes in weak inversion stack two V_GS on the PTAT stack current. The narrow follower
+* runs far denser and drops about 0.3 V more than the upper diode, so the resistor sees a
+* small, steeply falling voltage. Its CTAT current adds to a PTAT share of the reference,
+* 128 nA and 267 nA at 27 C. The diodes are W10 L2, a quarter of the area they had, so the
+* stack starts within the precharge, and the resistor and the PTAT share were set again for
+* the denser diodes. The resistor's 15% corner spread acts on the CTAT share alone and sets
+* the error at the crossed corners.
 Xstack_low stack_low stack_low vss vss sky130_fd_pr__nfet_01v8 W=10 L=2 AD=2.9 AS=2.9 PD=20.58 PS=20.58  ; weak inversion for a steep V_GS, small for a fast start
 Xstack_high stack stack stack_low vss sky130_fd_pr__nfet_01v8 W=10 L=2 AD=2.9 AS=2.9 PD=20.58 PS=20.58  ; same as the lower diode
 Xfollower i_inb stack ctat vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 AD=0.145 AS=0.145 PD=1.58 PS=1.58  ; narrow and long, 0.3 V above the upper diode
-Xres_0 ctat r1 vss sky130_fd_pr__res_high_po_0p35 L=292  ; 4 legs, 0.92 MOhm in all, res_high_po for its modelled TC
+Xres_0 ctat r1 vss sky130_fd_pr__res_high_po_0p35 L=292  ; 4 legs, 1.1 MOhm in all, res_high_po for its modelled TC
 Xres_1 r1 r2 vss sky130_fd_pr__res_high_po_0p35 L=292
 Xres_2 r2 r3 vss sky130_fd_pr__res_high_po_0p35 L=292
 Xres_3 r3 vss vss sky130_fd_pr__res_high_po_0p35 L=292
 Xstack_off stack pd vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58  ; gate to rail in power-down
 
 * PTAT SHARE
-Xinb_0 inb ref vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; PTAT share, 6 units
+Xinb_0 inb ref vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; PTAT share, 5 units
 Xinb_1 inb ref vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 AD=1.16 AS=1.16 PD=8.58 PS=8.58
 Xinb_2 inb ref vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 AD=1.16 AS=1.16 PD=8.58 PS=8.58
 Xinb_3 inb ref vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 AD=1.16 AS=1.16 PD=8.58 PS=8.58

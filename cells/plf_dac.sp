@@ -34,7 +34,7 @@ Xrange_n range_n range vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 AD=0.145 AS=0
 * itself, and the line starts at the same pace at every setting. Every unit is a W0.42 L20
 * bottom, the same as the copies' units, so the narrow-width shift of the threshold cancels
 * at every corner, under a self-cascode top with 20 times the W/L of its units.
-* RATIO SET: 50 units in the high range set I_LSB to 400/50 = 8 nA.
+* RATIO SET: 50 units in the high range set I_LSB to 8 nA at tt.
 Xref_0 ref_mid diode vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42  ; unit, 50 in all
 Xref_1 ref_mid diode vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 Xref_2 ref_mid diode vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
@@ -89,17 +89,17 @@ Xref_top diode diode ref_mid vdda sky130_fd_pr__pfet_01v8_lvt W=21 L=1 AD=6.09 A
 Xdiode_off diode pd_n vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58  ; standard Vt, an lvt switch leaks 0.1 uA at ff_hot
 
 * NOISE FILTER
-* The copies' line follows the diode through a pseudo-resistor of some 100 MOhm, which with
-* the copies' gates puts a pole of a few hundred hertz on the noise of iref and the line's
-* sink. The series device runs in weak inversion at the gate voltage of a replica with ten
-* times its W/L that carries 2.6 nA from the diode, 0.7% of the line's current. No DC
+* The copies' line follows the diode through a pseudo-resistor of some 60 MOhm at tt, which
+* with the copies' gates puts a pole of a few hundred hertz on the noise of iref and the
+* line's sink. The series device runs in weak inversion at the gate voltage of a replica with
+* ten times its W/L that carries 5 nA from the diode, 1.2% of the line's current. No DC
 * current flows through the series device, and both sit in an n-well tied to the diode, so
 * no junction on the filtered side pulls the line. A chain of devices in series was tried
 * and dropped: its inner nodes lag the line through pre and pull it by 0.2% after.
 * The filter is shorted while pre is high, so the line starts with the diode.
 Xfilter line filter_bias diode diode sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42  ; series device, weak inversion
 Xfilter_replica filter_bias filter_bias diode diode sky130_fd_pr__pfet_01v8_lvt W=4.2 L=20 AD=1.218 AS=1.218 PD=9.98 PS=9.98  ; ten times the W/L
-Xfilter_sink filter_bias ref vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42  ; 2.6 nA, 1/19 of a plf_bias unit
+Xfilter_sink filter_bias ref vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42  ; about 5 nA, a tenth of a plf_bias unit
 Xbypass_p line pre_n diode diode sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 AD=0.29 AS=0.29 PD=2.58 PS=2.58  ; shorts the filter during pre, lvt for 0.9 V at ss_cold, small against charge injection
 Xbypass_n line pre diode vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AD=0.12 AS=0.12 PD=1.42 PS=1.42
 Xline_off line pd_n vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58

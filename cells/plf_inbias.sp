@@ -10,7 +10,7 @@ xcascode_out iin   i_aux source_out vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad
 xcascode_bias i_aux i_aux vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak diode, sets the mirror drain near 0.3 V
 
 * NOISE FILTER
-* The output gate sits behind a pole of a few hertz, so the noise of the reference, the
+* The output gate sits behind a pole of some 25 Hz, so the noise of the reference, the
 * PTAT and CTAT shares and the input diode stays out of the input. The series device runs
 * in weak inversion at the gate voltage of a diode with 400 times its W/L that carries
 * about 1 nA from the input node, which sets it near 3 GOhm at typical. No DC current
@@ -20,7 +20,7 @@ xcascode_bias i_aux i_aux vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12 ad=0
 * pulls the gate away from the input through the gigaohms. The series device is a single
 * device because a floating node inside a chain stops the slow-corner operating point.
 xfilter      gate filter_bias i_inb i_inb sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 1/400 of the replica W/L
-xfilter_cap  gate vdda sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF to vdda, so supply steps do not reach the gate-source voltage
+xfilter_cap  gate vdda sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF to vdda, so supply steps do not reach the gate-source voltage, small so that the input line settles within the precharge at ss_cold
 xreplica     filter_bias filter_bias i_inb i_inb sky130_fd_pr__pfet_01v8_lvt w=16.8 l=2 ad=4.87 as=4.87 pd=34.18 ps=34.18 $ replica diode of the series device
 xsink        filter_bias sink_gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 1 nA, 1/25 of the sink diode
 xsink_diode  sink_gate sink_gate vss vss sky130_fd_pr__nfet_01v8 w=10.5 l=2 ad=3.05 as=3.05 pd=21.58 ps=21.58 $ 25 nA

@@ -1,0 +1,81 @@
+package require tcltest 2.5
+namespace import -force tcltest::*
+
+set root [file normalize [file join [file dirname [file normalize [info script]]] .. ..]]
+source [file join $root benches post.tcl]
+
+set folder [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] bench_post_[pid]]
+file mkdir $folder
+set env(SIGNOFF_DIR) $folder
+
+proc write {name text} {
+    set channel [open [file join $::folder $name] w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# CORE STATES FILES
+# One setting's operating point and its two records, settled at the given fractions of the
+# operating point's I_C1 (1.0 is on it), with C1 and C2 held at their operating points.
+proc setting {name low high} {
+    write ${name}_op.txt "i_c1 = 3e-7\nc1 = 0.6\nc2 = 0.58\n"
+    foreach start {c1_low c1_high} level [list $low $high] {
+        set time {}
+        set current {}
+        set first {}
+        set second {}
+        for {set t 0.0} {$t <= 1e-3 + 1e-12} {set t [expr {$t + 2e-6}]} {
+            lappend time $t
+            lappend current [expr {3e-7 * $level * (1 - exp(-$t / 20e-6))}]
+            lappend first 0.6
+            lappend second 0.58
+        }
+        vectors::write [file join $::folder ${name}_$start.txt] {time i_c1 c1 c2} \
+            [list $time $current $first $second]
+    }
+}
+
+proc figure {lines name} {
+    foreach line $lines {
+        if {[regexp "^$name = (\\S+)\$" $line -> value]} {
+            return [format %.3f $value]
+        }
+    }
+    error "no $name"
+}
+
+# KNOWN ANSWER AND THE WORSE SETTING, EITHER WAY ROUND
+test post-core-states-1 {the low range setting is the worse} -body {
+    setting high_16k 1.0 1.001
+    setting low_0 1.02 1.0
+    set lines [post::core_states]
+    list [figure $lines high_16k_ic1_error_pct] [figure $lines low_0_ic1_error_pct] \
+        [figure $lines ic1_error_pct] [lindex $lines end]
+} -result {0.100 2.000 2.000 {ic1_error_pct from low_0}}
+
+test post-core-states-2 {the 16 kHz setting is the worse} -body {
+    setting high_16k 0.97 1.0
+    setting low_0 1.0 1.005
+    set lines [post::core_states]
+    list [figure $lines ic1_error_pct] [lindex $lines end]
+} -result {3.000 {ic1_error_pct from high_16k}}
+
+# MISSING OR GARBLED INPUT
+test post-core-states-3 {a missing operating point fails} -body {
+    file delete [file join $folder low_0_op.txt]
+    post::core_states
+} -returnCodes error -match glob -result {*low_0_op.txt: no such file}
+
+test post-core-states-4 {an operating point without I_C1 fails} -body {
+    write low_0_op.txt "c1 = 0.6\nc2 = 0.58\n"
+    post::core_states
+} -returnCodes error -match glob -result {*no operating point for i_c1}
+
+test post-core-states-5 {a garbled record fails} -body {
+    setting low_0 1.0 1.0
+    write low_0_c1_high.txt "time i_c1 c1 c2\n0 1e-7 0.6\n"
+    post::core_states
+} -returnCodes error -match glob -result {*3 fields, the header has 4}
+
+file delete -force $folder
+cleanupTests
