@@ -158,20 +158,20 @@ Xcopy_r_base_0 copy_r_base_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42
 Xcopy_r_base_1 copy_r_base_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 Xcopy_r_base_2 copy_r_base_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 Xcopy_r_base_top copy_r_base_drain diode copy_r_base_mid vdda sky130_fd_pr__pfet_01v8_lvt W=1.26 L=1 AD=0.3654 AS=0.3654 PD=3.1 PS=3.1  ; self-cascode top, 20 times the units' W/L
-Xcopy_r_base_on i_r pd copy_r_base_drain vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58  ; switch in the drain, gate at pd
+Xcopy_r_base_on copy_r_out pd copy_r_base_drain vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58  ; switch in the drain, gate at pd
 Xcopy_r_bit0_0 copy_r_bit0_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42  ; 1 unit
 Xcopy_r_bit0_top copy_r_bit0_drain diode copy_r_bit0_mid vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-Xcopy_r_bit0_on i_r code0_n copy_r_bit0_drain vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+Xcopy_r_bit0_on copy_r_out code0_n copy_r_bit0_drain vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 Xcopy_r_bit1_0 copy_r_bit1_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42  ; 2 units
 Xcopy_r_bit1_1 copy_r_bit1_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 Xcopy_r_bit1_top copy_r_bit1_drain diode copy_r_bit1_mid vdda sky130_fd_pr__pfet_01v8_lvt W=0.84 L=1 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
-Xcopy_r_bit1_on i_r code1_n copy_r_bit1_drain vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+Xcopy_r_bit1_on copy_r_out code1_n copy_r_bit1_drain vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 Xcopy_r_bit2_0 copy_r_bit2_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42  ; 4 units
 Xcopy_r_bit2_1 copy_r_bit2_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 Xcopy_r_bit2_2 copy_r_bit2_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 Xcopy_r_bit2_3 copy_r_bit2_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 Xcopy_r_bit2_top copy_r_bit2_drain diode copy_r_bit2_mid vdda sky130_fd_pr__pfet_01v8_lvt W=1.68 L=1 AD=0.4872 AS=0.4872 PD=3.94 PS=3.94
-Xcopy_r_bit2_on i_r code2_n copy_r_bit2_drain vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+Xcopy_r_bit2_on copy_r_out code2_n copy_r_bit2_drain vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 Xcopy_r_bit3_0 copy_r_bit3_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42  ; 8 units
 Xcopy_r_bit3_1 copy_r_bit3_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 Xcopy_r_bit3_2 copy_r_bit3_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
@@ -181,7 +181,7 @@ Xcopy_r_bit3_5 copy_r_bit3_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42
 Xcopy_r_bit3_6 copy_r_bit3_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 Xcopy_r_bit3_7 copy_r_bit3_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 Xcopy_r_bit3_top copy_r_bit3_drain diode copy_r_bit3_mid vdda sky130_fd_pr__pfet_01v8_lvt W=3.36 L=1 AD=0.9744 AS=0.9744 PD=7.3 PS=7.3
-Xcopy_r_bit3_on i_r code3_n copy_r_bit3_drain vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+Xcopy_r_bit3_on copy_r_out code3_n copy_r_bit3_drain vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 Xcopy_r_bit4_0 copy_r_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42  ; 16 units
 Xcopy_r_bit4_1 copy_r_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 Xcopy_r_bit4_2 copy_r_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
@@ -199,26 +199,26 @@ Xcopy_r_bit4_13 copy_r_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.4
 Xcopy_r_bit4_14 copy_r_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 Xcopy_r_bit4_15 copy_r_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 Xcopy_r_bit4_top copy_r_bit4_drain diode copy_r_bit4_mid vdda sky130_fd_pr__pfet_01v8_lvt W=6.72 L=1 AD=1.9488 AS=1.9488 PD=14.02 PS=14.02
-Xcopy_r_bit4_on i_r code4_n copy_r_bit4_drain vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+Xcopy_r_bit4_on copy_r_out code4_n copy_r_bit4_drain vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 
 Xcopy_a_base_0 copy_a_base_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 Xcopy_a_base_1 copy_a_base_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 Xcopy_a_base_2 copy_a_base_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 Xcopy_a_base_top copy_a_base_drain diode copy_a_base_mid vdda sky130_fd_pr__pfet_01v8_lvt W=1.26 L=1 AD=0.3654 AS=0.3654 PD=3.1 PS=3.1
-Xcopy_a_base_on i_a pd copy_a_base_drain vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+Xcopy_a_base_on copy_a_out pd copy_a_base_drain vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 Xcopy_a_bit0_0 copy_a_bit0_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 Xcopy_a_bit0_top copy_a_bit0_drain diode copy_a_bit0_mid vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-Xcopy_a_bit0_on i_a code0_n copy_a_bit0_drain vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+Xcopy_a_bit0_on copy_a_out code0_n copy_a_bit0_drain vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 Xcopy_a_bit1_0 copy_a_bit1_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 Xcopy_a_bit1_1 copy_a_bit1_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 Xcopy_a_bit1_top copy_a_bit1_drain diode copy_a_bit1_mid vdda sky130_fd_pr__pfet_01v8_lvt W=0.84 L=1 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
-Xcopy_a_bit1_on i_a code1_n copy_a_bit1_drain vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+Xcopy_a_bit1_on copy_a_out code1_n copy_a_bit1_drain vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 Xcopy_a_bit2_0 copy_a_bit2_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 Xcopy_a_bit2_1 copy_a_bit2_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 Xcopy_a_bit2_2 copy_a_bit2_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 Xcopy_a_bit2_3 copy_a_bit2_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 Xcopy_a_bit2_top copy_a_bit2_drain diode copy_a_bit2_mid vdda sky130_fd_pr__pfet_01v8_lvt W=1.68 L=1 AD=0.4872 AS=0.4872 PD=3.94 PS=3.94
-Xcopy_a_bit2_on i_a code2_n copy_a_bit2_drain vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+Xcopy_a_bit2_on copy_a_out code2_n copy_a_bit2_drain vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 Xcopy_a_bit3_0 copy_a_bit3_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 Xcopy_a_bit3_1 copy_a_bit3_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 Xcopy_a_bit3_2 copy_a_bit3_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
@@ -228,7 +228,7 @@ Xcopy_a_bit3_5 copy_a_bit3_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42
 Xcopy_a_bit3_6 copy_a_bit3_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 Xcopy_a_bit3_7 copy_a_bit3_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 Xcopy_a_bit3_top copy_a_bit3_drain diode copy_a_bit3_mid vdda sky130_fd_pr__pfet_01v8_lvt W=3.36 L=1 AD=0.9744 AS=0.9744 PD=7.3 PS=7.3
-Xcopy_a_bit3_on i_a code3_n copy_a_bit3_drain vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+Xcopy_a_bit3_on copy_a_out code3_n copy_a_bit3_drain vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 Xcopy_a_bit4_0 copy_a_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 Xcopy_a_bit4_1 copy_a_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 Xcopy_a_bit4_2 copy_a_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
@@ -246,26 +246,26 @@ Xcopy_a_bit4_13 copy_a_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.4
 Xcopy_a_bit4_14 copy_a_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 Xcopy_a_bit4_15 copy_a_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 Xcopy_a_bit4_top copy_a_bit4_drain diode copy_a_bit4_mid vdda sky130_fd_pr__pfet_01v8_lvt W=6.72 L=1 AD=1.9488 AS=1.9488 PD=14.02 PS=14.02
-Xcopy_a_bit4_on i_a code4_n copy_a_bit4_drain vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+Xcopy_a_bit4_on copy_a_out code4_n copy_a_bit4_drain vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 
 Xcopy_b_base_0 copy_b_base_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 Xcopy_b_base_1 copy_b_base_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 Xcopy_b_base_2 copy_b_base_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 Xcopy_b_base_top copy_b_base_drain diode copy_b_base_mid vdda sky130_fd_pr__pfet_01v8_lvt W=1.26 L=1 AD=0.3654 AS=0.3654 PD=3.1 PS=3.1
-Xcopy_b_base_on i_b pd copy_b_base_drain vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+Xcopy_b_base_on copy_b_out pd copy_b_base_drain vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 Xcopy_b_bit0_0 copy_b_bit0_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 Xcopy_b_bit0_top copy_b_bit0_drain diode copy_b_bit0_mid vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-Xcopy_b_bit0_on i_b code0_n copy_b_bit0_drain vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+Xcopy_b_bit0_on copy_b_out code0_n copy_b_bit0_drain vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 Xcopy_b_bit1_0 copy_b_bit1_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 Xcopy_b_bit1_1 copy_b_bit1_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 Xcopy_b_bit1_top copy_b_bit1_drain diode copy_b_bit1_mid vdda sky130_fd_pr__pfet_01v8_lvt W=0.84 L=1 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
-Xcopy_b_bit1_on i_b code1_n copy_b_bit1_drain vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+Xcopy_b_bit1_on copy_b_out code1_n copy_b_bit1_drain vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 Xcopy_b_bit2_0 copy_b_bit2_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 Xcopy_b_bit2_1 copy_b_bit2_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 Xcopy_b_bit2_2 copy_b_bit2_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 Xcopy_b_bit2_3 copy_b_bit2_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 Xcopy_b_bit2_top copy_b_bit2_drain diode copy_b_bit2_mid vdda sky130_fd_pr__pfet_01v8_lvt W=1.68 L=1 AD=0.4872 AS=0.4872 PD=3.94 PS=3.94
-Xcopy_b_bit2_on i_b code2_n copy_b_bit2_drain vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+Xcopy_b_bit2_on copy_b_out code2_n copy_b_bit2_drain vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 Xcopy_b_bit3_0 copy_b_bit3_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 Xcopy_b_bit3_1 copy_b_bit3_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 Xcopy_b_bit3_2 copy_b_bit3_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
@@ -275,7 +275,7 @@ Xcopy_b_bit3_5 copy_b_bit3_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42
 Xcopy_b_bit3_6 copy_b_bit3_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 Xcopy_b_bit3_7 copy_b_bit3_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 Xcopy_b_bit3_top copy_b_bit3_drain diode copy_b_bit3_mid vdda sky130_fd_pr__pfet_01v8_lvt W=3.36 L=1 AD=0.9744 AS=0.9744 PD=7.3 PS=7.3
-Xcopy_b_bit3_on i_b code3_n copy_b_bit3_drain vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+Xcopy_b_bit3_on copy_b_out code3_n copy_b_bit3_drain vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 Xcopy_b_bit4_0 copy_b_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 Xcopy_b_bit4_1 copy_b_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 Xcopy_b_bit4_2 copy_b_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
@@ -293,7 +293,23 @@ Xcopy_b_bit4_13 copy_b_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.4
 Xcopy_b_bit4_14 copy_b_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 Xcopy_b_bit4_15 copy_b_bit4_mid line vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 Xcopy_b_bit4_top copy_b_bit4_drain diode copy_b_bit4_mid vdda sky130_fd_pr__pfet_01v8_lvt W=6.72 L=1 AD=1.9488 AS=1.9488 PD=14.02 PS=14.02
-Xcopy_b_bit4_on i_b code4_n copy_b_bit4_drain vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+Xcopy_b_bit4_on copy_b_out code4_n copy_b_bit4_drain vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+
+* ROUTING
+* While pre is high each copy of I runs into vss, so the copies settle on their line while
+* the loops stay off and the precharge alone sets C1 and C2. At the fall of pre every copy
+* turns into its loop diode with its current already at its value. With the loops running
+* during pre, the product devices pulled C2 and vr below the working point at ss_cold and the
+* core fell into its limit cycle.
+Xroute_r i_r pre copy_r_out vdda sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 AD=0.29 AS=0.29 PD=2.58 PS=2.58  ; into the loop diode while pre is low, lvt for headroom
+Xroute_r_n i_r pre_n copy_r_out vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+Xdump_r copy_r_out pre vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AD=0.12 AS=0.12 PD=1.42 PS=1.42  ; into vss while pre is high
+Xroute_a i_a pre copy_a_out vdda sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+Xroute_a_n i_a pre_n copy_a_out vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+Xdump_a copy_a_out pre vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AD=0.12 AS=0.12 PD=1.42 PS=1.42
+Xroute_b i_b pre copy_b_out vdda sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+Xroute_b_n i_b pre_n copy_b_out vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+Xdump_b copy_b_out pre vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AD=0.12 AS=0.12 PD=1.42 PS=1.42
 
 * WIRE LOADS
 Cw_diode diode vss 20f
@@ -301,6 +317,9 @@ Cw_line line vss 30f
 Cw_filter_bias filter_bias vss 2f
 Cw_low_gate low_gate vss 10f
 Cw_i_r i_r vss 5f
+Cw_copy_r_out copy_r_out vss 5f
+Cw_copy_a_out copy_a_out vss 5f
+Cw_copy_b_out copy_b_out vss 5f
 Cw_i_a i_a vss 5f
 Cw_i_b i_b vss 5f
 .ends plf_dac

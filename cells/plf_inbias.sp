@@ -32,7 +32,7 @@ xsink_source_2 sink_gate i_aux source_1 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 
 * The filter is shorted while pre is high and through power-down, so the output gate
 * follows the input diode at once and sleeps at vdda. One switch does both, driven by a
 * NOR of pre and pd.
-xbypass      i_inb bypass_n gate i_inb sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt without body effect, on at 0.8 V
+xbypass      i_inb bypass_n gate i_inb sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ lvt without body effect, on at 0.8 V, narrow so that its charge moves the 2 pF gate by under 1%
 xnor_p_pre   nor_mid pre vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, long for low leakage
 xnor_p_pd    bypass_n pd nor_mid vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xnor_n_pre   bypass_n pre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
