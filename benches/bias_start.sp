@@ -9,9 +9,11 @@ pellogfilter bias start from power-down, low range code 0 and high range code 31
 .include $ROOT/benches/start_fixture.sp
 
 * Each setting runs the awake operating point, whose values are the final ones, then the
-* wake-up from power-down. The copies' currents are the sums of their groups' switches, and
-* the loop diodes are read against their own source nodes r, b2 and b1, which follow the
-* capacitors.
+* wake-up from power-down. The copies' currents are the sums of their groups' switches, the
+* input bias is the current of the input-bias mirror's output, and the loop diodes are read
+* as V_GS against their own source nodes r, b2 and b1, which follow the capacitors. The low
+* range's record is 300 us and the high range's 150 us, and a line that ends outside its
+* 1% band gives no figure.
 .options reltol=1e-4
 .control
 set num_threads=1

@@ -114,3 +114,28 @@ schematic runs named in the README's results table.
      - Flipped voltage followers, as above. This changes the architecture, so it is listed
        here for the next review.
      - loading and stability benches
+   * - Bias lines slewed by the tuning current. The DAC's sum line carried 3,200 um2 of
+       gate at 8 nA, and coupling kicks that rescued tt latched ss_cold.
+     - blocks function and wake-up at ss_cold
+     - Every copy of I and I_Q is a steering array of units on one DAC line of fixed 400 nA,
+       the kicks are gone, and the lines of fixed current start from small units. The copies
+       run into vss during pre and into the loops at its fall.
+     - bias_start bench and row; function, wake_high and wake_low at every corner
+   * - The loop diodes' nodes carry I itself, so a bench that times only the copies would
+       not see them.
+     - wrong measurement
+     - The bias-start bench reads i_r, i_a and i_b as V_GS against their own sources, with
+       the copies, I_Q, the input bias and vr. The diodes wait for the core at the low
+       range's code 0.
+     - bias_start bench; start tests in tests/measure
+   * - Tuning span. fc of one code moved -18.6% to +22.6% around tt, so the low range's
+       lowest code reached 2.06 kHz at ff_hot and the high range's top code 31.0 kHz at
+       ss_cold.
+     - blocks two tuning rows
+     - N0 is 3, I_LSB is set again, and the fixed codes come from the tt sweep. fc at both
+       fixed codes is a figure at every corner.
+     - tune at every corner (fc_high_16k_khz, fc_low_4k_khz); make sweep
+   * - A second stable state of the core at ss_cold, b1 at vss with I_C1 near 3.7 uA.
+     - blocks function at ss_cold
+     - Open, it needs the core. The bias side keeps the loops off through pre.
+     - core_states bench and row, from C1 low with C2 high and the reverse

@@ -166,3 +166,29 @@ schematic runs at tt unless a corner is named.
   through the body effect.
 - Fix: open. It needs the core: smaller loop devices on the diode nodes, the diodes at a
   multiple of I, or a precharge that leaves C1 and C2 at their working voltages.
+
+## Loops running during pre pulled the core into its limit cycle
+- Seen: with every bias line within 1% before the fall of pre, wake_high at ss_cold still
+  ended 38% off its settled level and the function bench read -31.6 dB there.
+- Cause: at ss_cold the precharge holds C1 and C2 near 1.2 V for most of pre, since it only
+  discharges them into vr. Once the copies of I and the input bias arrive, the product
+  devices sink far more than the 250 nA that vr can source, C2 and vr fall below the working
+  point, and at the release b1 sits at vss with I_C1 near 3.7 uA, which the b1 follower
+  cannot sink.
+- Fix: each copy of I runs into vss while pre is high and turns into its loop diode at the
+  fall of pre. wake_high at ss_cold then settles in 73.6 us.
+
+## The input-bias bypass moved the smaller filter capacitor
+- Seen: the input bias fell 1.07% at the fall of pre at ff_hot and crept back over
+  milliseconds, once the filter capacitor was 2 pF.
+- Cause: the channel charge of the W2 bypass went onto the filtered gate.
+- Fix: the bypass is W0.5. The input bias is within 1% by 16 to 27 us at the three corners.
+
+## Function at ss_cold with the tone present through the wake-up
+- Seen: the function bench reads -28.9 dB at ss_cold, with iout held at 3.75 uA from 50 us
+  on, while wake_high, the same wake-up without the tone, settles in 73.6 us.
+- Cause: the core at ss_cold has a second stable state, b1 at vss with I_C1 near 3.7 uA,
+  which the core-states bench also reaches from C1 low and C2 high at the low range's code
+  0. The release with 200 nA peak on the input lands in it.
+- Fix: open. It needs the core, for example a b1 follower that sinks the largest I_C1 the
+  loops can produce, or a clamp that keeps b1 within a V_GS of r.
