@@ -130,15 +130,26 @@ Figures quoted here come from the runs named in the README's results table.
    * - The whole circuit latched after wake-up at ss_cold. Gate lines of the bias side were
        slewed by the tuning current itself, and the coupling kicks were right at one corner.
      - blocks function and both wake rows at ss_cold
-     - BIAS_START_FIX
+     - Every copy of I and I_Q is a steering array of units on one DAC line of fixed 400 nA,
+       the kicks are gone, and the lines of fixed current start from small units. The copies
+       run into vss during pre and into the loops at its fall.
      - bias_start bench (project row bias_start) at every corner, low code 0 and high code
        31; core_states bench from both extreme capacitor states; function and wake at every
        corner
    * - Tuning span. fc of one code moved -18.6% and +22.6% around tt over the corners, and the
        range ends missed at ss_cold and ff_hot.
      - blocks two tuning rows
-     - TUNING_FIX
+     - N0 is 3, I_LSB is set again, and the fixed codes come from the tt sweep. fc at both
+       fixed codes is a figure at every corner.
      - tune at every corner with fc at both fixed codes; make drift; make crossings
+   * - A second stable state of the core at ss_cold, found by the core_states bench from C2
+       high: b2 lifted with c2, i_a followed, I2 grew faster than I1, and the I2 mirror held
+       c2 up with I_C1 near 3.7 uA.
+     - blocks function and wake-up at ss_cold
+     - Each side of the I2 mirror sits under a matched limiter, a copy of the followers'
+       bias at 20 times its W/L, so I2 cannot pass 5 uA. Below that the limiter is in triode
+       and only degenerates the mirror.
+     - core_states bench and row, from C1 low with C2 high and the reverse, at every corner
    * - The buffers are NMOS flipped voltage followers, where the specification names balanced
        up-down PMOS source-follower buffers.
      - deviation from the specification
@@ -158,8 +169,10 @@ Figures quoted here come from the runs named in the README's results table.
        over the record
    * - Presets from fixed-current branches cannot bring up lines that carry I itself.
      - blocks the bias-start rule and wake_low at ss_cold
-     - PRESET_FIX
-     - bias_start bench, which times the copies, I_Q, vr and the nodes i_r, i_a and i_b
+     - No preset carries I. The copies are steering arrays on a fixed line, and the
+       bias-start bench reads i_r, i_a and i_b as V_GS against their own sources, with the
+       copies, I_Q, the input bias and vr.
+     - bias_start bench; start tests in tests/measure
    * - A model with one slope factor misses 5% at the range ends.
      - wrong measurement
      - Not built here. The real-number model takes fc/I and Q as tables against code, and is
