@@ -18,14 +18,14 @@ XMoff vp pd vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS
 * FILTER
 * vr feeds only the followers' gates. Its noise above fc reaches I_C1 as I_C1 v_r / V_T,
 * because the capacitors do not follow it, so vr sees the reference chain through a pole
-* near 1 Hz. The series device runs in weak inversion at the gate voltage of a replica
-* diode with 400 times its W/L, which carries about 1 nA from vp. Every device on vr sits
+* near 3 Hz. The series device runs in weak inversion at the gate voltage of a replica
+* diode with 100 times its W/L, which carries about 1 nA from vp. Every device on vr sits
 * in a well on vp, so no junction on vr is biased. The bypass closes during pre, and the
 * precharge takes the unfiltered vp.
 * A series device at zero gate-source voltage, some hundred gigaohms, left the operating
 * point unsolved.
-Xfilter vr filter_bias vp vp sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.122 AS=0.122 PD=1.42 PS=1.42  ; near 10 gigaohms
-Xreplica filter_bias filter_bias vp vp sky130_fd_pr__pfet_01v8_lvt W=16.8 L=2 AD=4.87 AS=4.87 PD=34.18 PS=34.18  ; replica diode, 400 times the series W/L
+Xfilter vr filter_bias vp vp sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.122 AS=0.122 PD=1.42 PS=1.42  ; about 3 gigaohms at tt
+Xreplica filter_bias filter_bias vp vp sky130_fd_pr__pfet_01v8_lvt W=4.2 L=2 AD=1.22 AS=1.22 PD=9.02 PS=9.02  ; replica diode, 100 times the series W/L
 Xsink filter_bias sink_gate vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 AD=0.122 AS=0.122 PD=1.42 PS=1.42  ; 1/10 of the sink diode, about 1 nA
 Xsink_diode sink_gate sink_gate vss vss sky130_fd_pr__nfet_01v8 W=4.2 L=8 AD=1.22 AS=1.22 PD=9.02 PS=9.02
 Xsink_source sink_gate i_vc vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD=0.122 AS=0.122 PD=1.42 PS=1.42  ; about 10 nA, one device, a chain node stops the slow-corner operating point
