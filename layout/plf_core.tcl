@@ -34,8 +34,10 @@ set devices {
     Xm3_1     nfet     {c1 i_b b2 vss}        {w 16 l 2}
     Xm3_2     nfet     {c1 i_b b2 vss}        {w 16 l 2}
     Xm3_3     nfet     {c1 i_b b2 vss}        {w 16 l 2}
-    Xp2d      pfet_lvt {p2 p2 vdda vdda}      {w 8 l 4}
-    Xp2o      pfet_lvt {c2 p2 vdda vdda}      {w 8 l 4}
+    Xp2d      pfet_lvt {p2 p2 p2d_source vdda} {w 8 l 4}
+    Xp2o      pfet_lvt {c2 p2 p2o_source vdda} {w 8 l 4}
+    Xlimit_d  pfet_lvt {p2d_source i_core vdda vdda} {w 80 l 8 fingers 4}
+    Xlimit_o  pfet_lvt {p2o_source i_core vdda vdda} {w 80 l 8 fingers 4}
     Xp2off    pfet     {p2 pd_n vdda vdda}    {w 0.42 l 1}
     Xbias     pfet_lvt {i_core i_core vdda vdda} {w 4 l 8}
     Xbiasoff  pfet     {i_core pd_n vdda vdda} {w 0.42 l 1}
@@ -80,7 +82,7 @@ set devices {
 set rows {
     {
         {psub   Dloop_2 Xdin_0 Xdin_1 Xm1 Xdin_2 Xdin_3 Dloop_3}
-        {nwell  Xpark1 Xp2off Xp2d Xp2o Xbiasoff Xbias Xsrc_b1 Xsrc_b2 Xsrc_r Xpark2}
+        {nwell  Xpark1 Xp2off Xp2d Xp2o Xlimit_d Xlimit_o Xbiasoff Xbias Xsrc_b1 Xsrc_b2 Xsrc_r Xpark2}
         {psub   Xpre1 Xyoff_b1 Xf2_b1 Xyoff_b2 Xf2_b2 Xyoff_r Xf2_r Xpre2}
         {dnwell Xf1_b1a Xf1_b1b}
         {dnwell Xf1_ra Xf1_rb}
