@@ -105,6 +105,8 @@ size is a one-line edit.
   BABA). Xm1 sits between the two halves of Xdin, under the loop of I_C1.
 - The diodes of 4 I are drawn in fingers of the product unit's width, Xda and Xdb in four
   of W16 L2, Xdr in two of W16 L4, and Xm1 in two of W17.2 L4.
+- The two limiters of the I2 mirror, W80 L8 each, are drawn in four fingers of W20 side by
+  side in one orientation, beside Xp2d and Xp2o in the n-well group.
 - C1 and C2 alternate unit by unit on an 8 by 4 grid inside a ring of 28 dummy units whose
   plates are shorted. Their bottom plates share one met3 sheet. Met5 strips join the top plates.
 - The three 6 pF follower plates stand in a row of their own under the array. A plate's met3
@@ -114,23 +116,24 @@ size is a one-line edit.
 
 | item | figure |
 |---|---|
-| area | 390 x 406 um, 0.159 mm2 |
+| area | 393 x 408 um, 0.160 mm2 |
 | DRC, Magic full rules and the kit's KLayout deck | no violation |
-| LVS, Magic and netgen | 88 devices and 15 ports match |
-| wiring capacitance | 3398 fF, of it 0.75 pF from C1 and 0.74 pF from C2 to vss, 23 fF between them |
-| core Q at code 9, 30 mismatch samples, tt | 0.713 to 0.776 (0.6 to 0.85) |
+| LVS, Magic and netgen | 90 devices and 15 ports match |
+| wiring capacitance | 3962 fF, of it 0.75 pF from C1 and 0.75 pF from C2 to vss, 24 fF between them |
+| core Q at code 9, 30 mismatch samples, tt | 0.706 to 0.778 (0.6 to 0.85) |
 
-These come from `signoff run signoff/plf_core.toml` (SIGNOFF PASS) on the extracted layout of
-commit 2da47a1, 2026-12-23, which also caught the planted layout fault by LVS. The core bench
-alone at tt (`signoff sim signoff/plf_core.toml core --corner tt --samples 0`) gives 16.09 kHz
-and Q 0.744 on the extraction, 16.42 kHz and Q 0.735 on the schematic. The whole filter at tt,
-code 9 of the high range, from `signoff sim signoff/pellogfilter.toml tune --corner tt
---samples 0` and `noise --corner tt` (with `--schematic` for the schematic core):
+These come from `signoff run signoff/plf_core.toml -j 2` (SIGNOFF PASS) on the extracted
+layout of commit ff1c2b6, 2026-12-23, which also caught the planted layout fault by LVS. The
+core bench alone at tt (`signoff sim signoff/plf_core.toml core --corner tt --samples 0`)
+gives 16.06 kHz and Q 0.743 on the extraction, 16.41 kHz and Q 0.734 on the schematic. The
+whole filter at tt, code 9 of the high range, from `signoff sim signoff/pellogfilter.toml
+tune --corner tt --samples 0` and `noise --corner tt` (with `--schematic` for the schematic
+core):
 
 | netlist of the core | fc (kHz) | Q | output noise (pA rms) | dynamic range (dB) |
 |---|---|---|---|---|
-| schematic | 16.18 | 0.744 | 400.2 | 50.97 |
-| extracted layout | 15.83 | 0.753 | 394.1 | 51.10 |
+| schematic | 16.76 | 0.724 | 377.4 | 51.47 |
+| extracted layout | 16.38 | 0.733 | 370.9 | 51.62 |
 
 ## Commands
 
