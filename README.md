@@ -71,8 +71,9 @@ figure comes from the model, which is not built. Noise is estimated from .noise.
 | supply current, top code (uA) | at most 10 | 5.77 | | | met |
 | logic bench failures | 0 | 0 | | | met |
 
-The fixed codes are 9 for 16 kHz (16.15 kHz) and 7 for 4 kHz (3.87 kHz), from `make sweep`
-at tt. The input bias at the crossed corners was run once outside CI as a block run: 4.99%
+The table is that record's, made with the first cut's DAC. With the DAC of N0 = 3 the fixed
+codes are 8 for 16 kHz (15.72 kHz at tt) and 8 for 4 kHz (4.04 kHz), from `make sweep` at tt,
+and benches/settings.sp holds them. The input bias at the crossed corners was run once outside CI as a block run: 4.99%
 with ss and low resistors, 4.67% with ff and high resistors. `make crossings` repeats those
 runs for the whole filter and was not run for this record.
 
