@@ -185,10 +185,11 @@ schematic runs at tt unless a corner is named.
 - Fix: the bypass is W0.5. The input bias is within 1% by 16 to 27 us at the three corners.
 
 ## Function at ss_cold with the tone present through the wake-up
-- Seen: the function bench reads -28.9 dB at ss_cold, with iout held at 3.75 uA from 50 us
+- Seen: the function bench reads -30.5 dB at ss_cold, with iout held at 3.75 uA from 50 us
   on, while wake_high, the same wake-up without the tone, settles in 73.6 us.
 - Cause: the core at ss_cold has a second stable state, b1 at vss with I_C1 near 3.7 uA,
-  which the core-states bench also reaches from C1 low and C2 high at the low range's code
-  0. The release with 200 nA peak on the input lands in it.
+  which the core-states bench also reaches from C1 high and C2 low at both its settings. The
+  release with 200 nA peak on the input lands in it. Holding the input bias off through pre
+  as well saved the run with the tone and lost the one without it, so the basin is wide.
 - Fix: open. It needs the core, for example a b1 follower that sinks the largest I_C1 the
   loops can produce, or a clamp that keeps b1 within a V_GS of r.
