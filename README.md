@@ -44,10 +44,10 @@ in the design review notes under "Buffer deviation".
 
 | block | file | what it holds |
 |---|---|---|
-| plf_core | cells/plf_core.sp | translinear loops, C1 and C2 (16 MIM units each), flipped followers, I2 mirror, park and precharge switches |
-| plf_vc | cells/plf_vc.sp | self-cascode reference vr, one follower shift above r |
+| plf_core | cells/plf_core.sp | translinear loops with their diodes of I at 4 I, C1 and C2 (16 MIM units each), flipped followers at 500 nA, I2 mirror under matched limiters, park and precharge switches; drawn by layout/plf_core.tcl |
+| plf_vc | cells/plf_vc.sp | self-cascode reference vp, one follower shift above r, and vr, vp through a replica-biased low-pass of 20 pF, bypassed during pre |
 | plf_bias | cells/plf_bias.sp | iref intake with series switch, fixed biases, the DAC line's 400 nA, flat 400 nA from a PTAT and a CTAT share |
-| plf_dac | cells/plf_dac.sp | 5-bit DAC, I = I_LSB (3 + code), range bit about four, a steering array of units for each copy of I on one line of fixed current, filtered after the precharge |
+| plf_dac | cells/plf_dac.sp | 5-bit DAC, I = I_LSB (3 + code), range bit about four, a steering array of units for each copy of 4 I on one line of fixed current, filtered after the precharge |
 | plf_iq | cells/plf_iq.sp | steering array for I_Q = 1.67 I on the DAC's line |
 | plf_inbias | cells/plf_inbias.sp | cascoded 1:1 PMOS mirror of the flat bias into iin |
 | plf_outmirror | cells/plf_outmirror.sp | cascoded 1:1 PMOS mirror of I_C1 into iout |

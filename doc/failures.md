@@ -272,3 +272,52 @@ schematic runs at tt unless a corner is named.
   as well saved the run with the tone and lost the one without it, so the basin is wide.
 - Fix: open. It needs the core, for example a b1 follower that sinks the largest I_C1 the
   loops can produce, or a clamp that keeps b1 within a V_GS of r.
+
+## Second stable state of the core at ss_cold
+- Seen: the core_states bench at ss_cold, from C1 low with C2 high at code 9 of the high
+  range, ended with c2 at 1.36 V and I_C1 near 3.7 uA, against 339 nA from the operating
+  point. The other three starts settled.
+- Cause: with c2 high the b2 follower's input device takes more than its source gives, so its
+  shunt turns off and b2 rises with c2. i_a follows b2, Xm2 enters strong inversion, and the
+  I2 mirror pushes c2 further up, while Xm1 and the input side saturate first.
+- Fix: each side of the I2 mirror sits under a matched limiter, a copy of the followers' bias
+  at 20 times its W/L. It caps I2 at about 5 uA and is in triode below that. A series device
+  in the output branch alone was tried first and raised I_C1 by 11%, because it was off at
+  its gate level and took the mirror's drain with it. With the matched pair all four starts
+  settle within 0.3% of the operating point at ss_cold, tt and ff_hot, THD and dynamic range
+  unchanged.
+
+## Filtered reference at the end of pre
+- Seen: with the quieter core and the steering DAC, the bias-start bench at ss_cold found vr
+  0.078 V low after pre, and the function bench read +8.3 dB and -31.4 dB in two variants.
+- Cause: vr is held by the filter for tens of milliseconds after pre, so it keeps whatever
+  level it had when pre fell. At ss_cold i_vc starts some 20 us into pre, and vp must charge
+  the filter capacitor from 250 nA. When C1 and C2 discharged into vp it rose by 0.12 V.
+  After pre, the core's settling moved r by 0.3 V, and the followers' gates carried 15% of
+  that onto a 4 pF filter capacitor.
+- Attempts, none landed:
+  - A precharge replica at four times the current, on during pre only, took the capacitors'
+    charge off vp. vr then came up late instead.
+  - The bypass fed from that replica, and a T-switch whose middle sits at vp after pre so the
+    off switch sees no voltage. vr still fell 45 mV after pre through the followers' gate
+    capacitance.
+  - 20 pF instead of 4 pF. The operating point then failed at code 31 of the low range at tt.
+- The filter stays as it was first landed here, bypassed to vp during pre, with 20 pF. The
+  bias-start, function and wake rows at ss_cold stay open with it.
+
+## Operating point with a gigaohm node
+- Seen: tune at one corner or another read 0.15 to 0.9 kHz at a range's top code, after
+  gmin and source stepping failed and the transient fallback left vr unsettled.
+- Cause: vr's only DC path is the filter's series device. Which corner fails moved with the
+  replica's ratio (100, 400) and with unrelated changes elsewhere.
+- Fix: the replica at 100 times the series W/L, which solved every tune and noise point at
+  tt, ss_cold and ff_hot on this circuit. The fragility is a design risk in itself and is
+  listed with the open rows.
+
+## Copies of 4 I from short units
+- Seen: copies built from four W0.42 L20 units per unit of I quadrupled the DAC's device
+  count, and wake_low at ss_cold passed its 12-minute limit.
+- Attempt: one W0.42 L5 unit per unit of I. fc rose by 13% and Q by 0.09 at tt, because a
+  quarter length gives more than four times the current, and the operating point failed at
+  the low range's top code at tt.
+- Kept: the four L20 units, with the run time of wake_low at ss_cold an open item.
