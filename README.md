@@ -2,7 +2,7 @@
 
 pellogfilter is a tunable second-order log-domain low-pass filter IP on SKY130 for a
 duty-cycled vibration sensor. It sits between a current-output front end and the ADC's input
-mirror, takes about 6 uA, holds fc from -40 to 85 C without trim and wakes from power-down
+mirror, takes about 8.4 uA, holds fc from -40 to 85 C without trim and wakes from power-down
 under control of its own sequencer. It is built by state-space dynamic translinear
 synthesis, after "A New Current-Mode Synthesis Method for Dynamic Translinear Filters and
 its Applications in Hearing Instruments" (Masmoudi et al., sections 2 and 3): each
@@ -56,38 +56,51 @@ in the design review notes under "Buffer deviation".
 
 ## Results
 
-Schematic runs of `signoff run signoff/pellogfilter.toml` (tt 1.8 V 27 C, ss_cold 1.62 V
--40 C with high R and C, ff_hot 1.98 V 85 C with low R and C), from the `.ci/run` on a clean
-clone of commit 37e06e8 on 2026-12-23, recorded below. No block was drawn at that commit, so no
-figure in this table comes from an extracted layout, and none comes from the model, which is
-not built. Noise is estimated from .noise.
+One run of `make test` (every configuration in signoff/) on commit b49c149 of this
+circuit, on 2026-12-23, at tt 1.8 V 27 C, ss_cold 1.62 V -40 C with high R and C, and ff_hot
+1.98 V 85 C with low R and C. plf_core is its extracted layout (signoff extracts
+build/gds/plf_core.gds), and every other block is its schematic with estimated wire loads.
+No figure comes from the model, which is not built. Noise is estimated from .noise. The run
+took 20 minutes on 8 cores and ended SIGNOFF FAIL only because the DAC fault's patch no
+longer applied; the patch is refreshed since, and the clean-clone CI is recorded under CI.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| low range, lowest code (kHz) | at most 2 | 1.684 | 1.370 | 2.064 | missed at ff_hot |
-| low range, top code (kHz) | at least 8 | 10.79 | 8.86 | 12.80 | met |
-| high range, lowest code (kHz) | at most 8 | 6.24 | 5.11 | 7.45 | met |
-| high range, top code (kHz) | at least 32 | 37.38 | 31.02 | 43.59 | missed at ss_cold |
-| Q over end codes and code 9 | 0.6 to 0.85 | 0.712 to 0.766 | 0.681 to 0.725 | 0.737 to 0.803 | met |
-| THD, 1 kHz, 200 nA peak (%) | at most 1 | 0.368 | 0.414 | 0.295 | met (stretch 0.5 met) |
-| dynamic range (dB) | at least 50 | 47.3 | 47.0 | 47.1 | missed |
-| output noise, 10 Hz to 2 fc (pA rms) | | 610 | 633 | 623 | |
-| power-down current at 85 C (nA) | at most 100 | 2.6 | 1.8 | 6.5 | met |
-| input bias against 400 nA (%) | at most 5 | 2.48 | 3.13 | 2.99 | met |
-| buffer loading factor, C1 and C2 | at most 1.1 | 1.002 | 1.004 | 1.002 | met |
-| follower peaking, b1, b2 and r (dB) | -1 to 1 | 0.01, 0.48, 0.44 | -0.01, 0.61, 0.30 | 0.05, 0.45, 0.59 | met |
-| function, gain at 5 kHz (dB) | -1 to 1 | -0.32 | -19.1 | -0.43 | met at tt, missed at ss_cold |
-| wake-up, high range, code 9 (us) | at most 100 | 91.0 | no figure | 78.9 | missed at ss_cold (latch) |
-| wake-up, low range, code 7 (us) | at most 400 | 299.6 | no figure | 246.3 | met at tt and ff_hot, missed at ss_cold (latch) |
-| supply current, top code (uA) | at most 10 | 5.77 | | | met |
+| low range, lowest code (kHz) | at most 2 | 1.141 | 0.916 | 1.489 | met |
+| low range, top code (kHz) | at least 8 | 11.21 | 9.11 | 13.85 | met |
+| high range, lowest code (kHz) | at most 8 | 4.58 | 3.69 | 5.54 | met |
+| high range, top code (kHz) | at least 32 | 40.85 | 33.58 | 47.77 | met |
+| fc at the 16 kHz code, 9 (kHz) | figure | 16.38 | 13.35 | 19.43 | |
+| fc at the 4 kHz code, 8 (kHz) | figure | 3.92 | 3.17 | 4.92 | |
+| Q over the range ends and the fixed codes | 0.6 to 0.85 | 0.696 to 0.809 | 0.637 to 0.753 | 0.730 to 0.845 | met |
+| Q, 30 mismatch samples at tt | 0.6 to 0.85 | 0.646 to 0.848 | | | met |
+| THD, 1 kHz, 200 nA peak (%) | at most 1 | 0.365 | 0.420 | 0.293 | met (stretch 0.5 met) |
+| dynamic range (dB) | at least 50 | 51.62 | 51.91 | 50.89 | met (stretch 54 missed) |
+| output noise, 10 Hz to 2 fc (pA rms) | | 371 | 359 | 404 | |
+| power-down current at 85 C (nA) | at most 100 | 1.37 to 5.66 over the corners | | 5.66 | met |
+| input bias against 400 nA (%) | at most 5 | 1.56 | 4.26 | | met |
+| buffer loading factor, C1 and C2 | at most 1.1 | | 1.001, 1.008 | | met |
+| follower peaking, b1, b2 and r (dB) | -1 to 1 | -0.08, 0.81, 0.36 | -0.08, 0.71, 0.34 | -0.08, 0.84, 0.39 | met |
+| core from both extreme capacitor states (%) | at most 1 | 0.34 | 0.30 | 0.31 | met |
+| bias start (us) | at most 33 | no figure | no figure | no figure | missed |
+| function, gain at 5 kHz (dB) | -1 to 1 | -0.29 | -13.56 | -0.35 | missed at ss_cold |
+| wake-up, high range, code 9 (us) | at most 100 | 72.7 | no figure | 97.9 | missed at ss_cold |
+| wake-up, low range, code 8 (us) | at most 400 | 288.1 | over 12 minutes | 244.5 | missed at ss_cold |
+| supply current, top code (uA) | at most 10 | 8.42 | | | met |
 | logic bench failures | 0 | 0 | | | met |
 
-The table is that record's, made with the first cut's DAC. With the DAC of N0 = 3 the fixed
-codes are 8 for 16 kHz (15.72 kHz at tt) and 8 for 4 kHz (4.04 kHz), from `make sweep` at tt,
-and benches/settings.sp holds them. The input bias at the crossed corners was run once outside CI as a block run: 4.99%
-with ss and low resistors, 4.67% with ff and high resistors. `make crossings` repeats those
-runs for the whole filter and was not run for this record.
+Blank cells are corners that the row does not run or whose worst figure the run's table
+does not split out. The fixed codes are 9 for 16 kHz and 8 for 4 kHz, from `make sweep`
+at tt on this circuit with the extracted core.
 
+Figures not from that run:
+- Temperature drift of fc at tt, 1.8 V, from -40 to 85 C (`make drift`, schematic), was run
+  on the earlier circuit with the first cut's core and DAC: -3.1% to +1.4% at the 16 kHz
+  code and -3.3% to +2.0% at the 4 kHz code against 27 C. It was not rerun on this circuit.
+- The crossed corners (`make crossings`) were run at ss_cold with low resistors only, on the
+  earlier circuit: input bias 4.99%, THD 0.37%, dynamic range 45.6 dB. They were not run on
+  this circuit.
+- The PMOS follower's block run is under "Buffer deviation" in the design review notes.
 
 ## Drawn core
 
