@@ -85,7 +85,7 @@ longer applied; the patch is refreshed since, and the clean-clone CI is recorded
 | bias start (us) | at most 33 | no figure | no figure | no figure | missed |
 | function, gain at 5 kHz (dB) | -1 to 1 | -0.29 | -13.56 | -0.35 | missed at ss_cold |
 | wake-up, high range, code 9 (us) | at most 100 | 72.7 | no figure | 97.9 | missed at ss_cold |
-| wake-up, low range, code 8 (us) | at most 400 | 288.1 | over 12 minutes | 244.5 | missed at ss_cold |
+| wake-up, low range, code 8 (us) | at most 400 | 288.1 | 238.2 | 244.5 | met |
 | supply current, top code (uA) | at most 10 | 8.42 | | | met |
 | logic bench failures | 0 | 0 | | | met |
 
@@ -177,12 +177,14 @@ a count of passed and failed steps.
 
 ## CI
 
-The `.ci/run` on a clean clone of commit 37e06e8 took 10 minutes (597 s) on 8 cores and
-ended with 130 passed, 0 failed, and SIGNOFF OPEN: every row that failed is listed in
-signoff/pending. Its clocked plf_top runs took 23 to 28 s (powerdown, 30 us), 125 s (supply,
-150 us), 170 to 179 s (wake_high, 0.2 ms), 249 to 263 s (function, 0.3 ms) and 333 to 373 s
-(wake_low, 0.45 ms). Each clocked bench is held to 12 minutes, so a run that slows past that
-fails rather than stretching CI.
+The `.ci/run` on a clean clone of commit e8e7193, with an empty HOME, took 17 minutes
+(1009 s) on 8 cores and ended with 203 passed, 0 failed: SIGNOFF OPEN for pellogfilter, with
+every failing row listed in signoff/pending, and SIGNOFF PASS for plf_core (DRC, LVS, the
+core's Q over 30 samples, the layout fault). Both circuit faults and the layout fault were
+caught. The longest clocked run was wake_low at ss_cold, 10 minutes 26 s against its
+12-minute limit. The commit after it removes the wake_low row from signoff/pending, which
+that run met at every corner, and changes documents only. Each clocked bench is held to 12
+minutes, so a run that slows past that fails rather than stretching CI.
 
 Two things keep them short. The clock's 5 ns edges carry PWL breakpoints where the clock
 buffer and the flip-flops switch, so ngspice resolves each edge with short steps and the

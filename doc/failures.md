@@ -320,4 +320,7 @@ schematic runs at tt unless a corner is named.
 - Attempt: one W0.42 L5 unit per unit of I. fc rose by 13% and Q by 0.09 at tt, because a
   quarter length gives more than four times the current, and the operating point failed at
   the low range's top code at tt.
-- Kept: the four L20 units, with the run time of wake_low at ss_cold an open item.
+- Kept: the four L20 units. In the clean-clone CI of commit e8e7193 wake_low at ss_cold took
+  10 minutes 26 s against its 12-minute limit and met the row (238.2 us). In the working run
+  before it, with other jobs on the machine, the same run passed the limit, so the margin is
+  small on a slower machine.
