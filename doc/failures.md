@@ -142,9 +142,9 @@ schematic runs at tt unless a corner is named.
 ## Generators broken by a procedure named snap
 - Seen: the first run of the layout script stopped inside the generator with a non-numeric
   operand.
-- Cause: a rounding helper named snap replaced Magic's own snap command, which every
+- Cause: a rounding procedure named snap replaced Magic's own snap command, which every
   generator calls to save and restore the grid.
-- Fix: the helper is on_grid.
+- Fix: the procedure is on_grid.
 
 ## Identical devices at one point
 - Seen: Magic refused the second of two equal devices with "Can't place a cell on an exact
@@ -201,7 +201,7 @@ schematic runs at tt unless a corner is named.
   gave 57 nA at iout for 400 nA in at five of ten codes, with C1 and C2 near 0.87 V, and the
   tune bench failed there. A transient from the right state held it.
 - Cause: the core has a second DC solution at ss_cold (see the core-states bench). A weaker
-  series device on the filtered gate let gmin stepping lead the solver into it.
+  series device on the filtered gate let gmin stepping take the solver into it.
 - Fix: the replica stays at 1 nA. The filter capacitor is 2 pF, so the pole is five times
   higher than before and the input line settles within the precharge at ss_cold.
 
