@@ -57,6 +57,14 @@ Xdac_top_5 i_dac ref dac vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 AD=5.8 AS=5.8 PD
 Xdac_top_6 i_dac ref dac vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 AD=5.8 AS=5.8 PD=40.58 PS=40.58
 Xdac_top_7 i_dac ref dac vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 AD=5.8 AS=5.8 PD=40.58 PS=40.58
 
+* DAC LINE BOOST
+* Sixteen more units sink 800 nA from the DAC's diode while pre is high, matched to the
+* eight of the DAC line, so the diode keeps its density with its boost units joined.
+* One instance each with m, as in the DAC's boost.
+Xdac_boost dac_boost ref vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 AD=1.16 AS=1.16 PD=8.58 PS=8.58 m=16 mult=16  ; sixteen units, 800 nA
+Xdac_boost_top dac_boost_drain ref dac_boost vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 AD=5.8 AS=5.8 PD=40.58 PS=40.58 m=16 mult=16
+Xdac_boost_switch i_dac pre dac_boost_drain vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; on during pre only
+
 * CASCODE BIAS OF THE INPUT-BIAS MIRROR
 Xauxin_0 auxin ref vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; two units, 100 nA
 Xauxin_1 auxin ref vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 AD=1.16 AS=1.16 PD=8.58 PS=8.58

@@ -324,3 +324,29 @@ schematic runs at tt unless a corner is named.
   10 minutes 26 s against its 12-minute limit and met the row (238.2 us). In the working run
   before it, with other jobs on the machine, the same run passed the limit, so the margin is
   small on a slower machine.
+
+## DAC line slewed by its own 400 nA
+- Seen: at ss_cold the bias-start bench found every copy of I near zero through pre and at
+  11% of its value at the fall of pre, still 26% at 150 us. The function bench read
+  -13.6 dB there. The vr error noted above was the smaller part.
+- Cause: the line holds some 13 pF of copy gates and starts from vdda. It moves only once
+  ref is up, 17 us after the fall of pd at ss_cold, and 400 nA slews it at 30 mV/us, so it
+  was 0.12 V short of its level when pre fell. After pre it follows the diode through the
+  filter, whose time constant is near a millisecond.
+- Fix: a boost during pre only. Sixteen more plf_bias units sink 800 nA from the diode, and
+  100 more diode units (72 more in the low range's group) join it through a switch, so the
+  diode keeps its density and the line its level. The line now settles by 36 us at ss_cold,
+  and the function bench reads -0.41 dB there (schematic, signoff sim of the function bench
+  on the boosted circuit).
+- Still open: the bias-start row, with the copies 1.45% off at ss_cold (low range, code 0)
+  and 1.02% at tt (high range, code 31) at the end of the record. ref's own tail sets the
+  rest, and more boost units on ref slow ref itself.
+
+## A stronger vp during pre
+- Seen: at ss_cold vp stood at 0.80 V through pre against 0.674 V awake, and vr kept it.
+- Cause: C1 and C2 are parked at vdda and discharge into vp through NMOS switches whose
+  source sits at vp, so at ss_cold they barely conduct and hold vp up for all of pre.
+- Attempt, not landed: a copy of the V_C self-cascode and its source at four times the
+  current, switched in during pre. vr then ended within 0.5% at ss_cold at code 9 of the
+  high range, but at tt at the low range's code 0 it fell to 8.8% below its level when the
+  input bias arrived during pre, against 2.8% without the copy.
