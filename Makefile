@@ -10,6 +10,7 @@ comma = ,
 all: build/plf_seq.sp build/gds/plf_core.gds
 
 include rtl/seq.mk
+include flow/flow.mk
 
 # CORE LAYOUT
 # Magic runs the script in batch and carries on after a Tcl error, so the old GDS is removed
