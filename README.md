@@ -149,6 +149,55 @@ core):
 | schematic | 16.76 | 0.724 | 377.4 | 51.47 |
 | extracted layout | 16.38 | 0.733 | 370.9 | 51.62 |
 
+## Sequencer flow
+
+`make flow` takes plf_seq from rtl/plf_seq.sv through the kit's stock OpenROAD flow
+(OpenROAD-flow-scripts at $FLOW_HOME, platform sky130hd) to a routed 6_final.odb in
+build/flow, and prints the three figures of the flow bench. flow/config.mk holds the flow's
+settings and flow/plf_seq.sdc the constraints.
+
+- The clock is 1 MHz on clk, with 1 ns of setup and 0.1 ns of hold uncertainty.
+- The flow repairs two corners (CORNERS = slow fast), ss_n40C_1v60 and ff_n40C_1v95 from
+  the kit's Liberty, with a HOLD_SLACK_MARGIN and a SETUP_SLACK_MARGIN of 0.1 ns. Synthesis
+  uses the platform's typical view.
+- The SDC derates cells and nets by 5%, early and late.
+- count is an input of the same clock, 0 to 200 ns after the edge. The outputs drive 0.2 pF
+  and must settle within 800 ns of the edge. Every input has the benches' 5 ns edge.
+- wake and rst_n are asynchronous. They reach only the flip-flops' clear pins, bounded at
+  20 ns with no hold check, and the release of wake is taken by the synchroniser.
+- flow/timing.tcl times 6_final.odb with the flow's extracted SPEF, one corner a session,
+  and measure/flow.tcl takes the worse corner of each slack. Violations are the detailed
+  router's DRC count plus the nets in its last antenna check.
+- A failed step, a time-out (8 minutes for the flow, 1 for each corner) or a missing or
+  garbled report fails the target with no figure printed.
+
+| figure | slow | fast | row | status |
+|---|---|---|---|---|
+| setup slack (ns) | 18.10 | 19.94 | at least 0 | met |
+| hold slack (ns) | 0.579 | 0.106 | at least 0 | met |
+| routing DRC and antenna violations | 0 | | at most 0 | met |
+
+These come from `make flow` from an empty build/ on commit 0e5785b, 2026-12-23, and again
+from `signoff sim signoff/pellogfilter.toml flow --corner tt`, which met all three rows. The
+setup figure is the 20 ns bound on the clear pins. The worst path of the clock has 795 ns of
+slack at the slow corner. The worst hold path is the synchroniser's second stage at the fast
+corner. The routed block is 57 by 57 um with 13 flip-flops and 25 buffers that the flow adds
+at the ports and for timing.
+
+The flow took 59 s on 2 cores from an empty build/. Its own steps took 32 s of that, and
+routing 13 s of those. CI runs it in the flow bench, held to 12 minutes.
+
+- The 5 ns input edge is beyond the Liberty's 1.5 ns limit. The flow's final report lists a
+  max slew violation at the first cell of each of the 11 inputs, which nothing inside the
+  block can remove, and that cell's delay is extrapolated. The bench's violations count
+  routing and antennas only. The transistor-level benches run the Yosys netlist of
+  rtl/synth.tcl with the real edge.
+- Both corners read the flow's one extraction corner. Only the net derate covers RC spread.
+- The routed block gets no LVS, because the flow's `make lvs` fails as installed. KLayout
+  cannot read the platform's CDL, whose conb_1 holds resistors without a value. Magic and
+  netgen serve the analog core, and the analog benches simulate the Yosys netlist, not this
+  block.
+
 ## Commands
 
 The main job, the function bench at tt (the whole circuit woken by its sequencer):
@@ -158,6 +207,10 @@ The main job, the function bench at tt (the whole circuit woken by its sequencer
 The tests, which run the Tcl measurement tests and then the whole sign-off:
 
     make test
+
+The sequencer through the stock OpenROAD flow, with its three figures:
+
+    make flow
 
 `make` alone synthesises the sequencer and draws the core's layout into build/.
 `make picture` renders doc/plf_core_layout.png from the built GDS. `make sweep` rewrites
@@ -171,6 +224,7 @@ operating point of every device at ss_cold.
   in signoff/pending.
 - ngspice 45, Yosys with read_slang, Icarus Verilog, Magic, netgen, KLayout with its Python
   module at $PYTHON_EXE, tclsh 8.6 with tcllib, GNU make, and the sky130A kit under $PDK_ROOT.
+- OpenROAD with OpenROAD-flow-scripts at $FLOW_HOME, for `make flow`.
 
 `.ci/run` checks these, installs what Debian serves, builds, runs `make test` and ends with
 a count of passed and failed steps.
