@@ -335,6 +335,10 @@ proc model_bench::respond {folder parameters triples} {
         set log [file join $folder model_$setting.log]
         if {[catch {exec vvp -n $bench +model_parameters=$parameters +code=$code +range=$range +fc=$fc \
                 +precharge=$precharge +response=[file join $folder model_$setting.txt] > $log 2>@1} message]} {
+            set fatal [lsearch -inline -regexp [split [wake::text $log] \n] {FATAL}]
+            if {$fatal ne ""} {
+                set message [string trim $fatal]
+            }
             error "vvp failed at $setting: $message (see $log)"
         }
     }

@@ -19,7 +19,7 @@ module plf_filter_model #(
   // PARAMETERS
   // Tables are indexed by range (0 low, 1 high) and code. Each comes from a block run at the
   // corner that wrote the file.
-  real current        [0:1][0:31];  // I, A, one copy of the DAC over four
+  real current        [0:1][0:31];  // I, A, the DAC's copy of 4 I over four
   real fc_per_current [0:1][0:31];  // Hz/A, plf_core alone, 1 / (2 pi C m V_T) with the loading
   real quality        [0:1][0:31];  // Q of plf_core alone at the DAC's I_Q
   real gain           [0:1][0:31];  // I_C1 / I_in at low frequency, plf_core alone

@@ -13,6 +13,7 @@ module plf_filter_model_response;
   // TONES
   // Multiples of f0, about fc / 16, so the window of one f0 period holds whole periods of
   // all. The lowest is within 6 degrees of the DC phase, the rest are dense around fc.
+  // Icarus takes no unpacked array parameter, so the multiples are a variable.
   localparam int TONES = 17;
   int multiple [TONES] = '{1, 2, 4, 8, 12, 13, 14, 15, 16, 17, 18, 19, 20, 22, 24, 28, 32};
 
@@ -30,7 +31,7 @@ module plf_filter_model_response;
   // SETTING
   int    code_value, range_value;
   real   fc, window, settle, f0;
-  real   precharge;                    // ns of pre, longer than the model's bias start
+  real   precharge;                    // length of pre, given in s and held in ns
   int    spacing;
   string path;
 

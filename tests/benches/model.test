@@ -198,5 +198,62 @@ test model-read-1 {a parameter line with three fields fails} -body {
     model_bench::read_parameters [write bad.par "# comment\ncurrent_low_0 1e-8 extra\n"]
 } -returnCodes error -match glob -result {*expected a name and a value*}
 
+# MODEL IN ICARUS
+# At the high range's code 9 of the typical corner's file, the model's fc is where the phase
+# of its second-order core and of the mirror's pole add up to -90 degrees.
+proc parameter {path name} {
+    return [dict get [model_bench::read_parameters $path] $name]
+}
+
+proc expected_fc {path range code} {
+    set fc [expr {[parameter $path current_${range}_$code] * [parameter $path fc_per_current_${range}_$code]}]
+    set q [parameter $path q_${range}_$code]
+    set pole [parameter $path mirror_pole]
+    set low [expr {0.5 * $fc}]
+    set high [expr {1.5 * $fc}]
+    for {set k 0} {$k < 60} {incr k} {
+        set f [expr {0.5 * ($low + $high)}]
+        set x [expr {$f / $fc}]
+        set phase [expr {-atan2($x / $q, 1 - $x * $x) - atan($f / $pole)}]
+        if {$phase < -acos(-1) / 2} {
+            set high $f
+        } else {
+            set low $f
+        }
+    }
+    return $f
+}
+
+set typical [file join $cases plf_filter_model_tt.par]
+
+test model-icarus-1 {the model's fc at code 9 of the high range} -body {
+    model_bench::respond $folder $typical {high_16k 1 9}
+    set fc [response::natural_frequency [response::read [file join $folder model_high_16k.txt]]]
+    set expected [expected_fc $typical high 9]
+    expr {abs($fc / $expected - 1) < 1e-3 ? "within 0.1%" : "$fc Hz against $expected Hz"}
+} -result {within 0.1%}
+
+# Writes the typical file with one line changed by a script of {pattern replacement}.
+proc altered {name pattern replacement} {
+    global typical
+    return [write $name [regsub -line $pattern [wake::text $typical] $replacement]]
+}
+
+test model-icarus-2 {a parameter file without one name fails} -body {
+    model_bench::respond $folder [altered missing.par {^q_low_7 .*\n} ""] {low_min 0 0}
+} -returnCodes error -match glob -result {*vvp failed at low_min*holds 323 of the 324 parameters*}
+
+test model-icarus-3 {a name given twice fails} -body {
+    model_bench::respond $folder [altered twice.par {^q_low_7 } "q_low_6 "] {low_min 0 0}
+} -returnCodes error -match glob -result {*vvp failed at low_min*q_low_6 is given twice*}
+
+test model-icarus-4 {an unknown name fails} -body {
+    model_bench::respond $folder [altered unknown.par {^q_low_7 } "q_middle_7 "] {low_min 0 0}
+} -returnCodes error -match glob -result {*vvp failed at low_min*unknown name q_middle_7*}
+
+test model-icarus-5 {a value that is not a number fails} -body {
+    model_bench::respond $folder [altered garbled.par {^(mirror_gain) .*$} {\1 none}] {low_min 0 0}
+} -returnCodes error -result {mirror_gain must be a number, not "none"}
+
 file delete -force $folder
 cleanupTests

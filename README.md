@@ -60,7 +60,7 @@ One run of `make test` (every configuration in signoff/) on commit b49c149 of th
 circuit, on 2026-12-23, at tt 1.8 V 27 C, ss_cold 1.62 V -40 C with high R and C, and ff_hot
 1.98 V 85 C with low R and C. plf_core is its extracted layout (signoff extracts
 build/gds/plf_core.gds), and every other block is its schematic with estimated wire loads.
-No figure comes from the model, which is not built. Noise is estimated from .noise. The run
+No figure comes from the model, which was not built then. Noise is estimated from .noise. The run
 took 20 minutes on 8 cores and ended SIGNOFF FAIL only because the DAC fault's patch no
 longer applied; the patch is refreshed since, and the clean-clone CI is recorded under CI.
 
@@ -148,6 +148,87 @@ core):
 |---|---|---|---|---|
 | schematic | 16.76 | 0.724 | 377.4 | 51.47 |
 | extracted layout | 16.38 | 0.733 | 370.9 | 51.62 |
+
+## Real-number model
+
+rtl/plf_filter_model.sv models plf_filter in real numbers for the benches of the system
+around it. It integrates the state equations (13a) to (13c) of "A New Current-Mode Synthesis
+Method for Dynamic Translinear Filters and its Applications in Hearing Instruments" (Masmoudi
+et al., section 3) in the capacitor currents, by forward Euler at a fixed step (parameter
+STEP, 10 ns). Its parameters are measured on the blocks at one corner and read at time zero
+from a plain-text file, one `name value` a line, named by `+model_parameters=FILE` or by the
+parameter PARAMETERS. A file that misses, repeats or garbles a name stops the simulation.
+tests/cases/plf_filter_model_tt.par holds the typical corner's.
+
+| port | direction | description |
+|---|---|---|
+| pd | input | power-down, high = off |
+| pre | input | precharge |
+| code[4:0] | input | fc code |
+| range | input | 1 = high range |
+| iin | input, real | input current in A, bias plus signal |
+| iout | output, real | output current in A |
+
+With I from the code and range and C m V_T = 1 / (2 pi fc/I):
+
+```
+C m V_T dI_C1/dt = I I_C2 - I_Q I_C1       I_Q = I / Q                         (13a)
+C m V_T dI_C2/dt = I (g I_in - I_C1)                                           (13b)
+iout             = k I_C1 through one pole at f_p, the output mirror's         (13c)
+```
+
+- In power-down I_C1, I_C2 and iout are zero, as the capacitors are parked at vdda and the
+  output is grounded.
+- During pre both states sit at the precharge level and iout is zero, since the copies of I
+  run into vss.
+- After pre the loops start once the bias-start delay from the fall of pd has passed. Until
+  then the states hold and iout stays zero.
+
+| parameter | meaning | block run |
+|---|---|---|
+| current_RANGE_CODE | I (A) | plf_bias, plf_dac and plf_iq at every code, each copy into a source at its load's working voltage |
+| fc_per_current_RANGE_CODE | fc/I (Hz/A), C with its loading and m | plf_core alone with that code's copies of I and I_Q, .ac |
+| q_RANGE_CODE | Q, and so I_Q = I / Q as the loops see it | the same |
+| gain_RANGE_CODE | g, I_C1 / I_in at low frequency | the same |
+| precharge_RANGE_CODE | state current over I with C1 and C2 held at vp | plf_core alone, pre high, loops running |
+| start_delay_low, start_delay_high | time (s) from the fall of pd until every copy of I and I_Q holds within 1% | plf_bias, plf_dac and plf_iq from power-down with pre high, low code 0 and high code 31 |
+| mirror_gain | k, iout / I_C1 | operating point of the awake filter, code 9 of the high range |
+| mirror_pole | f_p (Hz) | plf_outmirror alone, its phase lag at 32 kHz as one pole |
+
+The load voltages, fixed biases, vr and vp come from the awake filter's operating point at
+the same corner. A load source in place of the core's diode moves a copy by 0.013%.
+
+**Model bench.** `model` in signoff/pellogfilter.toml (benches/model.tcl) runs those block
+runs at the corner that signoff gives it and writes the parameter file. It then runs the
+model in Icarus at the six settings of the tune bench, with 17 sines of 1 nA at multiples of
+f0, about fc/16, read by a DFT over one period of f0, and runs benches/tune.sp on the
+transistors. measure/model.tcl takes fc from both records as the tune bench does and prints
+each setting and the largest error, fc_error_pct.
+
+One run of `signoff sim signoff/pellogfilter.toml model --corner CORNER` a corner, extracted
+plf_core, other blocks schematic, on commit 469a227, 2026-12-23:
+
+| setting | tt model (kHz) | tt transistors (kHz) | ss_cold model | ss_cold transistors | ff_hot model | ff_hot transistors |
+|---|---|---|---|---|---|---|
+| low range, code 0 | 1.1434 | 1.1414 | 0.9171 | 0.9157 | 1.4923 | 1.4892 |
+| low range, code 31 | 11.231 | 11.205 | 9.133 | 9.114 | 13.886 | 13.848 |
+| low range, code 8 | 3.9246 | 3.9166 | 3.1719 | 3.1667 | 4.9283 | 4.9166 |
+| high range, code 0 | 4.5850 | 4.5757 | 3.6988 | 3.6923 | 5.5542 | 5.5410 |
+| high range, code 31 | 40.999 | 40.855 | 33.674 | 33.577 | 47.933 | 47.765 |
+| high range, code 9 | 16.428 | 16.384 | 13.384 | 13.353 | 19.486 | 19.428 |
+| fc_error_pct (at most 5) | 0.353 | | 0.289 | | 0.352 | |
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| bias start, low range, code 0 (us) | 29.5 | 41.3 | 22.9 |
+| bias start, high range, code 31 (us) | 256.3 | 269.9 | 31.5 |
+| mirror gain | 1.0008 | 1.0006 | 1.0021 |
+| mirror pole (kHz) | 787 | 1018 | 654 |
+| run time on one core (min:s) | 1:44 | 2:16 | 1:31 |
+
+The model reads high by 0.15 to 0.35% everywhere, a little more at the top codes. The
+copies of the high range's code 31 reach 98% within 40 us of the fall of pd and then creep
+for 200 us more at tt and ss_cold, so that range's bias-start delay is long.
 
 ## Commands
 

@@ -324,3 +324,26 @@ schematic runs at tt unless a corner is named.
   10 minutes 26 s against its 12-minute limit and met the row (238.2 us). In the working run
   before it, with other jobs on the machine, the same run passed the limit, so the margin is
   small on a slower machine.
+
+## Block operating points of the whole filter at every code
+- Seen: the model bench's first block run took the copies of I from an operating point of
+  the whole filter at each of the 64 codes. Each needed gmin stepping, 4.3 s at tt, and the
+  low range's code 10 had not solved after 2.5 minutes.
+- Fix: plf_bias, plf_dac and plf_iq alone, each copy into a source at its load's working
+  voltage from one operating point of the awake filter. An operating point takes 0.16 s, and
+  a copy moves by 0.013% against the same copy in place.
+
+## Model response taken before the bias start ended
+- Seen: the model's record at the high range's code 31 read 74 degrees of phase at its
+  lowest tone, and at code 9 the model's fc was 0.5% off its own parameters.
+- Cause: the high range's copies take 256 us to hold within 1% at tt. The response bench
+  ended pre after 40 us, so the model held its states into the settling time and the window.
+- Fix: the bench holds pre for the range's measured delay plus 5 us.
+
+## Model without the output mirror's phase
+- Seen: at tt the model's fc read 0.28% high at 1.14 kHz and 2.2% high at 16.4 kHz, so the
+  top code near 41 kHz would have read about 5% high.
+- Cause: the core sweep takes I_C1 at the core's output, while the transistors' fc is taken
+  at iout. plf_outmirror lags 1.2 degrees at 16.8 kHz, which alone moves fc by 1.4%.
+- Fix: (13c) passes I_C1 through one pole at the mirror's phase lag at 32 kHz, from a run of
+  plf_outmirror alone (787 kHz at tt). The worst error fell to 0.35%.
