@@ -46,6 +46,14 @@ proc model_bench::netlist {} {
     }
 }
 
+# The corner's header loads the kit's models of its process.
+proc model_bench::header {process} {
+    set path [wake::environment SIGNOFF_HEADER]
+    if {![regexp -line "^\\.(include|lib)\\s.*corners\[/\]$process\\M" [wake::text $path]]} {
+        error "$path: no models of process $process"
+    }
+}
+
 proc model_bench::fixed_codes {} {
     variable root
     set text [wake::text [file join $root benches settings.sp]]
@@ -351,7 +359,7 @@ proc model_bench::run {} {
     set folder [wake::environment SIGNOFF_DIR]
     set corner [wake::environment SIGNOFF_CORNER]
     set vdd [vectors::positive [wake::environment SIGNOFF_VDD] "SIGNOFF_VDD"]
-    wake::environment SIGNOFF_HEADER
+    header [wake::environment SIGNOFF_PROCESS]
     netlist
     set triples [settings]
 

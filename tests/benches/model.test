@@ -69,6 +69,23 @@ test model-netlist-3 {a missing block fails} -setup {
     unset env(SIGNOFF_NETLIST)
 } -returnCodes error -match glob -result {*no subcircuit plf_dac}
 
+# HEADER
+test model-header-1 {the header of the slow corner passes} -setup {
+    set env(SIGNOFF_HEADER) [write header.spice "* ss\n.include /kit/combined/corners/ss.spice\n.temp -40\n"]
+} -body {
+    model_bench::header ss
+} -cleanup {
+    unset env(SIGNOFF_HEADER)
+} -result {}
+
+test model-header-2 {a header without the process's models fails} -setup {
+    set env(SIGNOFF_HEADER) [write header.spice "* tt\n.include /kit/combined/corners/tt.spice\n"]
+} -body {
+    model_bench::header ff
+} -cleanup {
+    unset env(SIGNOFF_HEADER)
+} -returnCodes error -match glob -result {*no models of process ff}
+
 test model-run-1 {without a run folder it fails} -setup {
     unset -nocomplain env(SIGNOFF_DIR)
 } -body {
