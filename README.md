@@ -227,7 +227,7 @@ plf_core, other blocks schematic, on commit 469a227, 2026-12-23:
 | run time on one core (min:s) | 1:44 | 2:16 | 1:31 |
 
 The model reads high by 0.15 to 0.35% everywhere, a little more at the top codes. With the
-schematic core (`--schematic`, tt, same commit) it reads 0.003% high at the low range's
+schematic core (`--schematic`, tt, commit 6004eb2) it reads 0.003% high at the low range's
 code 0 and 0.162% at the high range's code 31, so most of the offset comes with the
 extraction. The
 copies of the high range's code 31 reach 98% within 40 us of the fall of pd and then creep
