@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 comma = ,
 
-.PHONY: all test function sweep oplist crossings drift deviation picture clean
+.PHONY: all test function sweep oplist crossings drift deviation picture datasheet clean
 
 all: build/plf_seq.sp build/gds/plf_core.gds
 
@@ -95,6 +95,18 @@ drift:
 	    10 $(DRIFT_RUNS)/tt_10/post.log 35 $(DRIFT_RUNS)/tt_35/post.log \
 	    60 $(DRIFT_RUNS)/tt_60/post.log 85 $(DRIFT_RUNS)/tt_85/post.log > build/drift.txt
 	cat build/drift.txt
+
+# DATASHEET
+# The benches that the plots need, at tt on the extracted core, then the plots into doc/.
+# The runs' figures are in build/datasheet/sim.log.
+DATASHEET_BENCHES = tune sweep noise wake_high
+
+datasheet: all
+	command -v gnuplot > /dev/null || { apt-get update -qq && apt-get install -y -qq gnuplot-nox; }
+	mkdir -p build/datasheet
+	signoff sim $(CONFIG) $(DATASHEET_BENCHES) --corner tt --samples 0 -j 2 --out build/datasheet/runs \
+	    > build/datasheet/sim.log 2>&1; status=$$?; cat build/datasheet/sim.log; exit $$status
+	tclsh doc/plots.tcl build/datasheet/runs build/datasheet/plots doc
 
 clean:
 	rm -rf build

@@ -162,7 +162,8 @@ The tests, which run the Tcl measurement tests and then the whole sign-off:
 `make` alone synthesises the sequencer and draws the core's layout into build/.
 `make picture` renders doc/plf_core_layout.png from the built GDS. `make sweep` rewrites
 benches/settings.sp from a sweep of fc against code at tt, and `make oplist` lists the
-operating point of every device at ss_cold.
+operating point of every device at ss_cold. `make datasheet` runs the benches behind the
+datasheet's plots at tt and writes the plots into doc/.
 
 ## Tools
 
