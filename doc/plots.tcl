@@ -74,19 +74,20 @@ proc plots::seconds {path name} {
     return [expr {[vectors::number $value "$name in $path"] * $scale}]
 }
 
-# The core's netlist in a run. signoff puts an extracted cell's netlist in cells.spice in
-# place of its schematic, so the schematic's own lines are found there only when it ran.
+# The core's netlist in a run. ngspice keeps the first plf_core of cells.spice, and signoff's
+# extraction gives it wiring capacitors named Cw0, Cw1 and on, which the schematic has none of.
 proc plots::core {folder} {
-    variable root
-    set cells [text [file join $folder cells.spice]]
-    set schematic [string trim [text [file join $root cells plf_core.sp]]]
-    if {![regexp -nocase -line {^\.subckt\s+plf_core\M} $cells]} {
-        error "[file join $folder cells.spice]: no plf_core"
+    set path [file join $folder cells.spice]
+    set text [text $path]
+    if {![regexp -nocase -line -indices {^\.subckt\s+plf_core\M} $text start]
+            || ![regexp -nocase -line -indices -start [lindex $start 1] {^\.ends\M} $text end]} {
+        error "$path: no plf_core"
     }
-    if {[string first $schematic $cells] >= 0} {
-        return "schematic core"
+    set body [string range $text [lindex $start 1] [lindex $end 0]]
+    if {[regexp -nocase -line {^Cw[0-9]+\s} $body]} {
+        return "extracted core"
     }
-    return "extracted core"
+    return "schematic core"
 }
 
 proc plots::folder {runs bench} {

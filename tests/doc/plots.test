@@ -95,16 +95,16 @@ test plots-3.4 {a wake deck's code through the fixed codes} -body {
 } -result [dict get [plots::codes [file join $root benches settings.sp]] code4k]
 
 # CORE NETLIST
-test plots-4.1 {the schematic's text in cells.spice names the schematic core} -body {
-    set text [plots::text [file join $root cells plf_core.sp]]
-    put run_schematic/cells.spice "* The cells of bench tune\n$text\n.subckt plf_vc a b\n.ends\n"
-    plots::core [file join $folder run_schematic]
-} -result {schematic core}
-
-test plots-4.2 {another plf_core names the extracted core} -body {
-    put run_layout/cells.spice "* The cells of bench tune\n.subckt plf_core vdda vss\nC0 vdda vss 1f\n.ends\n"
+test plots-4.1 {a plf_core with wiring capacitors is the extracted core} -body {
+    put run_layout/cells.spice "* The cells of bench tune\n.subckt plf_core vdda vss\nXm0 a b\nCw0 vdda vss 1.2e-15\n.ends\n"
     plots::core [file join $folder run_layout]
 } -result {extracted core}
+
+test plots-4.2 {the schematic's plf_core, ahead of a cell that has wiring capacitors} -body {
+    set text [plots::text [file join $root cells plf_core.sp]]
+    put run_schematic/cells.spice "* The cells of bench tune\n$text\n.subckt plf_vc a b\nCw0 a b 1f\n.ends\n"
+    plots::core [file join $folder run_schematic]
+} -result {schematic core}
 
 test plots-4.3 {a netlist without plf_core fails} -body {
     put run_none/cells.spice "* The cells of bench tune\n.subckt plf_vc a b\n.ends\n"

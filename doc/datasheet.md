@@ -1,0 +1,242 @@
+# pellogfilter datasheet
+
+pellogfilter is a tunable second-order log-domain low-pass filter for SKY130. It sits between
+the current-output front end of a duty-cycled vibration sensor and the ADC's input mirror. It
+takes a current, filters it and delivers a current. It draws 8.42 uA at tt and the top code
+and reaches 51.6 dB of dynamic range at tt (run A under Results). It holds fc from -40 to 85 C
+without trim and wakes from power-down under its own sequencer.
+
+## Design
+
+We built the filter by state-space dynamic translinear synthesis, after "A New Current-Mode
+Synthesis Method for Dynamic Translinear Filters and its Applications in Hearing Instruments"
+(Masmoudi et al., sections 2 and 3). Each capacitor current is a product of currents formed by
+the up-down translinear loops (15a) to (15c) of that paper, built from subthreshold nfet_01v8
+with grounded bulks.
+
+- The two integrating capacitors C1 and C2 are 30 pF of cap_mim_m3_1 each. I_C1 is the output.
+- fc = I/(2 pi C m V_T) and Q = I/I_Q, where m (1.17 to 1.32) is the source slope factor of
+  the bulk-grounded nfet_01v8.
+- I comes from a 5-bit current DAC, I = I_LSB (3 + code), with a range bit that scales it by
+  about four. I_Q is 1.67 I, so Q sits near 0.72 and does not move with the code or range.
+- I is derived from the PTAT reference and V_T is PTAT too, so fc holds over temperature to the
+  extent that m does.
+- Three NMOS flipped voltage followers buffer C1, C2 and the reference node. This deviates from
+  the specification, which names PMOS source followers (see "Buffer deviation" below).
+- The input current is summed with a flat 400 nA bias at the input diode's gate. A cascoded
+  1:1 PMOS mirror delivers I_C1 to iout, 400 nA DC plus the filtered signal.
+- plf_seq, a synthesised sequencer of sky130_fd_sc_hd cells, holds the filter in power-down
+  while wake is low and precharges the capacitors for a pin-set count of clock cycles on wake.
+
+## Block diagram
+
+```
+ iref (PTAT)                   clk  rst_n  wake  count[7:0]
+    |                           |     |     |      |
++---v------+               +----v-----v-----v------v----+
+| plf_bias |-- i_vc -->    |          plf_seq           |--> ready
++-+--+--+--+  plf_vc --vr  +-------+-------------+------+
+  |  |  |            |             pd, pd_n      pre, pre_n  (to every analog block)
+  |  |  +-- i_inb --------> plf_inbias --400 nA--+
+  |  |               |                            |   iin (front end)
+  |  +-- i_core --+  |                            v
++-v-------+       +--v----------------------------------------------+
+| plf_dac |--I--->| plf_core: loops (15a) to (15c), C1 and C2 of 30 pF, |
++----+----+  x3   | three flipped followers (b1, b2, r), I2 mirror,     |
+     |            | park and precharge switches                         |
+  +--v-----+      +------------------------------+----------------------+
+  | plf_iq |--I_Q into C1                        | I_C1
+  +--------+                             +-------v-------+
+                                         | plf_outmirror |--> iout (ADC input mirror)
+                                         +---------------+
+```
+
+plf_core is drawn in Magic (393 x 408 um, 0.160 mm2). Every other block is a schematic.
+
+## Pins
+
+| pin | direction | description |
+|---|---|---|
+| vdda | supply | filter supply, 1.62 to 1.98 V |
+| vccd | supply | sequencer supply, same rail as vdda, its own pin so that the power-down current excludes the sequencer |
+| vss | ground | ground of both |
+| iref | input | PTAT reference current, 100 nA at 27 C, sourced into the pin |
+| iin | input | filter input at the input diode's gate, where the front end's signal is summed with the 400 nA bias |
+| iout | output | filtered current, 400 nA DC plus signal, sourced into the ADC's NMOS input mirror |
+| code0 to code4 | input | fc code, 1.8 V CMOS, code0 is the least significant bit |
+| range | input | 1 selects the high range, 1.8 V CMOS |
+| clk | input | 1 MHz system clock, may stop while wake is low |
+| rst_n | input | asynchronous reset to power-down, active low |
+| wake | input | 1 requests the filter on, a fall powers it down without a clock edge |
+| count0 to count7 | input | precharge length in clock cycles, sampled at the rise of wake |
+| ready | output | 1 once the precharge has ended |
+
+## Operating conditions
+
+| item | condition |
+|---|---|
+| supply, vdda and vccd | 1.62 to 1.98 V |
+| temperature | -40 to 85 C |
+| process | SKY130 tt, ss and ff, with resistors and capacitors at their corners |
+| reference | 100 nA PTAT at 27 C, 100 MOhm output resistance |
+| clock | 1 MHz while awake |
+| input source | 10 MOhm in parallel with 1 pF |
+| input signal | 200 nA peak on the 400 nA input bias |
+| load | the ADC's NMOS input mirror, a diode of W4 L2 |
+| precharge | count of 32 in every bench |
+
+## Operation
+
+The code and range set fc. The fixed codes below are chosen once from a sweep at tt and used
+unchanged at every corner, with no trim.
+
+| setting | range | code | fc at tt, run A (kHz) |
+|---|---|---|---|
+| 16 kHz | high | 9 | 16.38 |
+| 4 kHz | low | 8 | 3.92 |
+
+While wake is low, pd is high and the filter draws a few nA. A rise of wake is synchronised in
+two flip-flops. The sequencer then lowers pd, raises pre and loads count into a down-counter.
+During pre the bias lines start and C1 and C2 are precharged to their working level. At zero
+the sequencer lowers pre and raises ready, and the filter settles to its output level. A fall
+of wake clears every flip-flop at once, so the filter powers down with the clock stopped.
+
+## Results
+
+Every row of the specification at every corner. The runs are listed under the table. A blank
+cell is a corner that the row does not run, or whose worst figure the run's table does not
+split out.
+
+| row | limit | tt | ss_cold | ff_hot | status | run |
+|---|---|---|---|---|---|---|
+| low range, lowest code (kHz) | at most 2 | 1.141 | 0.916 | 1.489 | met | A, extracted core |
+| low range, top code (kHz) | at least 8 | 11.21 | 9.11 | 13.85 | met | A, extracted core |
+| high range, lowest code (kHz) | at most 8 | 4.58 | 3.69 | 5.54 | met | A, extracted core |
+| high range, top code (kHz) | at least 32 | 40.85 | 33.58 | 47.77 | met | A, extracted core |
+| fc at the 16 kHz code, 9 (kHz) | figure | 16.38 | 13.35 | 19.43 | | A, extracted core |
+| fc at the 4 kHz code, 8 (kHz) | figure | 3.92 | 3.17 | 4.92 | | A, extracted core |
+| Q over the range ends and the fixed codes | 0.6 to 0.85 | 0.696 to 0.809 | 0.637 to 0.753 | 0.730 to 0.845 | met | A, extracted core |
+| Q, 30 mismatch samples at tt | 0.6 to 0.85 | 0.646 to 0.848 | | | met | A, extracted core |
+| THD, 1 kHz, 200 nA peak (%) | at most 1 | 0.365 | 0.420 | 0.293 | met (stretch 0.5 met) | A, extracted core |
+| dynamic range (dB) | at least 50 | 51.62 | 51.91 | 50.89 | met (stretch 54 missed) | A, extracted core |
+| output noise, 10 Hz to 2 fc (pA rms) | | 371 | 359 | 404 | | A, extracted core |
+| power-down current at 85 C (nA) | at most 100 | 1.37 to 5.66 over the corners | | 5.66 | met | A, extracted core |
+| input bias against 400 nA (%) | at most 5 | 1.56 | 4.26 | | met | A, extracted core |
+| buffer loading factor, C1 and C2 | at most 1.1 | | 1.001, 1.008 | | met | A, extracted core |
+| follower peaking, b1, b2 and r (dB) | -1 to 1 | -0.08, 0.81, 0.36 | -0.08, 0.71, 0.34 | -0.08, 0.84, 0.39 | met | A, extracted core |
+| core from both extreme capacitor states (%) | at most 1 | 0.34 | 0.30 | 0.31 | met | A, extracted core |
+| bias start (us) | at most 33 | no figure | no figure | no figure | missed | A, extracted core |
+| function, gain at 5 kHz (dB) | -1 to 1 | -0.29 | -13.56 | -0.35 | missed at ss_cold | A, extracted core |
+| wake-up, high range, code 9 (us) | at most 100 | 72.7 | no figure | 97.9 | missed at ss_cold | A, extracted core |
+| wake-up, low range, code 8 (us) | at most 400 | 288.1 | 238.2 | 244.5 | met | A, extracted core |
+| supply current, top code (uA) | at most 10 | 8.42 | | | met | A, extracted core |
+| logic bench failures | 0 | 0 | | | met | A, RTL |
+| model against transistors, fc (%) | at most 5 | no figure | no figure | no figure | pending, the model bench is not built | none |
+| sequencer flow, setup and hold slack (ns) | at least 0 | no figure | | | pending, the flow is not built | none |
+| sequencer flow, violations | 0 | no figure | | | pending, the flow is not built | none |
+
+| run | what ran | commit | netlist |
+|---|---|---|---|
+| A | `make test`, every configuration in signoff/, 2026-12-23, 20 minutes on 8 cores | b49c149 | plf_core extracted from build/gds/plf_core.gds, every other block schematic with estimated wire loads, the sequencer as the kit's cells |
+| B | `make datasheet`, the plots below, tt only | RUN_B_COMMIT | as run A |
+| C | `make drift`, tt and 1.8 V from -40 to 85 C | earlier circuit | schematic |
+| D | `make crossings`, ss_cold with low resistors | earlier circuit | schematic |
+| E | `make deviation`, ss_cold and 1.62 V | a8b400f | schematic |
+| F | `signoff run signoff/plf_core.toml -j 2`, SIGNOFF PASS | ff1c2b6 | plf_core extracted |
+
+Noise is estimated from .noise, since ngspice has no periodic noise analysis. No figure comes
+from the model, which is not built. Run A ended SIGNOFF FAIL only because the patch of the
+planted DAC fault no longer applied. The patch has been refreshed since, and a clean-clone CI
+run of commit e8e7193 ended SIGNOFF OPEN with every failing row on the pending list.
+
+## Typical characteristics
+
+The plots come from run B at tt (1.8 V, 27 C) on the extracted core. Each one's title names
+its bench.
+
+![fc against code](fc_code.png)
+
+fc against code in both ranges (run B, sweep bench, tt, extracted core). SWEEP_CAPTION
+
+![Response at the fixed codes](response.png)
+
+Response from iin to iout at the two fixed codes (run B, tune bench, tt, extracted core).
+TUNE_CAPTION
+
+![Wake-up](wake.png)
+
+Wake-up from power-down in the high range at code 9 (run B, wake_high bench, tt, extracted
+core). The settled level is the operating point of the awake filter at the same code, solved
+in its own run. WAKE_CAPTION
+
+![Output noise](noise.png)
+
+Output noise density at code 9 of the high range, estimated from .noise (run B, noise bench,
+tt, extracted core). NOISE_CAPTION
+
+## Temperature drift of fc
+
+We ran fc at the two fixed codes from -40 to 85 C at tt and 1.8 V (run C, schematic). The
+figures below are against 27 C, interpolated between the runs at 10 and 35 C. This run used
+the earlier circuit, with the first cut's core and DAC, and has not been repeated on this
+circuit.
+
+| fixed code | drift from -40 to 85 C |
+|---|---|
+| 16 kHz | -3.1% to +1.4% |
+| 4 kHz | -3.3% to +2.0% |
+
+Across the three sign-off corners, which add process and supply to temperature, fc at the
+16 kHz code spans 13.35 to 19.43 kHz (run A).
+
+## Crossed corners
+
+The specification's ranges allow four crossings of the corners (ss_cold with low resistors,
+ff_hot with high resistors, ff_hot at low supply and ss_cold at high supply). Only the first
+was run, on the earlier circuit (run D, schematic).
+
+| figure at ss_cold with low resistors | limit | value |
+|---|---|---|
+| input bias against 400 nA (%) | at most 5 | 4.99 |
+| THD, 1 kHz, 200 nA peak (%) | at most 1 | 0.37 |
+| dynamic range (dB) | at least 50 | 45.6, missed |
+
+Of the other three, only the input bias at ff_hot with high resistors was run, as a block run
+(4.67%, design review notes). No crossing has been run on this
+circuit. `make crossings` runs all four on the whole filter.
+
+## Buffer deviation
+
+The specification names balanced up-down PMOS source-follower buffers for the capacitors. We
+use NMOS flipped voltage followers, each balanced by an identical follower on the reference
+node. A PMOS follower lifts the loops one V_SG above the capacitors that their product devices
+must feed. We compared the two on the core's b1 load at the top code of the high range, at
+ss_cold and 1.62 V (run E, schematic).
+
+| figure | PMOS source follower | flipped follower, as built | limit |
+|---|---|---|---|
+| loading factor of the capacitor, I_C1 of 400 to 800 nA | 2.16 to 2.38 | 1.011 to 1.012 | at most 1.1 |
+| change of the level shift from 400 to 800 nA (mV) | 31 | 0.2 | |
+| gate of the loop diodes (V) | 1.485 | 0.716 | |
+| iin level (V) | 1.347 | 0.700 | |
+| bias current taken by the 10 MOhm source (nA) | 135 | 70 | |
+
+The PMOS follower misses the loading row by a factor of two and leaves the loop diodes' gates
+0.14 V under vdda. The flipped followers are feedback loops, so their peaking is a row at every
+corner (follower peaking in the results table).
+
+## Pending
+
+These rows and parts are open, as listed in the project's pending list.
+
+- The function row misses at ss_cold (-13.56 dB). vr leaves pre off its working level, and the
+  filtered reference holds the error for milliseconds.
+- The high-range wake-up has no figure at ss_cold, where the record ends 12.2% off the settled
+  level for the same reason. It is 72.7 us at tt and 97.9 us at ff_hot.
+- The bias start has no figure at any corner. At tt vr ends 2.81% off its working level,
+  because it is sampled at the fall of pre before vp settles.
+- The real-number SystemVerilog model and its agreement with the transistors on fc are not
+  built, nor the second circuit fault, which must move a figure of the model.
+- The OpenROAD flow of plf_seq and its slack and violation rows are not built.
+- The dynamic range at the crossing of ss_cold with low resistors was 45.6 dB on the earlier
+  circuit, and the crossings have not been run on this circuit.
