@@ -228,8 +228,8 @@ unset xlabel
 plot "@HIGH@" using 1:2 with lines linecolor rgb "#d62728" title "@KEYHIGH@", \
      "@LOW@" using 1:2 with lines linecolor rgb "#1f77b4" title "@KEYLOW@"
 set ylabel "phase (degrees)"
-set yrange [-200:10]
-set ytics -180,45,0
+set yrange [*:10]
+set ytics 90
 set xlabel "frequency (Hz)"
 unset key
 plot "@HIGH@" using 1:3 with lines linecolor rgb "#d62728", \
@@ -260,8 +260,24 @@ proc plots::wake {runs data} {
     set level [expr {$settled * 1e9}]
     set band [expr {0.02 * $level}]
     set end [expr {[lindex [vectors::column $record 0] end] * 1e6}]
+
+    # CLIPPED SPIKES
+    # The full record is drawn from a quarter of the settled level below zero to 1.3 times it,
+    # and a spike beyond that is named in a label.
+    set bottom [expr {-0.25 * $level}]
+    set top [expr {1.3 * $level}]
+    lassign [lindex [lsort -real -index 1 $rows] 0] low_time lowest
+    lassign [lindex [lsort -real -index 1 $rows] end] high_time highest
+    set clipped {}
+    if {$lowest < $bottom} {
+        lappend clipped [format "lowest %.0f nA at %.2f us" $lowest $low_time]
+    }
+    if {$highest > $top} {
+        lappend clipped [format "highest %.0f nA at %.2f us" $highest $high_time]
+    }
+    set note [expr {[llength $clipped] ? "clipped, [join $clipped {, }]" : ""}]
     set title [title "Wake-up from power-down, high range, code $code" wake_high $folder]
-    return [render $data wake [string map [list @TITLE@ $title @DATA@ [file join $data wake.dat]] [format {
+    return [render $data wake [string map [list @TITLE@ $title @NOTE@ $note @DATA@ [file join $data wake.dat]] [format {
 set multiplot layout 2,1 title "@TITLE@" noenhanced
 set xrange [0:%6$g]
 set grid xtics ytics
@@ -271,12 +287,14 @@ set arrow from %3$g, graph 0 to %3$g, graph 1 nohead dashtype 3 linecolor rgb "g
 set label "wake" at %3$g, graph 0.92 offset 0.5,0
 unset xlabel
 set ylabel "iout (nA)"
-set yrange [*:*]
+set yrange [%7$g:%8$g]
+set label "@NOTE@" at graph 0.2, graph 0.92
 plot "@DATA@" using 1:2 with lines linecolor rgb "#d62728" title "iout", \
      %1$g with lines dashtype 2 linecolor rgb "gray40" title "settled level, %1$.1f nA"
 set xlabel "time (us)"
 set ylabel "iout (nA)"
 set yrange [%1$g - 3*%2$g : %1$g + 3*%2$g]
+unset label 2
 set key top right
 set arrow from %4$g, graph 0 to %4$g, graph 1 nohead dashtype 1 linecolor rgb "black"
 set label "within 2%% at %5$.1f us after wake" at %4$g, graph 0.12 offset 0.5,0
@@ -284,7 +302,8 @@ plot "@DATA@" using 1:2 with lines linecolor rgb "#d62728" notitle, \
      %1$g + %2$g with lines dashtype 2 linecolor rgb "gray40" title "2%% band", \
      %1$g - %2$g with lines dashtype 2 linecolor rgb "gray40" notitle
 unset multiplot
-} $level $band [expr {$wake_at * 1e6}] [expr {($wake_at + $settle) * 1e6}] [expr {$settle * 1e6}] $end]]]
+} $level $band [expr {$wake_at * 1e6}] [expr {($wake_at + $settle) * 1e6}] [expr {$settle * 1e6}] $end \
+    $bottom $top]]]
 }
 
 proc plots::code_of {deck} {
@@ -324,7 +343,7 @@ set key bottom left box opaque Left reverse
 set arrow from %1$g, graph 0 to %1$g, graph 1 nohead dashtype 3 linecolor rgb "gray40"
 set arrow from 2*%1$g, graph 0 to 2*%1$g, graph 1 nohead dashtype 2 linecolor rgb "gray40"
 set label "fc" at %1$g, graph 0.95 offset -2.5,0
-set label "2 fc" at 2*%1$g, graph 0.95 offset 0.5,0
+set label "2 fc" at 2*%1$g, graph 0.95 offset -4,0
 plot "@DATA@" using 1:2 with lines linecolor rgb "#d62728" \
      title "%2$.0f pA rms from 10 Hz to 2 fc, dynamic range %3$.2f dB"
 } $fc [dict get $figures noise_pa] [dict get $figures dr_db]]]]

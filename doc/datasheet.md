@@ -138,7 +138,7 @@ split out.
 | run | what ran | commit | netlist |
 |---|---|---|---|
 | A | `make test`, every configuration in signoff/, 2026-12-23, 20 minutes on 8 cores | b49c149 | plf_core extracted from build/gds/plf_core.gds, every other block schematic with estimated wire loads, the sequencer as the kit's cells |
-| B | `make datasheet`, the plots below, tt only | RUN_B_COMMIT | as run A |
+| B | `make datasheet`, tune, sweep, noise and wake_high at tt for the plots below, 2026-12-23 | RUN_B_COMMIT | as run A |
 | C | `make drift`, tt and 1.8 V from -40 to 85 C | earlier circuit | schematic |
 | D | `make crossings`, ss_cold with low resistors | earlier circuit | schematic |
 | E | `make deviation`, ss_cold and 1.62 V | a8b400f | schematic |
@@ -156,23 +156,34 @@ its bench.
 
 ![fc against code](fc_code.png)
 
-fc against code in both ranges (run B, sweep bench, tt, extracted core). SWEEP_CAPTION
+fc against code in both ranges (run B, sweep bench, tt, extracted core). The low range runs
+from 1.141 kHz at code 0 to 11.21 kHz at code 31 and the high range from 4.58 to 40.85 kHz.
+The dashed segments are the specification's limits at the range ends. The circles are the
+fixed codes, 9 in the high range at 16.38 kHz and 8 in the low range at 3.92 kHz.
 
 ![Response at the fixed codes](response.png)
 
 Response from iin to iout at the two fixed codes (run B, tune bench, tt, extracted core).
-TUNE_CAPTION
+Code 9 of the high range gives fc 16.38 kHz and Q 0.733, and code 8 of the low range 3.92 kHz
+and 0.696. The gain at 10 Hz is -0.16 dB and -0.65 dB. Above 100 kHz the response no longer
+falls. It stays near -20 dB at the high code and near -33 dB at the low code, and the phase
+passes -400 degrees at 400 kHz.
 
 ![Wake-up](wake.png)
 
 Wake-up from power-down in the high range at code 9 (run B, wake_high bench, tt, extracted
 core). The settled level is the operating point of the awake filter at the same code, solved
-in its own run. WAKE_CAPTION
+in its own run. Wake rises at 5 us. iout is within 2% of its
+settled level of 337.7 nA from 72.7 us after wake, and the record ends 1.31% below it. A spike
+of a few ns at the fall of pd, 7.25 us, reaches -3.2 uA and is clipped in the upper panel.
+The step near 40 us is the fall of pre.
 
 ![Output noise](noise.png)
 
 Output noise density at code 9 of the high range, estimated from .noise (run B, noise bench,
-tt, extracted core). NOISE_CAPTION
+tt, extracted core). The output noise is 371 pA rms from 10 Hz to 2 fc (fc 16.38 kHz), which gives 51.62 dB of
+dynamic range for the 141 nA rms signal. The density is near 2 pA/sqrt(Hz) across the band
+and rises to 20 pA/sqrt(Hz) at 10 Hz from flicker noise.
 
 ## Temperature drift of fc
 
@@ -202,8 +213,8 @@ was run, on the earlier circuit (run D, schematic).
 | dynamic range (dB) | at least 50 | 45.6, missed |
 
 Of the other three, only the input bias at ff_hot with high resistors was run, as a block run
-(4.67%, design review notes). No crossing has been run on this
-circuit. `make crossings` runs all four on the whole filter.
+(4.67%, design review notes). No crossing has been run on this circuit. `make crossings` runs
+all four on the whole filter.
 
 ## Buffer deviation
 
