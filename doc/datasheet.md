@@ -24,7 +24,7 @@ with grounded bulks.
 - Three NMOS flipped voltage followers buffer C1, C2 and the reference node. This deviates from
   the specification, which names PMOS source followers (see "Buffer deviation" below).
 - The input current is summed with a flat 400 nA bias at the input diode's gate. A cascoded
-  1:1 PMOS mirror delivers I_C1 to iout, 400 nA DC plus the filtered signal.
+  1:1 PMOS mirror delivers I_C1 to iout, the bias plus the filtered signal.
 - plf_seq, a synthesised sequencer of sky130_fd_sc_hd cells, holds the filter in power-down
   while wake is low and precharges the capacitors for a pin-set count of clock cycles on wake.
 
@@ -62,7 +62,7 @@ plf_core is drawn in Magic (393 x 408 um, 0.160 mm2). Every other block is a sch
 | vss | ground | ground of both |
 | iref | input | PTAT reference current, 100 nA at 27 C, sourced into the pin |
 | iin | input | filter input at the input diode's gate, where the front end's signal is summed with the 400 nA bias |
-| iout | output | filtered current, 400 nA DC plus signal, sourced into the ADC's NMOS input mirror |
+| iout | output | filtered current sourced into the ADC's NMOS input mirror, its DC the 400 nA bias less the share that the front end's 10 MOhm takes (337.7 nA at tt) |
 | code0 to code4 | input | fc code, 1.8 V CMOS, code0 is the least significant bit |
 | range | input | 1 selects the high range, 1.8 V CMOS |
 | clk | input | 1 MHz system clock, may stop while wake is low |
@@ -103,8 +103,8 @@ of wake clears every flip-flop at once, so the filter powers down with the clock
 
 ## Results
 
-Every row of the specification at every corner. The runs are listed under the table. A blank
-cell is a corner that the row does not run, or whose worst figure the run's table does not
+The table holds every row of the specification at every corner, and the runs are listed
+under it. A blank cell is a corner that the row does not run, or whose worst figure the run's table does not
 split out.
 
 | row | limit | tt | ss_cold | ff_hot | status | run |
@@ -137,8 +137,8 @@ split out.
 
 | run | what ran | commit | netlist |
 |---|---|---|---|
-| A | `make test`, every configuration in signoff/, 2026-12-23, 20 minutes on 8 cores | b49c149 | plf_core extracted from build/gds/plf_core.gds, every other block schematic with estimated wire loads, the sequencer as the kit's cells |
-| B | `make datasheet`, tune, sweep, noise and wake_high at tt for the plots below, 2026-12-23 | RUN_B_COMMIT | as run A |
+| A | `make test`, every configuration in signoff/, 2026-12-23, 20 minutes on 8 cores | b49c149 | plf_core extracted from build/gds/plf_core.gds, every other block schematic with estimated wire loads, the sequencer as the kit's standard cells |
+| B | `make datasheet`, tune, sweep, noise and wake_high at tt for the plots below, 2026-12-23, 330 s on 8 cores with the install of gnuplot | a1de469 | as run A |
 | C | `make drift`, tt and 1.8 V from -40 to 85 C | earlier circuit | schematic |
 | D | `make crossings`, ss_cold with low resistors | earlier circuit | schematic |
 | E | `make deviation`, ss_cold and 1.62 V | a8b400f | schematic |
@@ -152,7 +152,8 @@ run of commit e8e7193 ended SIGNOFF OPEN with every failing row on the pending l
 ## Typical characteristics
 
 The plots come from run B at tt (1.8 V, 27 C) on the extracted core. Each one's title names
-its bench.
+its bench. Every tt figure that run B shares with run A agrees to the digits printed in the
+results table.
 
 ![fc against code](fc_code.png)
 
@@ -173,17 +174,17 @@ passes -400 degrees at 400 kHz.
 
 Wake-up from power-down in the high range at code 9 (run B, wake_high bench, tt, extracted
 core). The settled level is the operating point of the awake filter at the same code, solved
-in its own run. Wake rises at 5 us. iout is within 2% of its
-settled level of 337.7 nA from 72.7 us after wake, and the record ends 1.31% below it. A spike
-of a few ns at the fall of pd, 7.25 us, reaches -3.2 uA and is clipped in the upper panel.
-The step near 40 us is the fall of pre.
+in its own run. Wake rises at 5 us. iout is within 2% of its settled level of 337.7 nA from
+72.7 us after wake, and the record ends 1.31% below it. A spike of a few ns at the fall of pd,
+7.25 us, reaches -3.2 uA and is clipped in the upper panel. The step near 40 us is the fall of
+pre.
 
 ![Output noise](noise.png)
 
 Output noise density at code 9 of the high range, estimated from .noise (run B, noise bench,
-tt, extracted core). The output noise is 371 pA rms from 10 Hz to 2 fc (fc 16.38 kHz), which gives 51.62 dB of
-dynamic range for the 141 nA rms signal. The density is near 2 pA/sqrt(Hz) across the band
-and rises to 20 pA/sqrt(Hz) at 10 Hz from flicker noise.
+tt, extracted core). The output noise is 371 pA rms from 10 Hz to 2 fc (fc 16.38 kHz), which
+gives 51.62 dB of dynamic range for the 141 nA rms signal. The density is near 2 pA/sqrt(Hz)
+across the band and rises to 20 pA/sqrt(Hz) at 10 Hz from flicker noise.
 
 ## Temperature drift of fc
 
@@ -224,7 +225,7 @@ node. A PMOS follower lifts the loops one V_SG above the capacitors that their p
 must feed. We compared the two on the core's b1 load at the top code of the high range, at
 ss_cold and 1.62 V (run E, schematic).
 
-| figure | PMOS source follower | flipped follower, as built | limit |
+| figure | PMOS source follower | flipped follower | limit |
 |---|---|---|---|
 | loading factor of the capacitor, I_C1 of 400 to 800 nA | 2.16 to 2.38 | 1.011 to 1.012 | at most 1.1 |
 | change of the level shift from 400 to 800 nA (mV) | 31 | 0.2 | |
@@ -232,9 +233,11 @@ ss_cold and 1.62 V (run E, schematic).
 | iin level (V) | 1.347 | 0.700 | |
 | bias current taken by the 10 MOhm source (nA) | 135 | 70 | |
 
-The PMOS follower misses the loading row by a factor of two and leaves the loop diodes' gates
-0.14 V under vdda. The flipped followers are feedback loops, so their peaking is a row at every
-corner (follower peaking in the results table).
+The flipped follower's loading and level shift come from the same block run, and its iin
+level and source current from the filter as built. The PMOS follower misses the loading row
+by a factor of two and leaves the loop diodes' gates 0.14 V under vdda. The flipped followers
+are feedback loops, so their peaking is a row at every corner (follower peaking in the results
+table).
 
 ## Pending
 
