@@ -186,6 +186,21 @@ tt, extracted core). The output noise is 371 pA rms from 10 Hz to 2 fc (fc 16.38
 gives 51.62 dB of dynamic range for the 141 nA rms signal. The density is near 2 pA/sqrt(Hz)
 across the band and rises to 20 pA/sqrt(Hz) at 10 Hz from flicker noise.
 
+## Drawn core
+
+![plf_core layout](plf_core_layout.png)
+
+plf_core as drawn by its Magic script at commit ff1c2b6, rendered by `make picture`. The loop
+pairs are common-centroid with dummies, C1 and C2 alternate unit by unit inside a ring of
+dummy units, and each follower pair sits in its own deep n-well.
+
+| item | figure |
+|---|---|
+| area | 393 x 408 um, 0.160 mm2 |
+| DRC, Magic full rules and the kit's KLayout deck | no violation (run F) |
+| LVS, Magic and netgen | 90 devices and 15 ports match (run F) |
+| core Q at code 9, 30 mismatch samples, tt | 0.706 to 0.778 against 0.6 to 0.85 (run F, extracted core) |
+
 ## Temperature drift of fc
 
 We ran fc at the two fixed codes from -40 to 85 C at tt and 1.8 V (run C, schematic). The
