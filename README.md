@@ -282,6 +282,47 @@ extraction. The
 copies of the high range's code 31 reach 98% within 40 us of the fall of pd and then creep
 for 200 us more at tt and ss_cold, so that range's bias-start delay is long.
 
+## Logic bench
+
+rtl/plf_top_tb.sv runs in Icarus with plf_seq driving pd and pre of the real-number model
+as plf_top wires them. The model reads the typical corner's parameters
+(tests/cases/plf_filter_model_tt.par), and its input is the 400 nA bias. The bench takes the
+fixed codes from benches/settings.sp and the counts from the two wake decks, so it follows
+`make sweep`. It prints `failures = N`, the figure of the logic bench in
+signoff/pellogfilter.toml. `make logic` also prints the level figures and fails on any
+failure.
+
+| case | what is checked |
+|---|---|
+| reset with wake, count, code and range unknown | no unknown output, power-down |
+| every 10 ns | no unknown output, the complements, power-down while wake or rst_n is low, ready held once reached, the model's output zero through power-down and pre |
+| wake with counts 0, 1, 2, 3, 5, 32, 64 and 255 | two edges in the synchroniser, count + 1 cycles of pre, then ready, with count sampled at the release only |
+| wake falling in pre, and with the clock stopped in pre and in ready | power-down at once, without an edge |
+| wake pulses shorter than the synchroniser | no release |
+| rst_n while asleep, after the first and second edge, in pre and in ready | power-down at once, the release synchronised again |
+| code 31, then low range at code 8, set in ready | ready held, output within 0.5% of the new level after 200 and 500 us |
+| wake-up, high range, code 9, count 32 | output within 2% of the settled level from 100 us after wake to the end of a 400 us record |
+| wake-up, low range, code 8, count 64 | the same from 400 us, in an 800 us record |
+
+The settled level is the awake model's DC level, k g I_in from the parameters that the model
+read, as the transistor wake benches take theirs from an awake reference filter.
+
+`make logic` on commit 2913554, 2026-12-23, model at tt, 1.8 s:
+
+| figure | value | limit | status |
+|---|---|---|---|
+| wake-up, high range, code 9 (us) | 292.1 | at most 100 | missed |
+| wake-up, low range, code 8 (us) | 300.2 | at most 400 | met |
+| high range, code 9 to 31 in ready, error after 200 us (%) | 0.000 | at most 0.5 | met |
+| high range code 31 to low range code 8 in ready, error after 500 us (%) | -0.003 | at most 0.5 | met |
+| failures | 1 | 0 | missed |
+
+The miss is the model's bias start, not the sequencer. The model holds its loops off until
+start_delay_high (256 us at tt, measured at the high range's code 31), so its output is zero
+until then at every code of that range, while the transistors settle in 72.7 us at code 9
+(wake_high, tt, the run under Results). Design failures has the note. With the planted fault
+that synchronises the fall of wake, a copy of commit 2913554 reads 6979 failures.
+
 ## Commands
 
 The main job, the function bench at tt (the whole circuit woken by its sequencer):
@@ -295,6 +336,10 @@ The tests, which run the Tcl measurement tests and then the whole sign-off:
 The sequencer through the stock OpenROAD flow, with its three figures:
 
     make flow
+
+The sequencer with the filter model in Icarus, the logic bench:
+
+    make logic
 
 `make` alone synthesises the sequencer and draws the core's layout into build/.
 `make picture` renders doc/plf_core_layout.png from the built GDS. `make sweep` rewrites

@@ -373,3 +373,16 @@ schematic runs at tt unless a corner is named.
   at iout. plf_outmirror lags 1.2 degrees at 16.8 kHz, which alone moves fc by 1.4%.
 - Fix: (13c) passes I_C1 through one pole at the mirror's phase lag at 32 kHz, from a run of
   plf_outmirror alone (787 kHz at tt). The worst error fell to 0.35%.
+
+## Model wake-up held by the bias-start delay
+- Seen: in the logic bench (Icarus, model at tt) the high range's wake-up at code 9 with
+  count 32 reads 292.1 us into the 2% band, against 100 us in the specification and 72.7 us
+  for the transistors (wake_high, tt, commit b49c149). The model's output is zero until 256
+  us after the fall of pd. The low range reads 300.2 us against 400.
+- Cause: the model holds its loops until start_delay_high, the time for every copy of I to
+  hold within 1% at the high range's code 31. Those copies reach 98% in 40 us and creep for
+  200 us more, and the one delay serves every code of the range. The typical parameter file
+  was also written before the boost of the DAC line during pre.
+- Open: the model needs a bias start that the transistors bear out at the wake-up codes,
+  such as the copies' measured rise in place of a hold or a delay for each code, and a
+  parameter file from the current circuit. Until then the logic bench reads one failure.
