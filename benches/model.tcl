@@ -302,10 +302,12 @@ proc model_bench::mirror_pole {path} {
     return [expr {$f / tan($lag)}]
 }
 
-# Time from the fall of pd until every copy stays within 1% of its precharge-state value.
+# Time from the fall of pd until every copy stays within 2% of its precharge-state value, the
+# band of the wake-up rows. The copies reach it within pre and then creep for some 200 us
+# toward the 1% band, which the loops do not wait for.
 proc model_bench::start_delay {name wake} {
     set finals [finals start_${name}_final.txt {i_copy_r i_copy_a i_copy_b i_copy_q}]
-    set pairs [start::lines [vectors::read start_$name.txt] $finals $wake]
+    set pairs [start::lines [vectors::read start_$name.txt] $finals $wake 0.02]
     return [lindex [extremes::highest $pairs] 1]
 }
 

@@ -24,7 +24,7 @@ module plf_filter_model #(
   real quality        [0:1][0:31];  // Q of plf_core alone at the DAC's I_Q
   real gain           [0:1][0:31];  // I_C1 / I_in at low frequency, plf_core alone
   real precharge      [0:1][0:31];  // state current over I with C1 and C2 at the precharge level
-  real start_delay    [0:1];        // s, from the fall of pd until the copies of I are within 1%
+  real start_delay    [0:1];        // s, from the fall of pd until the copies of I are within 2%
   real mirror_gain;                 // iout / I_C1, plf_outmirror
   real mirror_pole;                 // Hz, plf_outmirror's phase lag as one pole
   bit  loaded = 1'b0;

@@ -240,7 +240,7 @@ iout             = k I_C1 through one pole at f_p, the output mirror's         (
 | q_RANGE_CODE | Q, and so I_Q = I / Q as the loops see it | the same |
 | gain_RANGE_CODE | g, I_C1 / I_in at low frequency | the same |
 | precharge_RANGE_CODE | state current over I with C1 and C2 held at vp | plf_core alone, pre high, loops running |
-| start_delay_low, start_delay_high | time (s) from the fall of pd until every copy of I and I_Q holds within 1% | plf_bias, plf_dac and plf_iq from power-down with pre high, low code 0 and high code 31 |
+| start_delay_low, start_delay_high | time (s) from the fall of pd until every copy of I and I_Q holds within 2% | plf_bias, plf_dac and plf_iq from power-down with pre high, low code 0 and high code 31 |
 | mirror_gain | k, iout / I_C1 | operating point of the awake filter, code 9 of the high range |
 | mirror_pole | f_p (Hz) | plf_outmirror alone, its phase lag at 32 kHz as one pole |
 
