@@ -307,21 +307,20 @@ failure.
 The settled level is the awake model's DC level, k g I_in from the parameters that the model
 read, as the transistor wake benches take theirs from an awake reference filter.
 
-`make logic` on commit 2913554, 2026-12-23, model at tt, 1.8 s:
+`make logic` on commit 9b35cf4, 2026-12-23, model at tt (parameters from the model bench at tt
+on commit 9b35cf4), 1.8 s:
 
 | figure | value | limit | status |
 |---|---|---|---|
-| wake-up, high range, code 9 (us) | 292.1 | at most 100 | missed |
+| wake-up, high range, code 9 (us) | 68.7 | at most 100 | met |
 | wake-up, low range, code 8 (us) | 300.2 | at most 400 | met |
 | high range, code 9 to 31 in ready, error after 200 us (%) | 0.000 | at most 0.5 | met |
 | high range code 31 to low range code 8 in ready, error after 500 us (%) | -0.003 | at most 0.5 | met |
-| failures | 1 | 0 | missed |
+| failures | 0 | 0 | met |
 
-The miss is the model's bias start, not the sequencer. The model holds its loops off until
-start_delay_high (256 us at tt, measured at the high range's code 31), so its output is zero
-until then at every code of that range, while the transistors settle in 72.7 us at code 9
-(wake_high, tt, the run under Results). Design failures has the note. With the planted fault
-that synchronises the fall of wake, a copy of commit 2913554 reads 6979 failures.
+The model's high-range wake-up, 68.7 us, sits near the transistors' 72.7 us at tt (wake_high,
+the run under Results). With the planted fault that synchronises the fall of wake, a copy of
+commit 2913554 read 6979 failures.
 
 ## Commands
 

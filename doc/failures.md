@@ -383,6 +383,6 @@ schematic runs at tt unless a corner is named.
   hold within 1% at the high range's code 31. Those copies reach 98% in 40 us and creep for
   200 us more, and the one delay serves every code of the range. The typical parameter file
   was also written before the boost of the DAC line during pre.
-- Open: the model needs a bias start that the transistors bear out at the wake-up codes,
-  such as the copies' measured rise in place of a hold or a delay for each code, and a
-  parameter file from the current circuit. Until then the logic bench reads one failure.
+- Fix: the bias start is now the time for every copy to hold within 2%, the band of the
+  wake-up rows, and the parameter file comes from the current circuit. start_delay_high is
+  22.4 us at tt, and the model's high-range wake-up reads 68.7 us.
