@@ -94,12 +94,17 @@ does not split out. The fixed codes are 9 for 16 kHz and 8 for 4 kHz, from `make
 at tt on this circuit with the extracted core.
 
 Figures not from that run:
-- Temperature drift of fc at tt, 1.8 V, from -40 to 85 C (`make drift`, schematic), was run
-  on the earlier circuit with the first cut's core and DAC: -3.1% to +1.4% at the 16 kHz
-  code and -3.3% to +2.0% at the 4 kHz code against 27 C. It was not rerun on this circuit.
-- The crossed corners (`make crossings`) were run at ss_cold with low resistors only, on the
-  earlier circuit: input bias 4.99%, THD 0.37%, dynamic range 45.6 dB. They were not run on
-  this circuit.
+- Temperature drift of fc at tt, 1.8 V, from -40 to 85 C (`make drift`, extracted core, on
+  the cells of commit 38a799b): -3.9% to +2.0% at the 16 kHz code (16.76 kHz at 27 C) and
+  -5.7% to +3.6% at the 4 kHz code (4.00 kHz at 27 C), worst at -40 C. The span grew from
+  the earlier circuit's -3.1% to +1.4%, since the larger loop diodes run at a higher density
+  and m moves more with temperature there.
+- The crossed corners (`make crossings`, same cells): THD 0.31 to 0.38%, dynamic range 49.96
+  to 51.90 dB, input bias error 2.95 to 6.14%, fc and Q within their rows wherever tune ran.
+  The misses are listed in signoff/pending: input bias 5.50% (ss_cold, low resistors) and
+  6.14% (ff_hot, high resistors), 49.96 dB (ss_cold, low resistors), no tune figure at
+  ss_cold at 1.98 V, where the high range's top code lost its operating point, and no bias
+  start figure at any crossing.
 - The PMOS follower's block run is under "Buffer deviation" in the design review notes.
 
 ## Drawn core
