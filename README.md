@@ -96,9 +96,8 @@ at tt on this circuit with the extracted core.
 Figures not from that run:
 - Temperature drift of fc at tt, 1.8 V, from -40 to 85 C (`make drift`, extracted core, on
   the cells of commit 38a799b): -3.9% to +2.0% at the 16 kHz code (16.76 kHz at 27 C) and
-  -5.7% to +3.6% at the 4 kHz code (4.00 kHz at 27 C), worst at -40 C. The span grew from
-  the earlier circuit's -3.1% to +1.4%, since the larger loop diodes run at a higher density
-  and m moves more with temperature there.
+  -5.7% to +3.6% at the 4 kHz code (4.00 kHz at 27 C), worst at -40 C. The earlier circuit
+  gave -3.1% to +1.4% at the 16 kHz code. The cause of the wider span is not analysed yet.
 - The crossed corners (`make crossings`, same cells): THD 0.31 to 0.38%, dynamic range 49.96
   to 51.90 dB, input bias error 2.95 to 6.14%, fc and Q within their rows wherever tune ran.
   The misses are listed in signoff/pending: input bias 5.50% (ss_cold, low resistors) and
