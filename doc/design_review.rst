@@ -132,7 +132,9 @@ Figures quoted here come from the runs named in the README's results table.
      - blocks function and both wake rows at ss_cold
      - Every copy of I and I_Q is a steering array of units on one DAC line of fixed 400 nA,
        the kicks are gone, and the lines of fixed current start from small units. The copies
-       run into vss during pre and into the loops at its fall.
+       run into vss during pre and into the loops at its fall. The line's 13 pF of copy gates
+       took 25 us to slew at ss_cold, so during pre a boost branch from plf_bias sinks twice
+       the line's current through diode units at the diode's own density.
      - bias_start bench (project row bias_start) at every corner, low code 0 and high code
        31; core_states bench from both extreme capacitor states; function and wake at every
        corner
@@ -175,9 +177,10 @@ Figures quoted here come from the runs named in the README's results table.
      - bias_start bench; start tests in tests/measure
    * - A model with one slope factor misses 5% at the range ends.
      - wrong measurement
-     - Not built here. The real-number model takes fc/I and Q as tables against code, and is
-       compared at the four range ends and the two fixed codes. The row stays pending.
-     - model bench (pending)
+     - The real-number model takes I, fc/I and Q as tables against code for each range, from
+       block runs of plf_dac, plf_iq and plf_core alone at the same corner, and is compared
+       at the four range ends and the two fixed codes.
+     - model bench (model_fc_agreement) at every corner
    * - The clocked runs could not reach the 12-minute cap with trtol 0.1 and the reference
        filter carried through the transient.
      - costs CI time
