@@ -95,8 +95,9 @@ test model-run-1 {without a run folder it fails} -setup {
 # PARAMETERS
 # Every code reads the same block results: a copy of 4 I of 40 nA, so I = 10 nA, an analytic
 # core response at 10 kHz and Q 0.72, a precharge state of 41 nA, 396 nA into the mirror and
-# 392 nA out. The copies start as a first-order step of 1 us from the wake at 2 us, and the
-# mirror's phase is that of one pole at 800 kHz.
+# 392 nA out. The copies start as a first-order step of 1 us from the wake at 2 us, so they
+# enter the 2% band ln 50 = 3.91 us after it, and the mirror's phase is that of one pole at
+# 800 kHz.
 set filter {i_core 2.4e-07 i_aux 1.0e-07 i_input 3.96e-07 i_state -3.96e-07 i_out 3.92e-07}
 
 proc blocks {} {
@@ -142,7 +143,7 @@ test model-parameters-1 {the parameter file from known block results} -setup {
         [format %.4g [dict get $table mirror_pole]]
 } -cleanup {
     cd $here
-} -result {324 1.000000e-08 1.000000e-08 1e+12 0.720 1.000 4.100000 4.605 0.989899 8e+05}
+} -result {324 1.000000e-08 1.000000e-08 1e+12 0.720 1.000 4.100000 3.913 0.989899 8e+05}
 
 test model-parameters-2 {a DAC result without its copy of I_Q fails} -setup {
     blocks
