@@ -56,13 +56,11 @@ in the design review notes under "Buffer deviation".
 
 ## Results
 
-One run of `make test` (every configuration in signoff/) on commit b49c149 of this
-circuit, on 2026-12-23, at tt 1.8 V 27 C, ss_cold 1.62 V -40 C with high R and C, and ff_hot
-1.98 V 85 C with low R and C. plf_core is its extracted layout (signoff extracts
-build/gds/plf_core.gds), and every other block is its schematic with estimated wire loads.
-No figure comes from the model, which was not built then. Noise is estimated from .noise. The run
-took 20 minutes on 8 cores and ended SIGNOFF FAIL only because the DAC fault's patch no
-longer applied; the patch is refreshed since, and the clean-clone CI is recorded under CI.
+The clean-clone CI run of commit cea07bc on 2026-12-23 (`.ci/run`, every configuration in
+signoff/), at tt 1.8 V 27 C, ss_cold 1.62 V -40 C with high R and C, and ff_hot 1.98 V 85 C
+with low R and C. plf_core is its extracted layout (signoff extracts build/gds/plf_core.gds),
+and every other block is its schematic with estimated wire loads. The model row compares the
+real-number model with those transistors. Noise is estimated from .noise.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
@@ -72,22 +70,30 @@ longer applied; the patch is refreshed since, and the clean-clone CI is recorded
 | high range, top code (kHz) | at least 32 | 40.85 | 33.58 | 47.77 | met |
 | fc at the 16 kHz code, 9 (kHz) | figure | 16.38 | 13.35 | 19.43 | |
 | fc at the 4 kHz code, 8 (kHz) | figure | 3.92 | 3.17 | 4.92 | |
-| Q over the range ends and the fixed codes | 0.6 to 0.85 | 0.696 to 0.809 | 0.637 to 0.753 | 0.730 to 0.845 | met |
-| Q, 30 mismatch samples at tt | 0.6 to 0.85 | 0.646 to 0.848 | | | met |
+| Q over the range ends and the fixed codes | 0.6 to 0.85 | 0.702 to 0.809 | 0.639 to 0.753 | 0.732 to 0.845 | met |
+| Q, 30 mismatch samples at tt | 0.6 to 0.85 | 0.634 to 0.842 | | | met |
 | THD, 1 kHz, 200 nA peak (%) | at most 1 | 0.365 | 0.420 | 0.293 | met (stretch 0.5 met) |
-| dynamic range (dB) | at least 50 | 51.62 | 51.91 | 50.89 | met (stretch 54 missed) |
+| dynamic range (dB) | at least 50 | 51.63 | 51.92 | 50.89 | met (stretch 54 missed) |
 | output noise, 10 Hz to 2 fc (pA rms) | | 371 | 359 | 404 | |
-| power-down current at 85 C (nA) | at most 100 | 1.37 to 5.66 over the corners | | 5.66 | met |
-| input bias against 400 nA (%) | at most 5 | 1.56 | 4.26 | | met |
-| buffer loading factor, C1 and C2 | at most 1.1 | | 1.001, 1.008 | | met |
+| power-down current at 85 C (nA) | at most 100 | 1.38 to 5.68 over the corners | | 5.68 | met |
+| input bias against 400 nA (%) | at most 5 | 1.56 | 4.26 | 3.40 | met |
+| buffer loading factor, C1 and C2 | at most 1.1 | 1.001, 1.004 | 1.001, 1.008 | 1.000, 1.002 | met |
 | follower peaking, b1, b2 and r (dB) | -1 to 1 | -0.08, 0.81, 0.36 | -0.08, 0.71, 0.34 | -0.08, 0.84, 0.39 | met |
 | core from both extreme capacitor states (%) | at most 1 | 0.34 | 0.30 | 0.31 | met |
 | bias start (us) | at most 33 | no figure | no figure | no figure | missed |
-| function, gain at 5 kHz (dB) | -1 to 1 | -0.29 | -13.56 | -0.35 | missed at ss_cold |
-| wake-up, high range, code 9 (us) | at most 100 | 72.7 | no figure | 97.9 | missed at ss_cold |
-| wake-up, low range, code 8 (us) | at most 400 | 288.1 | 238.2 | 244.5 | met |
-| supply current, top code (uA) | at most 10 | 8.42 | | | met |
+| function, gain at 5 kHz (dB) | -1 to 1 | -0.27 | -0.51 | -0.35 | met |
+| wake-up, high range, code 9 (us) | at most 100 | 72.5 | no figure | 114.8 | missed at ss_cold and ff_hot |
+| wake-up, low range, code 8 (us) | at most 400 | 293.9 | 238.1 | 248.2 | met |
+| supply current, top code (uA) | at most 10 | 8.50 | | | met |
+| model against transistors, worst fc error of six settings (%) | at most 5 | 0.35 | 0.29 | 0.35 | met |
 | logic bench failures | 0 | 0 | | | met |
+| flow, setup slack, worse of slow and fast (ns) | at least 0 | 18.10 | | | met |
+| flow, hold slack, worse of slow and fast (ns) | at least 0 | 0.106 | | | met |
+| flow, routing DRC and antenna violations | 0 | 0 | | | met |
+
+wake_high at ss_cold ends 6.81% off its settled level, and at ff_hot its record enters the 2%
+band at 114.8 us and ends 1.96% off, so the level still creeps there. The bias start gives no
+figure because at tt vr ends 2.16% off at the low range's code 0 (signoff/pending has both).
 
 Blank cells are corners that the row does not run or whose worst figure the run's table
 does not split out. The fixed codes are 9 for 16 kHz and 8 for 4 kHz, from `make sweep`
@@ -364,14 +370,13 @@ a count of passed and failed steps.
 
 ## CI
 
-The `.ci/run` on a clean clone of commit e8e7193, with an empty HOME, took 17 minutes
-(1009 s) on 8 cores and ended with 203 passed, 0 failed: SIGNOFF OPEN for pellogfilter, with
-every failing row listed in signoff/pending, and SIGNOFF PASS for plf_core (DRC, LVS, the
-core's Q over 30 samples, the layout fault). Both circuit faults and the layout fault were
-caught. The longest clocked run was wake_low at ss_cold, 10 minutes 26 s against its
-12-minute limit. The commit after it removes the wake_low row from signoff/pending, which
-that run met at every corner, and changes documents only. Each clocked bench is held to 12
-minutes, so a run that slows past that fails rather than stretching CI.
+The `.ci/run` on a clean clone of commit cea07bc, with an empty HOME, took 21 minutes (1248 s)
+on 8 cores and ended with 277 passed, 0 failed: SIGNOFF OPEN for pellogfilter (27 of 29 rows
+met, wake_high_range and bias_start failing and listed in signoff/pending) and SIGNOFF PASS
+for plf_core (DRC, LVS, the core's Q over 30 samples, the layout fault). The three planted
+circuit and logic faults and the layout fault were caught. The commits after it change
+documents and signoff/pending only. Each clocked bench is held to 12 minutes, so a run that
+slows past that fails rather than stretching CI.
 
 Two things keep them short. The clock's 5 ns edges carry PWL breakpoints where the clock
 buffer and the flip-flops switch, so ngspice resolves each edge with short steps and the

@@ -115,45 +115,61 @@ split out.
 | high range, top code (kHz) | at least 32 | 40.85 | 33.58 | 47.77 | met | A, extracted core |
 | fc at the 16 kHz code, 9 (kHz) | figure | 16.38 | 13.35 | 19.43 | | A, extracted core |
 | fc at the 4 kHz code, 8 (kHz) | figure | 3.92 | 3.17 | 4.92 | | A, extracted core |
-| Q over the range ends and the fixed codes | 0.6 to 0.85 | 0.696 to 0.809 | 0.637 to 0.753 | 0.730 to 0.845 | met | A, extracted core |
-| Q, 30 mismatch samples at tt | 0.6 to 0.85 | 0.646 to 0.848 | | | met | A, extracted core |
+| Q over the range ends and the fixed codes | 0.6 to 0.85 | 0.702 to 0.809 | 0.639 to 0.753 | 0.732 to 0.845 | met | A, extracted core |
+| Q, 30 mismatch samples at tt | 0.6 to 0.85 | 0.634 to 0.842 | | | met | A, extracted core |
 | THD, 1 kHz, 200 nA peak (%) | at most 1 | 0.365 | 0.420 | 0.293 | met (stretch 0.5 met) | A, extracted core |
-| dynamic range (dB) | at least 50 | 51.62 | 51.91 | 50.89 | met (stretch 54 missed) | A, extracted core |
+| dynamic range (dB) | at least 50 | 51.63 | 51.92 | 50.89 | met (stretch 54 missed) | A, extracted core |
 | output noise, 10 Hz to 2 fc (pA rms) | | 371 | 359 | 404 | | A, extracted core |
-| power-down current at 85 C (nA) | at most 100 | 1.37 to 5.66 over the corners | | 5.66 | met | A, extracted core |
-| input bias against 400 nA (%) | at most 5 | 1.56 | 4.26 | | met | A, extracted core |
-| buffer loading factor, C1 and C2 | at most 1.1 | | 1.001, 1.008 | | met | A, extracted core |
+| power-down current at 85 C (nA) | at most 100 | 1.38 to 5.68 over the corners | | 5.68 | met | A, extracted core |
+| input bias against 400 nA (%) | at most 5 | 1.56 | 4.26 | 3.40 | met | A, extracted core |
+| buffer loading factor, C1 and C2 | at most 1.1 | 1.001, 1.004 | 1.001, 1.008 | 1.000, 1.002 | met | A, extracted core |
 | follower peaking, b1, b2 and r (dB) | -1 to 1 | -0.08, 0.81, 0.36 | -0.08, 0.71, 0.34 | -0.08, 0.84, 0.39 | met | A, extracted core |
 | core from both extreme capacitor states (%) | at most 1 | 0.34 | 0.30 | 0.31 | met | A, extracted core |
 | bias start (us) | at most 33 | no figure | no figure | no figure | missed | A, extracted core |
-| function, gain at 5 kHz (dB) | -1 to 1 | -0.29 | -13.56 | -0.35 | missed at ss_cold | A, extracted core |
-| wake-up, high range, code 9 (us) | at most 100 | 72.7 | no figure | 97.9 | missed at ss_cold | A, extracted core |
-| wake-up, low range, code 8 (us) | at most 400 | 288.1 | 238.2 | 244.5 | met | A, extracted core |
-| supply current, top code (uA) | at most 10 | 8.42 | | | met | A, extracted core |
-| logic bench failures | 0 | 0 | | | met | A, RTL |
-| model against transistors, fc (%) | at most 5 | no figure | no figure | no figure | pending, the model bench is not built | none |
-| sequencer flow, setup and hold slack (ns) | at least 0 | no figure | | | pending, the flow is not built | none |
-| sequencer flow, violations | 0 | no figure | | | pending, the flow is not built | none |
+| function, gain at 5 kHz (dB) | -1 to 1 | -0.27 | -0.51 | -0.35 | met | A, extracted core |
+| wake-up, high range, code 9 (us) | at most 100 | 72.5 | no figure | 114.8 | missed at ss_cold and ff_hot | A, extracted core |
+| wake-up, low range, code 8 (us) | at most 400 | 293.9 | 238.1 | 248.2 | met | A, extracted core |
+| supply current, top code (uA) | at most 10 | 8.50 | | | met | A, extracted core |
+| model against transistors, worst fc error of six settings (%) | at most 5 | 0.35 | 0.29 | 0.35 | met | A, model against extracted core |
+| logic bench failures | 0 | 0 | | | met | A, RTL with the model |
+| flow, setup slack, worse of slow and fast (ns) | at least 0 | 18.10 | | | met | A, routed sequencer |
+| flow, hold slack, worse of slow and fast (ns) | at least 0 | 0.106 | | | met | A, routed sequencer |
+| flow, routing DRC and antenna violations | 0 | 0 | | | met | A, routed sequencer |
 
 | run | what ran | commit | netlist |
 |---|---|---|---|
-| A | `make test`, every configuration in signoff/, 2026-12-23, 20 minutes on 8 cores | b49c149 | plf_core extracted from build/gds/plf_core.gds, every other block schematic with estimated wire loads, the sequencer as the kit's standard cells |
+| A | `.ci/run` on a clean clone, every configuration in signoff/, 2026-12-23, 21 minutes on 8 cores | cea07bc | plf_core extracted from build/gds/plf_core.gds, every other block schematic with estimated wire loads, the sequencer as the kit's standard cells |
 | B | `make datasheet`, tune, sweep, noise and wake_high at tt for the plots below, 2026-12-23, 330 s on 8 cores with the install of gnuplot | a1de469 | as run A |
-| C | `make drift`, tt and 1.8 V from -40 to 85 C | earlier circuit | schematic |
-| D | `make crossings`, ss_cold with low resistors | earlier circuit | schematic |
+| C | `make drift`, tt and 1.8 V from -40 to 85 C | cells of 38a799b | plf_core extracted, other blocks schematic |
+| D | `make crossings`, four crossings | cells of 38a799b | plf_core extracted, other blocks schematic |
 | E | `make deviation`, ss_cold and 1.62 V | a8b400f | schematic |
 | F | `signoff run signoff/plf_core.toml -j 2`, SIGNOFF PASS | ff1c2b6 | plf_core extracted |
 
-Noise is estimated from .noise, since ngspice has no periodic noise analysis. No figure comes
-from the model, which is not built. Run A ended SIGNOFF FAIL only because the patch of the
-planted DAC fault no longer applied. The patch has been refreshed since, and a clean-clone CI
-run of commit e8e7193 ended SIGNOFF OPEN with every failing row on the pending list.
+Noise is estimated from .noise, since ngspice has no periodic noise analysis. The model row
+compares the real-number model with the transistors at the same corner. Run A ended SIGNOFF
+OPEN, with wake_high_range and bias_start failing and on the pending list. Run B was made on
+the circuit before the DAC line boost, which acts during pre only. Its tt figures agree with
+run A except the wake-up, 72.7 us in run B against 72.5 us in run A.
+
+## Real-number model
+
+rtl/plf_filter_model.sv models the filter for the system's verification. It integrates the
+state equations in the capacitor currents, with I, fc/I and Q as tables against code for each
+range, measured on plf_dac, plf_iq and plf_core alone at the same corner, and holds its loops
+for the measured bias start after the fall of pd. The model bench compares its fc with the
+transistors' .ac at the four range ends and the two fixed codes (run A).
+
+| corner | worst fc error (%) | limit |
+|---|---|---|
+| tt | 0.35 | at most 5 |
+| ss_cold | 0.29 | at most 5 |
+| ff_hot | 0.35 | at most 5 |
 
 ## Typical characteristics
 
 The plots come from run B at tt (1.8 V, 27 C) on the extracted core. Each one's title names
-its bench. Every tt figure that run B shares with run A agrees to the digits printed in the
-results table.
+its bench. Run B predates the DAC line boost during pre, so only its wake-up differs from run A, by
+0.2 us.
 
 ![fc against code](fc_code.png)
 
@@ -203,34 +219,39 @@ dummy units, and each follower pair sits in its own deep n-well.
 
 ## Temperature drift of fc
 
-We ran fc at the two fixed codes from -40 to 85 C at tt and 1.8 V (run C, schematic). The
-figures below are against 27 C, interpolated between the runs at 10 and 35 C. This run used
-the earlier circuit, with the first cut's core and DAC, and has not been repeated on this
-circuit.
+We ran fc at the two fixed codes from -40 to 85 C at tt and 1.8 V (run C, extracted core). The
+figures are against 27 C, interpolated between the runs at 10 and 35 C.
 
-| fixed code | drift from -40 to 85 C |
-|---|---|
-| 16 kHz | -3.1% to +1.4% |
-| 4 kHz | -3.3% to +2.0% |
+| temperature (C) | fc, 16 kHz code (kHz) | drift (%) | fc, 4 kHz code (kHz) | drift (%) |
+|---|---|---|---|---|
+| -40 | 16.10 | -3.89 | 3.775 | -5.74 |
+| -15 | 16.40 | -2.11 | 3.874 | -3.26 |
+| 10 | 16.63 | -0.75 | 3.957 | -1.20 |
+| 35 | 16.82 | 0.35 | 4.027 | 0.57 |
+| 60 | 16.97 | 1.25 | 4.091 | 2.15 |
+| 85 | 17.09 | 1.96 | 4.150 | 3.61 |
 
 Across the three sign-off corners, which add process and supply to temperature, fc at the
 16 kHz code spans 13.35 to 19.43 kHz (run A).
 
 ## Crossed corners
 
-The specification's ranges allow four crossings of the corners (ss_cold with low resistors,
-ff_hot with high resistors, ff_hot at low supply and ss_cold at high supply). Only the first
-was run, on the earlier circuit (run D, schematic).
+The specification's ranges allow four crossings of the corners. We ran them all once with
+tune, thd, noise, the input-bias temperature bench and the bias start (run D).
 
-| figure at ss_cold with low resistors | limit | value |
-|---|---|---|
-| input bias against 400 nA (%) | at most 5 | 4.99 |
-| THD, 1 kHz, 200 nA peak (%) | at most 1 | 0.37 |
-| dynamic range (dB) | at least 50 | 45.6, missed |
+| figure | ss_cold, low R | ff_hot, high R | ff_hot, 1.62 V | ss_cold, 1.98 V |
+|---|---|---|---|---|
+| input bias against 400 nA (%), at most 5 | 5.50, missed | 6.14, missed | 2.95 | 3.85 |
+| THD (%), at most 1 | 0.38 | 0.31 | 0.33 | 0.34 |
+| dynamic range (dB), at least 50 | 49.96, missed | 51.90 | 50.76 | 51.73 |
+| low range, codes 0 and 31 (kHz) | 1.169, 11.61 | 1.215, 11.37 | 1.471, 13.71 | no figure |
+| high range, codes 0 and 31 (kHz) | 4.71, 42.6 | 4.53, 39.6 | 5.47, 47.4 | no figure |
+| Q | 0.627 to 0.750 | 0.726 to 0.823 | 0.701 to 0.810 | no figure |
+| bias start | no figure | no figure | no figure | no figure |
 
-Of the other three, only the input bias at ff_hot with high resistors was run, as a block run
-(4.67%, design review notes). No crossing has been run on this circuit. `make crossings` runs
-all four on the whole filter.
+At ss_cold and 1.98 V the tune bench lost its operating point at the high range's top code.
+The resistor's corner spread acts on the CTAT share of the input bias alone, which sets its
+error at the two resistor crossings.
 
 ## Buffer deviation
 
@@ -256,16 +277,13 @@ table).
 
 ## Pending
 
-These rows and parts are open, as listed in the project's pending list.
+These rows are open, as listed in the project's pending list.
 
-- The function row misses at ss_cold (-13.56 dB). vr leaves pre off its working level, and the
-  filtered reference holds the error for milliseconds.
-- The high-range wake-up has no figure at ss_cold, where the record ends 12.2% off the settled
-  level for the same reason. It is 72.7 us at tt and 97.9 us at ff_hot.
-- The bias start has no figure at any corner. At tt vr ends 2.81% off its working level,
-  because it is sampled at the fall of pre before vp settles.
-- The real-number SystemVerilog model and its agreement with the transistors on fc are not
-  built, nor the second circuit fault, which must move a figure of the model.
-- The OpenROAD flow of plf_seq and its slack and violation rows are not built.
-- The dynamic range at the crossing of ss_cold with low resistors was 45.6 dB on the earlier
-  circuit, and the crossings have not been run on this circuit.
+- The high-range wake-up has no figure at ss_cold, where the record ends 6.81% off the settled
+  level, and reads 114.8 us at ff_hot (at most 100). At ss_cold the precharge switches of C1
+  and C2 barely conduct, so vp and vr stay 0.12 V high through pre and the filtered reference
+  holds the error after it.
+- The bias start has no figure at any corner. At tt vr ends 2.16% off at the low range's
+  code 0, and the copies of I end 1.02 to 1.45% off.
+- The crossed corners above, with the input bias, the dynamic range at ss_cold with low
+  resistors, the tune bench at ss_cold and 1.98 V and the bias start.
