@@ -156,14 +156,7 @@ module plf_top_tb;
     wake  = 1'b1;
     #SETTLE;
     expect_sleep({name, ": wake just risen"});
-    repeat (2) begin
-      @(posedge clk);
-      #SETTLE;
-      expect_sleep({name, ": inside the synchroniser"});
-    end
-    @(posedge clk);
-    #SETTLE;
-    expect_precharge({name, ": first precharge cycle"});
+    expect_release(name);
     if (change_count) count = ~value;
     for (int cycle = 1; cycle <= value; cycle++) begin
       @(posedge clk);
@@ -402,30 +395,8 @@ module plf_top_tb;
     wake = 1'b0;
     stay_asleep(10, "wake pulse between edges");
 
-    // rst_n clears at once, and the release after it is synchronised again
-    @(posedge clk);
-    #300;
-    count = 8'd10;
-    wake  = 1'b1;
-    repeat (6) @(posedge clk);
-    #200;
-    rst_n = 1'b0;
-    #SETTLE;
-    expect_sleep("rst_n low during precharge, at once");
-    repeat (2) @(posedge clk);
-    #300;
-    rst_n = 1'b1;
-    repeat (2) begin
-      @(posedge clk);
-      #SETTLE;
-      expect_sleep("release after rst_n, inside the synchroniser");
-    end
-    @(posedge clk);
-    #SETTLE;
-    expect_precharge("release after rst_n, first precharge cycle");
-    sleep_now("after rst_n test");
-
-    // rst_n inside the synchroniser, in its second stage, in precharge and in ready
+    // rst_n inside the synchroniser, in its second stage, in precharge and in ready, each
+    // released again through the synchroniser
     reset_during(1, 0, "rst_n after the first edge");
     reset_during(2, 0, "rst_n after the second edge");
     reset_during(4, 1, "rst_n in the second precharge cycle");
