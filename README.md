@@ -378,6 +378,13 @@ circuit and logic faults and the layout fault were caught. The commits after it 
 documents and signoff/pending only. Each clocked bench is held to 12 minutes, so a run that
 slows past that fails rather than stretching CI.
 
+The next clean-clone run, of commit 6486665 (a testbench and test-file change, no circuit
+change), took 22 minutes and ended 276 passed, 1 failed: SIGNOFF FAIL for pellogfilter,
+because wake_low passed its 12-minute cap at all three corners and gave no figure. Thirteen
+clocked runs share the 8 cores in the middle of CI, and wake_low sits close to the cap, so the
+row passes or fails by the machine's load. This is open: the low range's record needs to be
+cheaper to simulate, and is not yet.
+
 Two things keep them short. The clock's 5 ns edges carry PWL breakpoints where the clock
 buffer and the flip-flops switch, so ngspice resolves each edge with short steps and the
 default trtol serves the rest of the record. The wake benches solve the awake reference

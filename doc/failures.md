@@ -386,3 +386,10 @@ schematic runs at tt unless a corner is named.
 - Fix: the bias start is now the time for every copy to hold within 2%, the band of the
   wake-up rows, and the parameter file comes from the current circuit. start_delay_high is
   22.4 us at tt, and the model's high-range wake-up reads 68.7 us.
+
+## wake_low at its time cap
+- Seen: in the clean-clone CI of commit 6486665 wake_low passed its 12-minute cap at tt,
+  ss_cold and ff_hot, where the run of cea07bc, with the same circuit, met the row in time.
+- Cause: wake_low's 450 us record with a 1 MHz clock runs some 10 minutes on a free core, and
+  in the middle of CI thirteen clocked runs share eight cores.
+- Fix: open. The record, the step control or the circuit's device count must give margin.
