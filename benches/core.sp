@@ -22,7 +22,7 @@ Iq vdda c1 {i_q}
 Icore i_core 0 {i_bias}
 Vr vr 0 {v_ref}
 * precharge level, vr before its filter
-Vp vp 0 {v_ref}
+Vvpre vpre 0 {v_ref}
 
 * INPUT
 * 400 nA bias through the front end's 10 MOhm and 1 pF, signal on top
@@ -36,7 +36,7 @@ Isig 0 iin dc 0 ac 1
 Vout out out_diode 0
 Xdiode out_diode out_diode vdda vdda sky130_fd_pr__pfet_01v8_lvt W=30 L=7 AD=8.7 AS=8.7 PD=60.58 PS=60.58
 
-xdut vdda 0 pd pd_n pre pre_n iin out i_r i_a i_b c1 i_core vr vp plf_core
+xdut vdda 0 pd pd_n pre pre_n iin out i_r i_a i_b c1 i_core vr vpre plf_core
 
 .control
 set num_threads=1

@@ -124,13 +124,10 @@ proc model_bench::code_sources {range code vdd} {
 # and vp, the working voltages of the DAC's loads, and the output mirror's input and output.
 proc model_bench::filter_control {} {
     variable filter_names
-    set sum {{device units} {
-        join [lmap unit $units {format "@m.xdut.xbias.%s_%d.msky130_fd_pr__nfet_01v8\[id\]" $device $unit}] " + "
-    }}
     return [list \
         "op" \
-        "let i_core = [apply $sum xcore_top {0 1 2 3 4}]" \
-        "let i_aux = [apply $sum xauxout_top {0 1}]" \
+        "let i_core = @m.xdut.xbias.xcore_top.msky130_fd_pr__nfet_01v8\[id\]" \
+        "let i_aux = @m.xdut.xbias.xauxout_top.msky130_fd_pr__nfet_01v8\[id\]" \
         "let i_input = @m.xdut.xinbias.xcascode_out.msky130_fd_pr__pfet_01v8_lvt\[id\]" \
         "let i_state = @m.xdut.xoutmirror.xcascode_in.msky130_fd_pr__pfet_01v8_lvt\[id\]" \
         "let i_out = i(viout)" \
@@ -196,12 +193,13 @@ proc model_bench::dac_control {vdd filter record} {
 
 # CORE SWEEP
 # plf_core alone at each code with the copies of that code and the fixed biases, an .ac for
-# fc and Q, then an operating point with C1 and C2 held at vp by the precharge switches and
-# the loops running, for the state current that the precharge leaves.
+# fc and Q, then an operating point with C1 and C2 held at vpre by the precharge switches and
+# the loops running, for the state current that the precharge leaves. vpre is a copy of vp
+# and stands at vp's awake level here.
 proc model_bench::core_control {vdd filter copies} {
     variable ranges
     set lines {}
-    foreach {source key} {icore i_core iinput i_input vr v_r vp v_p} {
+    foreach {source key} {icore i_core iinput i_input vr v_r vvpre v_p} {
         lappend lines [format "alter %s dc = %.6e" $source [expr {abs([dict get $filter $key])}]]
     }
     foreach {name range} $ranges {

@@ -1,5 +1,5 @@
 pellogfilter model, plf_core alone at every code of both ranges
-* Bench sources carry the copies of I and I_Q, the core bias, vr, vp and the input bias that
+* Bench sources carry the copies of I and I_Q, the core bias, vr, vpre and the input bias that
 * the block operating points gave at the same code and corner. benches/model.tcl sets them
 * and appends the control block. The DAC feeds 4 I into each diode of I.
 Vdda vdda 0 {vdd}
@@ -15,7 +15,7 @@ Ib vdda i_b 0
 Iq vdda c1 0
 Icore i_core 0 0
 Vr vr 0 0
-Vp vp 0 0
+Vvpre vpre 0 0
 
 * INPUT
 * input bias through the front end's 10 MOhm and 1 pF, signal on top
@@ -29,4 +29,4 @@ Isig 0 iin dc 0 ac 1
 Vout out out_diode 0
 Xdiode out_diode out_diode vdda vdda sky130_fd_pr__pfet_01v8_lvt W=30 L=7 AD=8.7 AS=8.7 PD=60.58 PS=60.58
 
-xdut vdda 0 pd pd_n pre pre_n iin out i_r i_a i_b c1 i_core vr vp plf_core
+xdut vdda 0 pd pd_n pre pre_n iin out i_r i_a i_b c1 i_core vr vpre plf_core

@@ -6,6 +6,7 @@ pellogfilter power-down current, wake low, into vdda and iref
 .include $ROOT/cells/plf_filter.sp
 .include $ROOT/cells/plf_top.sp
 .include $ROOT/benches/fixture.sp
+.include $ROOT/benches/clock.sp
 .include $ROOT/benches/top_fixture.sp
 
 .control

@@ -7,6 +7,7 @@ pellogfilter wake-up, high range, code nearest 16 kHz, from power-down to within
 .include $ROOT/cells/plf_filter.sp
 .include $ROOT/cells/plf_top.sp
 .include $ROOT/benches/fixture.sp
+.include clock.sp
 .include $ROOT/benches/top_fixture.sp
 
 .control
@@ -15,6 +16,7 @@ set wr_singlescale
 set wr_vecnames
 
 * WAKE-UP
+save i(viout) v(xdut.xfilter.xcore.r)
 tran 0.1u 0.2m 0 250n
 let iout_signal = i(viout)
 let reference_node = v(xdut.xfilter.xcore.r)

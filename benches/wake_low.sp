@@ -7,6 +7,7 @@ pellogfilter wake-up, low range, code nearest 4 kHz, from power-down to within 2
 .include $ROOT/cells/plf_filter.sp
 .include $ROOT/cells/plf_top.sp
 .include $ROOT/benches/fixture.sp
+.include clock.sp
 .include $ROOT/benches/top_fixture.sp
 
 .control
@@ -15,7 +16,8 @@ set wr_singlescale
 set wr_vecnames
 
 * WAKE-UP
-tran 0.1u 0.45m 0 250n
+save i(viout) v(xdut.xfilter.xcore.r)
+tran 0.1u 0.41m 0 250n
 let iout_signal = i(viout)
 let reference_node = v(xdut.xfilter.xcore.r)
 wrdata wake.txt iout_signal reference_node

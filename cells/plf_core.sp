@@ -1,4 +1,4 @@
-.subckt plf_core vdda vss pd pd_n pre pre_n iin out i_r i_a i_b c1 i_core vr vp
+.subckt plf_core vdda vss pd pd_n pre pre_n iin out i_r i_a i_b c1 i_core vr vpre
 
 * TRANSLINEAR LOOPS
 * Product devices are four units of W16 L2 on the buffered nodes b1 and b2 and one unit
@@ -120,10 +120,10 @@ Xyoff_r yr pd vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 
 
 * PRECHARGE
 * In power-down both capacitors are parked at vdda, so every state current is near zero at
-* wake-up. During pre they discharge into vp, the unfiltered level of vr, whose diode sinks
-* fast, and end within a few tens of mV of their settled level.
+* wake-up. During pre they discharge into vpre, a copy of vp at eight times its current,
+* and end within a few tens of mV of their settled level.
 Xpark1 c1 pd_n vdda vdda sky130_fd_pr__pfet_01v8 W=0.42 L=1 AD=0.122 AS=0.122 PD=1.42 PS=1.42  ; standard Vt for fA leakage when off
 Xpark2 c2 pd_n vdda vdda sky130_fd_pr__pfet_01v8 W=0.42 L=1 AD=0.122 AS=0.122 PD=1.42 PS=1.42
-Xpre1 c1 pre vp vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-Xpre2 c2 pre vp vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+Xpre1 c1 pre vpre vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+Xpre2 c2 pre vpre vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 AD=0.58 AS=0.58 PD=4.58 PS=4.58
 .ends plf_core

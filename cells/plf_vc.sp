@@ -1,4 +1,4 @@
-.subckt plf_vc vdda vss pd pd_n pre pre_n i_vc vr vp
+.subckt plf_vc vdda vss pd pd_n pre pre_n i_vc vr vp vpre
 
 * BIAS
 XPin i_vc i_vc vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=8 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; mirror input, 250 nA
@@ -32,10 +32,40 @@ Xsink_source sink_gate i_vc vdda vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 AD
 Xbypass vr pre vp vp sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AD=0.122 AS=0.122 PD=1.42 PS=1.42  ; isolated p-well on vp, 0.2 us against the capacitor
 Xcap vr vss sky130_fd_pr__cap_mim_m3_1 W=100 L=100  ; 20 pF
 
+* PRECHARGE LEVEL
+* C1 and C2 are parked at vdda and during pre give some 60 pF of charge to this copy of the
+* self-cascode, not to vp, so vr takes the level of vp undisturbed when pre falls. It holds
+* eight units of the self-cascode at about eight times the current, so it sits near the level
+* of vp and sinks the capacitors' charge in a few us. Its source is one short device, as C1
+* and C2 need only come close. It draws current only while pre is high.
+XPpre vpre_source i_vc vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; about 2 uA, short for little load on i_vc
+XPpre_switch vpre pre_n vpre_source vdda sky130_fd_pr__pfet_01v8 W=4 L=0.5 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; on during pre only
+XMpre_top vpre vpre vpre_c vpre_c sky130_fd_pr__nfet_01v8 W=20 L=4 AD=5.8 AS=5.8 PD=40.58 PS=40.58 m=8 mult=8  ; eight tops, own p-well as Mtop
+XMpre_bota vpre_c vpre vpre_mid vss sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58 m=8 mult=8
+XMpre_botb vpre_mid vpre vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58 m=8 mult=8
+XMpre_off vpre pd vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+
+* BOOST OF VP DURING PRE
+* At ss_cold i_vc starts late in pre, and vp alone would charge the 20 pF of vr from 250 nA.
+* A second copy of eight units joins vp through a switch while pre is high, so vr reaches
+* the level of vp within a few us. The copy sits at vp's level, so the switch carries only
+* vr's charge and opens with almost no voltage across it. Low-Vt devices conduct at 0.7 V
+* on 1.62 V, and their leakage into the 250 nA diode of vp moves it by some 0.1 mV.
+XPboost vp_boost_source i_vc vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=8 AD=1.16 AS=1.16 PD=8.58 PS=8.58 m=8 mult=8  ; eight sources, 2 uA
+XPboost_switch vp_boost pre_n vp_boost_source vdda sky130_fd_pr__pfet_01v8 W=4 L=0.5 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; on during pre only
+XMboost_top vp_boost vp_boost vp_boost_c vp_boost_c sky130_fd_pr__nfet_01v8 W=20 L=4 AD=5.8 AS=5.8 PD=40.58 PS=40.58 m=8 mult=8  ; eight tops, own p-well as Mtop
+XMboost_bota vp_boost_c vp_boost vp_boost_mid vss sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58 m=8 mult=8
+XMboost_botb vp_boost_mid vp_boost vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58 m=8 mult=8
+XMboost_off vp_boost pd vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+XMjoin_n vp pre vp_boost vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; joins the copy to vp during pre
+XMjoin_p vp pre_n vp_boost vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+
 * WIRE LOADS
 Cw_vr vr vss 10f
 Cw_vp vp vss 20f
 Cw_vc vc vss 5f
+Cw_vpre vpre vss 20f
+Cw_vp_boost vp_boost vss 20f
 Cw_filter_bias filter_bias vss 2f
 Cw_sink_gate sink_gate vss 2f
 .ends plf_vc

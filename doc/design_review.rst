@@ -68,7 +68,7 @@ Figures quoted here come from the runs named in the README's results table.
    * - Leakage at the low range's code 0 at ff_hot, where I is about 8.5 nA.
      - blocks the lowest code and Q at ff_hot
      - Current-steering DAC into a dump node. Capacitor precharge switches are NMOS with the
-       far side at vr, within tens of mV of the capacitor.
+       far side at vpre, a pre-only copy of vp, within tens of mV of the capacitor.
      - tune at ff_hot
    * - CPU time of clocked runs.
      - costs CI time
@@ -81,7 +81,9 @@ Figures quoted here come from the runs named in the README's results table.
      - costs CI time, and a pass that hangs on the machine's speed
      - The clock's edges carry breakpoints where the flip-flops act, so the default trtol
        serves. The reference filter is solved in an operating-point run of its own. Each
-       clocked bench is held to 12 minutes, so an overrun fails.
+       clocked bench is held to 12 minutes, so an overrun fails. Equal units in parallel are
+       one kit instance with m (some 550 devices fewer), and the wake benches keep the edge
+       breakpoints only while the sequencer acts, then run on with plain 5 ns edges.
      - CI wall time in the README, signoff time limits
    * - Headroom with pfet_01v8 under vdda.
      - blocks ss_cold
@@ -90,7 +92,7 @@ Figures quoted here come from the runs named in the README's results table.
      - make oplist (operating point of every device at ss_cold)
    * - Wake-up residual. Butterworth overshoot and opposite errors on C1 and C2 peak near 13%.
      - margin
-     - Precharge holds C1 and C2 at vr during pre.
+     - Precharge holds C1 and C2 at vpre, a copy of vp's level, during pre.
      - wake_high and wake_low at every corner
    * - Short wake records. A bias tail of 250 us leaves the output 6% off at 400 us, and the
        mean of the record's own tail hides it.
@@ -134,7 +136,10 @@ Figures quoted here come from the runs named in the README's results table.
        the kicks are gone, and the lines of fixed current start from small units. The copies
        run into vss during pre and into the loops at its fall. The line's 13 pF of copy gates
        took 25 us to slew at ss_cold, so during pre a boost branch from plf_bias sinks twice
-       the line's current through diode units at the diode's own density.
+       the line's current through diode units at the diode's own density. iref alone then
+       took 20 us to charge the reference line at ss_cold, so a metered kick of about 3 pC
+       starts it at the rise of pre, C1 and C2 discharge into vpre rather than vp, and a
+       pre-only copy of vp's self-cascode charges vr's 20 pF.
      - bias_start bench (project row bias_start) at every corner, low code 0 and high code
        31; core_states bench from both extreme capacitor states; function and wake at every
        corner
@@ -166,7 +171,7 @@ Figures quoted here come from the runs named in the README's results table.
      - blocks power-down or wake-up with the plates on r
      - The plates stay on vss, so r carries no capacitor charge. In power-down the followers'
        shunts are off and the capacitors park at vdda, as in the first circuit, and pre
-       shares them with vp, not with r.
+       shares them with vpre, a copy of vp, not with r or vp.
      - powerdown at every corner; the wake benches print r_lowest_mv, the lowest level of r
        over the record
    * - Presets from fixed-current branches cannot bring up lines that carry I itself.

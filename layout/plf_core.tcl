@@ -58,8 +58,8 @@ set devices {
     Xyoff_r   nfet     {yr pd vss vss}        {w 1 l 0.5}
     Xpark1    pfet     {c1 pd_n vdda vdda}    {w 0.42 l 1}
     Xpark2    pfet     {c2 pd_n vdda vdda}    {w 0.42 l 1}
-    Xpre1     nfet     {c1 pre vp vss}        {w 2 l 0.5}
-    Xpre2     nfet     {c2 pre vp vss}        {w 2 l 0.5}
+    Xpre1     nfet     {c1 pre vpre vss}        {w 2 l 0.5}
+    Xpre2     nfet     {c2 pre vpre vss}        {w 2 l 0.5}
     Xcc_b1    mim      {yb1 vss}              {w 54.8 l 54.8}
     Xcc_b2    mim      {yb2 vss}              {w 54.8 l 54.8}
     Xcc_r     mim      {yr vss}               {w 54.8 l 54.8}
@@ -102,7 +102,7 @@ set rows {
 }
 
 # Ports in the schematic's order
-set ports {vdda vss pd pd_n pre pre_n iin out i_r i_a i_b c1 i_core vr vp}
+set ports {vdda vss pd pd_n pre pre_n iin out i_r i_a i_b c1 i_core vr vpre}
 
 # RULES AND PITCHES
 # Distances in um. Tracks are met3, stubs met2 (MOS) or met4 (MIM), spines met2.

@@ -45,8 +45,8 @@ in the design review notes under "Buffer deviation".
 | block | file | what it holds |
 |---|---|---|
 | plf_core | cells/plf_core.sp | translinear loops with their diodes of I at 4 I, C1 and C2 (16 MIM units each), flipped followers at 500 nA, I2 mirror under matched limiters, park and precharge switches; drawn by layout/plf_core.tcl |
-| plf_vc | cells/plf_vc.sp | self-cascode reference vp, one follower shift above r, and vr, vp through a replica-biased low-pass of 20 pF, bypassed during pre |
-| plf_bias | cells/plf_bias.sp | iref intake with series switch, fixed biases, the DAC line's 400 nA, flat 400 nA from a PTAT and a CTAT share |
+| plf_vc | cells/plf_vc.sp | self-cascode reference vp, one follower shift above r, and vr, vp through a replica-biased low-pass of 20 pF, bypassed during pre. During pre only, vpre (a copy of vp for the precharge of C1 and C2) and a second copy joined to vp |
+| plf_bias | cells/plf_bias.sp | iref intake with series switch, a metered start kick into ref at the rise of pre, fixed biases, the DAC line's 400 nA and its boost during pre, flat 400 nA from a PTAT and a CTAT share |
 | plf_dac | cells/plf_dac.sp | 5-bit DAC, I = I_LSB (3 + code), range bit about four, a steering array of units for each copy of 4 I on one line of fixed current, filtered after the precharge |
 | plf_iq | cells/plf_iq.sp | steering array for I_Q = 1.67 I on the DAC's line |
 | plf_inbias | cells/plf_inbias.sp | cascoded 1:1 PMOS mirror of the flat bias into iin |
@@ -249,7 +249,7 @@ iout             = k I_C1 through one pole at f_p, the output mirror's         (
 | fc_per_current_RANGE_CODE | fc/I (Hz/A), C with its loading and m | plf_core alone with that code's copies of I and I_Q, .ac |
 | q_RANGE_CODE | Q, and so I_Q = I / Q as the loops see it | the same |
 | gain_RANGE_CODE | g, I_C1 / I_in at low frequency | the same |
-| precharge_RANGE_CODE | state current over I with C1 and C2 held at vp | plf_core alone, pre high, loops running |
+| precharge_RANGE_CODE | state current over I with C1 and C2 held at vpre, set to vp's level | plf_core alone, pre high, loops running |
 | start_delay_low, start_delay_high | time (s) from the fall of pd until every copy of I and I_Q holds within 2% | plf_bias, plf_dac and plf_iq from power-down with pre high, low code 0 and high code 31 |
 | mirror_gain | k, iout / I_C1 | operating point of the awake filter, code 9 of the high range |
 | mirror_pole | f_p (Hz) | plf_outmirror alone, its phase lag at 32 kHz as one pole |

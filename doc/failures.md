@@ -350,6 +350,8 @@ schematic runs at tt unless a corner is named.
   current, switched in during pre. vr then ended within 0.5% at ss_cold at code 9 of the
   high range, but at tt at the low range's code 0 it fell to 8.8% below its level when the
   input bias arrived during pre, against 2.8% without the copy.
+- Landed later in another form, with C1 and C2 on a copy of their own, under "Reference line
+  slow to start".
 
 ## Block operating points of the whole filter at every code
 - Seen: the model bench's first block run took the copies of I from an operating point of
@@ -392,4 +394,29 @@ schematic runs at tt unless a corner is named.
   ss_cold and ff_hot, where the run of cea07bc, with the same circuit, met the row in time.
 - Cause: wake_low's 450 us record with a 1 MHz clock runs some 10 minutes on a free core, and
   in the middle of CI thirteen clocked runs share eight cores.
-- Fix: open. The record, the step control or the circuit's device count must give margin.
+- Fix, first part: each group of equal units in plf_dac, plf_iq and plf_bias is now one kit
+  instance with m, and mult scales the kit's mismatch to the group's sum. The clocked netlist
+  has some 550 devices fewer. A 150 us piece of the tt wake_low record, run side by side with
+  the old netlist, took 236 s against 371 s with the same 11611 time points, and gave the same
+  figure (293.87 us at tt). The wake benches save only the two vectors that they write.
+- Fix, second part: the wake benches keep the clock's inner edge points only for the cycles
+  in which the sequencer acts, then run on with plain 5 ns edges, and wake_low's record is
+  410 us. At ss_cold wake_low took 18381 time points and 393 s alone on a core (the earlier
+  tt record took 34363), and 9.1 minutes with four runs at once. wake_high at ss_cold gave
+  the same figure as with the full clock, 65.44 us.
+
+## Reference line slow to start
+- Seen: with C1 and C2 precharged from a copy of vp, so that their charge no longer lifted vp,
+  wake_high at ss_cold ended 43.8% off. vr stood at 0.59 V against vp's 0.674 V when pre fell,
+  r sank to 0.05 V and the core left its working point.
+- Cause: iref alone charges the reference line, some 3 pF of unit gates since the DAC line
+  boost joined it, so at ss_cold ref, i_vc and vp rose only some 20 us into the 33 us
+  precharge. Before, the capacitors' charge had lifted vp early and hidden this.
+- Fix: a metered kick into ref at the rise of pre (plf_bias), C1 and C2 precharged from their
+  own copy vpre (plf_vc, a new port of plf_core), and a pre-only copy of vp's self-cascode
+  joined to vp through a low-Vt switch, so vr reaches vp's level within a few us. At ss_cold
+  ref is up 1 us into pre and vr ends 0.7 mV from vp. wake_high reads 65.45, 78.22 and
+  70.20 us at ss_cold, tt and ff_hot (signoff sim, extracted core).
+- Still open: the bias-start row. The copies of I sit 1.05% below their awake level through
+  pre at tt (high range, code 31), dip 5.5% at the fall of pre as they turn from vss into
+  the loop diodes, and end 0.99% low at 150 us. vr is within 0.1%.
