@@ -18,7 +18,7 @@ with grounded bulks.
 - fc = I/(2 pi C m V_T) and Q = I/I_Q, where m (1.17 to 1.32) is the source slope factor of
   the bulk-grounded nfet_01v8.
 - I comes from a 5-bit current DAC, I = I_LSB (3 + code), with a range bit that scales it by
-  about four. I_Q is 1.67 I, so Q sits near 0.72 and does not move with the code or range.
+  about four. I_Q is 1.71 I, so Q sits near 0.70 and does not move with the code or range.
 - I is derived from the PTAT reference and V_T is PTAT too, so fc holds over temperature to the
   extent that m does.
 - Three NMOS flipped voltage followers buffer C1, C2 and the reference node. This deviates from

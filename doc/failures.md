@@ -420,3 +420,11 @@ schematic runs at tt unless a corner is named.
 - Still open: the bias-start row. The copies of I sit 1.05% below their awake level through
   pre at tt (high range, code 31), dip 5.5% at the fall of pre as they turn from vss into
   the loop diodes, and end 0.99% low at 150 us. vr is within 0.1%.
+
+## Q of one mismatch sample over its limit
+- Seen: with the units of plf_dac and plf_iq as kit instances with m, the fixed-seed mismatch
+  run drew new values, and at tt one of 30 samples gave Q 0.851 (at most 0.85).
+- Cause: Q sat high in its window. The corners spanned 0.639 to 0.845 against 0.6 to 0.85,
+  and the mismatch run 0.649 to 0.851.
+- Fix: the I_Q units at L12.3 instead of L12.6, which lowers Q by 2.6%. Q now spans 0.620 to
+  0.824 over the corners and 0.631 to 0.829 over the mismatch run (signoff sim of tune).
