@@ -7,10 +7,17 @@ comma = ,
 
 .PHONY: all test function sweep oplist crossings drift deviation picture datasheet clean
 
-all: build/plf_seq.sp build/gds/plf_core.gds
+all: build/plf_seq.sp build/gds/plf_core.gds build/function_clock.sp
 
 include rtl/seq.mk
 include flow/flow.mk
+
+# FUNCTION BENCH CLOCK
+# The function bench's clock, with inner edge points while the sequencer acts, from its deck.
+build/function_clock.sp: benches/function.sp benches/clock.tcl
+	mkdir -p build
+	tclsh benches/clock.tcl benches/function.sp > $@.tmp
+	mv $@.tmp $@
 
 # CORE LAYOUT
 # Magic runs the script in batch and carries on after a Tcl error, so the old GDS is removed

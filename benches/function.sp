@@ -7,7 +7,7 @@ pellogfilter function, whole circuit woken by its sequencer, one period of a 5 k
 .include $ROOT/cells/plf_filter.sp
 .include $ROOT/cells/plf_top.sp
 .include $ROOT/benches/fixture.sp
-.include $ROOT/benches/clock.sp
+.include $ROOT/build/function_clock.sp
 .include $ROOT/benches/top_fixture.sp
 Isig 0 iin dc 0 sin(0 200n 5k)
 

@@ -1,4 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] post.tcl]
+source [file join [file dirname [file normalize [info script]]] clock.tcl]
 
 namespace eval wake {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -59,57 +60,6 @@ proc wake::setting {deck} {
     return [concat $code $range]
 }
 
-# CLOCK OF A WAKE DECK
-# The clock of benches/clock.sp, with the inner points of its edges for the cycles in which
-# the sequencer acts, from the start to eight cycles past the end of the precharge. After
-# that every flip-flop holds its state with D equal to Q, and the clock runs on with plain
-# 5 ns edges, which spares the long records three steps in five. A flip-flop that flipped
-# there would raise pre or pd and move the output out of its band.
-proc wake::clock {count wake_at} {
-    set active [expr {int(ceil($wake_at / 1e-6 - 1e-6)) + $count + 12}]
-    set fine {0.2525 0.5 0.2530 0.6 0.2535 0.7 0.2540 0.8 0.2550 1
-        0.75 1 0.7530 0.4 0.7535 0.3 0.7540 0.2 0.7545 0.1 0.7550 0}
-    set plain {0.2550 1 0.75 1 0.7550 0}
-    set points [list "0 0"]
-    for {set cycle 0} {$cycle <= $active} {incr cycle} {
-        if {$cycle == $active} {
-            lappend points [format "%gu 0" $cycle]
-        }
-        lappend points [format "%gu 0" [expr {$cycle + 0.25}]]
-        foreach {time level} [expr {$cycle < $active ? $fine : $plain}] {
-            lappend points [format "%.4fu {%g*vdd}" [expr {$cycle + $time}] $level]
-        }
-    }
-    lappend points [format "%gu 0" [expr {$active + 1.0}]]
-    set lines [list "* CLOCK, written by benches/wake.tcl for $active cycles with inner edge points"]
-    lappend lines "Vclk clk_src 0 pwl([lindex $points 0]"
-    foreach point [lrange $points 1 end] {
-        lappend lines "+ $point"
-    }
-    lappend lines "+ ) r=${active}u"
-    return [join $lines \n]
-}
-
-# COUNT AND WAKE EDGE OF A WAKE DECK
-proc wake::timing {deck} {
-    set result {}
-    foreach name {count wake_at} {
-        set found [regexp -all -inline -line "^\\.param\\s+$name\\s*=\\s*(\\S+)\\s*\$" [text $deck]]
-        if {[llength $found] != 2} {
-            error "$deck: expected one .param $name line"
-        }
-        set value [lindex $found 1]
-        if {[regexp {^([0-9.]+)u$} $value -> number]} {
-            set value [expr {$number * 1e-6}]
-        }
-        if {![string is double -strict $value] || $value < 0} {
-            error "$deck: .param $name = [lindex $found 1] is not a plain number"
-        }
-        lappend result $value
-    }
-    return $result
-}
-
 # WAKE BENCH
 # The settled level comes from a separate operating point of the awake filter at the wake
 # deck's own code and range, so the clocked transient carries no second filter.
@@ -126,7 +76,7 @@ proc wake::run {name} {
         puts $channel [join $setting \n]
         close $channel
         set channel [open clock.sp w]
-        puts $channel [clock {*}[timing $deck]]
+        puts $channel [clock_source::text {*}[clock_source::timing $deck]]
         close $channel
         compose [file join $root benches wake_reference.sp] reference.sp
         simulate $folder reference.sp

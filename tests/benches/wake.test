@@ -68,30 +68,6 @@ test wake-run-1 {without a run folder it fails} -setup {
     wake::run wake_high
 } -returnCodes error -result {SIGNOFF_DIR is not set}
 
-# COUNT AND WAKE EDGE
-test wake-timing-1 {count and wake edge in microseconds} -body {
-    lassign [wake::timing [write timing.sp "title\n.param count = 64\n.param wake_at = 5u\n"]] count wake
-    list $count [format %.3g $wake]
-} -result {64 5e-06}
-
-test wake-timing-2 {a deck without a count fails} -body {
-    wake::timing [write nocount.sp "title\n.param wake_at = 5u\n"]
-} -returnCodes error -match glob -result {*expected one .param count line}
-
-test wake-timing-3 {a wake edge that is an expression fails} -body {
-    wake::timing [write expression.sp "title\n.param count = 32\n.param wake_at = {2*start}\n"]
-} -returnCodes error -match glob -result {*is not a plain number}
-
-# CLOCK
-test wake-clock-1 {inner points up to the last active cycle, then one plain period repeated} -body {
-    set text [wake::clock 2 5e-6]
-    list [regexp -all {\.2525u} $text] [regexp -all {\.2550u} $text] [lindex [split $text \n] end]
-} -result {19 20 {+ ) r=19u}}
-
-test wake-clock-2 {the repeated period is a plain 5 ns pulse} -body {
-    lrange [split [wake::clock 0 1e-6] \n] end-6 end
-} -result {{+ 13u 0} {+ 13.25u 0} {+ 13.2550u {1*vdd}} {+ 13.7500u {1*vdd}} {+ 13.7550u {0*vdd}} {+ 14u 0} {+ ) r=13u}}
-
 # SIMULATION
 test wake-simulate-1 {a clean operating point passes} -body {
     set here [pwd]

@@ -1,0 +1,44 @@
+package require tcltest 2.5
+namespace import -force tcltest::*
+
+set root [file normalize [file join [file dirname [file normalize [info script]]] .. ..]]
+source [file join $root benches clock.tcl]
+
+set folder [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] bench_clock_[pid]]
+file mkdir $folder
+
+proc write {name text} {
+    global folder
+    set path [file join $folder $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# COUNT AND WAKE EDGE
+test wake-timing-1 {count and wake edge in microseconds} -body {
+    lassign [clock_source::timing [write timing.sp "title\n.param count = 64\n.param wake_at = 5u\n"]] count wake
+    list $count [format %.3g $wake]
+} -result {64 5e-06}
+
+test wake-timing-2 {a deck without a count fails} -body {
+    clock_source::timing [write nocount.sp "title\n.param wake_at = 5u\n"]
+} -returnCodes error -match glob -result {*expected one .param count line}
+
+test wake-timing-3 {a wake edge that is an expression fails} -body {
+    clock_source::timing [write expression.sp "title\n.param count = 32\n.param wake_at = {2*start}\n"]
+} -returnCodes error -match glob -result {*is not a plain number}
+
+# CLOCK
+test wake-clock-1 {inner points up to the last active cycle, then one plain period repeated} -body {
+    set text [clock_source::text 2 5e-6]
+    list [regexp -all {\.2525u} $text] [regexp -all {\.2550u} $text] [lindex [split $text \n] end]
+} -result {19 20 {+ ) r=19u}}
+
+test wake-clock-2 {the repeated period is a plain 5 ns pulse} -body {
+    lrange [split [clock_source::text 0 1e-6] \n] end-6 end
+} -result {{+ 13u 0} {+ 13.25u 0} {+ 13.2550u {1*vdd}} {+ 13.7500u {1*vdd}} {+ 13.7550u {0*vdd}} {+ 14u 0} {+ ) r=13u}}
+
+file delete -force $folder
+cleanupTests

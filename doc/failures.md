@@ -404,6 +404,13 @@ schematic runs at tt unless a corner is named.
   410 us. At ss_cold wake_low took 18381 time points and 393 s alone on a core (the earlier
   tt record took 34363), and 9.1 minutes with four runs at once. wake_high at ss_cold gave
   the same figure as with the full clock, 65.44 us.
+- Then seen: in the clean-clone CI of commit b6c1847 (18 minutes, 281 passed, 1 failed) every
+  wake run met its row in time, but the function bench at ff_hot passed the 12-minute cap.
+  Its 300 us record still had the full clock.
+- Fix, third part: benches/clock.tcl writes the clock for the function deck too, into
+  build/function_clock.sp, which `make` builds. The function bench at tt took 4.7 minutes
+  with two runs at once and read -0.31547 dB, against -0.31546 dB with the full clock in that
+  CI run.
 
 ## Reference line slow to start
 - Seen: with C1 and C2 precharged from a copy of vp, so that their charge no longer lifted vp,
