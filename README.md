@@ -56,7 +56,7 @@ in the design review notes under "Buffer deviation".
 
 ## Results
 
-The clean-clone CI run of commit cea07bc on 2026-12-23 (`.ci/run`, every configuration in
+The clean-clone CI run of commit 5a1f0bb on 2026-12-23 (`.ci/run`, every configuration in
 signoff/), at tt 1.8 V 27 C, ss_cold 1.62 V -40 C with high R and C, and ff_hot 1.98 V 85 C
 with low R and C. plf_core is its extracted layout (signoff extracts build/gds/plf_core.gds),
 and every other block is its schematic with estimated wire loads. The model row compares the
@@ -64,52 +64,54 @@ real-number model with those transistors. Noise is estimated from .noise.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| low range, lowest code (kHz) | at most 2 | 1.141 | 0.916 | 1.489 | met |
-| low range, top code (kHz) | at least 8 | 11.21 | 9.11 | 13.85 | met |
+| low range, lowest code (kHz) | at most 2 | 1.142 | 0.916 | 1.491 | met |
+| low range, top code (kHz) | at least 8 | 11.20 | 9.11 | 13.84 | met |
 | high range, lowest code (kHz) | at most 8 | 4.58 | 3.69 | 5.54 | met |
-| high range, top code (kHz) | at least 32 | 40.85 | 33.58 | 47.77 | met |
-| fc at the 16 kHz code, 9 (kHz) | figure | 16.38 | 13.35 | 19.43 | |
+| high range, top code (kHz) | at least 32 | 40.75 | 33.49 | 47.62 | met |
+| fc at the 16 kHz code, 9 (kHz) | figure | 16.37 | 13.34 | 19.41 | |
 | fc at the 4 kHz code, 8 (kHz) | figure | 3.92 | 3.17 | 4.92 | |
-| Q over the range ends and the fixed codes | 0.6 to 0.85 | 0.702 to 0.809 | 0.639 to 0.753 | 0.732 to 0.845 | met |
-| Q, 30 mismatch samples at tt | 0.6 to 0.85 | 0.634 to 0.842 | | | met |
-| THD, 1 kHz, 200 nA peak (%) | at most 1 | 0.365 | 0.420 | 0.293 | met (stretch 0.5 met) |
-| dynamic range (dB) | at least 50 | 51.63 | 51.92 | 50.89 | met (stretch 54 missed) |
-| output noise, 10 Hz to 2 fc (pA rms) | | 371 | 359 | 404 | |
-| power-down current at 85 C (nA) | at most 100 | 1.38 to 5.68 over the corners | | 5.68 | met |
+| Q over the range ends and the fixed codes | 0.6 to 0.85 | 0.683 to 0.788 | 0.620 to 0.732 | 0.714 to 0.824 | met |
+| Q, 30 mismatch samples at tt | 0.6 to 0.85 | 0.631 to 0.829 | | | met |
+| THD, 1 kHz, 200 nA peak (%) | at most 1 | 0.365 | 0.421 | 0.293 | met (stretch 0.5 met) |
+| dynamic range (dB) | at least 50 | 51.65 | 51.94 | 50.92 | met (stretch 54 missed) |
+| output noise, 10 Hz to 2 fc (pA rms) | | 370 | 358 | 402 | |
+| power-down current at 85 C (nA) | at most 100 | 2.19 | 1.40 | 5.71 | met |
 | input bias against 400 nA (%) | at most 5 | 1.56 | 4.26 | 3.40 | met |
 | buffer loading factor, C1 and C2 | at most 1.1 | 1.001, 1.004 | 1.001, 1.008 | 1.000, 1.002 | met |
-| follower peaking, b1, b2 and r (dB) | -1 to 1 | -0.08, 0.81, 0.36 | -0.08, 0.71, 0.34 | -0.08, 0.84, 0.39 | met |
-| core from both extreme capacitor states (%) | at most 1 | 0.34 | 0.30 | 0.31 | met |
-| bias start (us) | at most 33 | no figure | no figure | no figure | missed |
-| function, gain at 5 kHz (dB) | -1 to 1 | -0.27 | -0.51 | -0.35 | met |
-| wake-up, high range, code 9 (us) | at most 100 | 72.5 | no figure | 114.8 | missed at ss_cold and ff_hot |
-| wake-up, low range, code 8 (us) | at most 400 | 293.9 | 238.1 | 248.2 | met |
-| supply current, top code (uA) | at most 10 | 8.50 | | | met |
-| model against transistors, worst fc error of six settings (%) | at most 5 | 0.35 | 0.29 | 0.35 | met |
+| follower peaking, b1, b2 and r (dB) | -1 to 1 | -0.08, 0.79, 0.37 | -0.08, 0.69, 0.35 | -0.08, 0.83, 0.40 | met |
+| core from both extreme capacitor states (%) | at most 1 | 0.57 | 0.30 | 0.31 | met |
+| bias start (us) | at most 33 | no figure | 276.0 | no figure | missed |
+| function, gain at 5 kHz (dB) | -1 to 1 | -0.32 | -0.44 | -0.38 | met |
+| wake-up, high range, code 9 (us) | at most 100 | 74.2 | 67.8 | 56.6 | met |
+| wake-up, low range, code 8 (us) | at most 400 | 270.7 | 244.9 | 240.4 | met |
+| supply current, top code (uA) | at most 10 | 8.53 | | | met |
+| model against transistors, worst fc error of six settings (%) | at most 5 | 0.35 | 0.30 | 0.34 | met |
 | logic bench failures | 0 | 0 | | | met |
 | flow, setup slack, worse of slow and fast (ns) | at least 0 | 18.10 | | | met |
 | flow, hold slack, worse of slow and fast (ns) | at least 0 | 0.106 | | | met |
 | flow, routing DRC and antenna violations | 0 | 0 | | | met |
 
-wake_high at ss_cold ends 6.81% off its settled level, and at ff_hot its record enters the 2%
-band at 114.8 us and ends 1.96% off, so the level still creeps there. The bias start gives no
-figure because at tt vr ends 2.16% off at the low range's code 0 (signoff/pending has both).
+The bias start is the one row missed (signoff/pending has it). At ss_cold every copy of I
+holds within 1% from 37 us, but the loop diode on b1 settles only at 276 us, and at tt and
+ff_hot a copy ends just outside its 1% band (I_Q 1.02% low at tt, the copy for r 1.10% low
+at ff_hot). The copies sit about 1% below their awake level through pre and dip 5.5% at its
+fall, as they turn from vss into the loop diodes.
 
 Blank cells are corners that the row does not run or whose worst figure the run's table
 does not split out. The fixed codes are 9 for 16 kHz and 8 for 4 kHz, from `make sweep`
-at tt on this circuit with the extracted core.
+at tt with the extracted core.
 
 Figures not from that run:
 - Temperature drift of fc at tt, 1.8 V, from -40 to 85 C (`make drift`, extracted core, on
-  the cells of commit 38a799b): -3.9% to +2.0% at the 16 kHz code (16.76 kHz at 27 C) and
-  -5.7% to +3.6% at the 4 kHz code (4.00 kHz at 27 C), worst at -40 C. The earlier circuit
-  gave -3.1% to +1.4% at the 16 kHz code. The cause of the wider span is not analysed yet.
-- The crossed corners (`make crossings`, same cells): THD 0.31 to 0.38%, dynamic range 49.96
-  to 51.90 dB, input bias error 2.95 to 6.14%, fc and Q within their rows wherever tune ran.
-  The misses are listed in signoff/pending: input bias 5.50% (ss_cold, low resistors) and
-  6.14% (ff_hot, high resistors), 49.96 dB (ss_cold, low resistors), no tune figure at
-  ss_cold at 1.98 V, where the high range's top code lost its operating point, and no bias
-  start figure at any crossing.
+  commit 5a1f0bb): -3.9% to +2.0% at the 16 kHz code (16.74 kHz at 27 C) and -5.7% to +3.6%
+  at the 4 kHz code (4.00 kHz at 27 C), worst at -40 C. The earlier circuit gave -3.1% to
+  +1.4% at the 16 kHz code. The cause of the wider span is not analysed yet.
+- The crossed corners (`make crossings`, same commit): THD 0.31 to 0.38% and dynamic range
+  49.99 to 51.92 dB where the operating point was solved, input bias error 2.95 to 6.14%, fc
+  and Q within their rows wherever tune ran. The misses are listed in signoff/pending: input
+  bias 5.50% (ss_cold, low resistors) and 6.14% (ff_hot, high resistors), 49.99 dB (ss_cold,
+  low resistors), and at ss_cold with 1.98 V a failed operating point in tune (no figure) and
+  thd (164.5%, from a wrong starting state). The bias start gives no figure at any crossing.
 - The PMOS follower's block run is under "Buffer deviation" in the design review notes.
 
 ## Drawn core
@@ -142,12 +144,14 @@ size is a one-line edit.
 |---|---|
 | area | 393 x 408 um, 0.160 mm2 |
 | DRC, Magic full rules and the kit's KLayout deck | no violation |
-| LVS, Magic and netgen | 90 devices and 15 ports match |
+| LVS, Magic and netgen | match uniquely, 51 devices and 25 nets once netgen joins parallel units, 15 ports |
 | wiring capacitance | 3962 fF, of it 0.75 pF from C1 and 0.75 pF from C2 to vss, 24 fF between them |
 | core Q at code 9, 30 mismatch samples, tt | 0.706 to 0.778 (0.6 to 0.85) |
 
-These come from `signoff run signoff/plf_core.toml -j 2` (SIGNOFF PASS) on the extracted
-layout of commit ff1c2b6, 2026-12-23, which also caught the planted layout fault by LVS. The
+DRC, LVS and the core's Q come from the clean-clone CI run of commit 5a1f0bb (SIGNOFF PASS
+for plf_core), which also caught the planted layout fault by LVS. The wiring capacitance comes
+from `signoff run signoff/plf_core.toml -j 2` on the layout of commit ff1c2b6, whose only
+change since is the precharge switches' far side, moved from vp to the new port vpre. The
 core bench alone at tt (`signoff sim signoff/plf_core.toml core --corner tt --samples 0`)
 gives 16.06 kHz and Q 0.743 on the extraction, 16.41 kHz and Q 0.734 on the schematic. The
 whole filter at tt, code 9 of the high range, from `signoff sim signoff/pellogfilter.toml
@@ -350,7 +354,8 @@ The sequencer with the filter model in Icarus, the logic bench:
 
     make logic
 
-`make` alone synthesises the sequencer and draws the core's layout into build/.
+`make` alone synthesises the sequencer, draws the core's layout and writes the function
+bench's clock (benches/clock.tcl) into build/.
 `make picture` renders doc/plf_core_layout.png from the built GDS. `make sweep` rewrites
 benches/settings.sp from a sweep of fc against code at tt, and `make oplist` lists the
 operating point of every device at ss_cold. `make datasheet` runs the benches behind the
@@ -370,25 +375,25 @@ a count of passed and failed steps.
 
 ## CI
 
-The `.ci/run` on a clean clone of commit cea07bc, with an empty HOME, took 21 minutes (1248 s)
-on 8 cores and ended with 277 passed, 0 failed: SIGNOFF OPEN for pellogfilter (27 of 29 rows
-met, wake_high_range and bias_start failing and listed in signoff/pending) and SIGNOFF PASS
-for plf_core (DRC, LVS, the core's Q over 30 samples, the layout fault). The three planted
-circuit and logic faults and the layout fault were caught. The commits after it change
-documents and signoff/pending only. Each clocked bench is held to 12 minutes, so a run that
-slows past that fails rather than stretching CI.
+The `.ci/run` on a clean clone of commit 5a1f0bb, with an empty HOME, took 17 minutes
+(1001 s) on 8 cores and ended with 282 passed, 0 failed: SIGNOFF OPEN for pellogfilter (28 of
+29 rows met, bias_start failing and listed in signoff/pending) and SIGNOFF PASS for plf_core
+(DRC, LVS, the core's Q over 30 samples, the layout fault). The three planted circuit and
+logic faults and the layout fault were caught. Each clocked bench is held to 12 minutes, so
+a run that slows past that fails rather than stretching CI.
 
-The next clean-clone run, of commit 6486665 (a testbench and test-file change, no circuit
-change), took 22 minutes and ended 276 passed, 1 failed: SIGNOFF FAIL for pellogfilter,
-because wake_low passed its 12-minute cap at all three corners and gave no figure. Thirteen
-clocked runs share the 8 cores in the middle of CI, and wake_low sits close to the cap, so the
-row passes or fails by the machine's load. This is open: the low range's record needs to be
-cheaper to simulate, and is not yet.
+The run before it, of commit b6c1847 with the same circuit, took 18 minutes and ended 281
+passed, 1 failed: the function bench at ff_hot passed its 12-minute cap. The runs of
+cea07bc and 6486665 before those took 21 and 22 minutes, and in the second wake_low passed
+its cap at every corner. The failure notes under "wake_low at its time cap" give the three
+steps that brought the clocked runs down.
 
-Two things keep them short. The clock's 5 ns edges carry PWL breakpoints where the clock
-buffer and the flip-flops switch, so ngspice resolves each edge with short steps and the
-default trtol serves the rest of the record. The wake benches solve the awake reference
-filter in an operating-point run of its own (benches/wake_reference.sp, run by
+Three things keep the clocked runs short. The clock's 5 ns edges carry PWL breakpoints where
+the clock buffer and the flip-flops switch, so ngspice resolves each edge with short steps
+and the default trtol serves the rest. The function and wake benches keep those breakpoints
+only while the sequencer acts and then run on with plain edges (benches/clock.tcl). Equal
+units in parallel are one kit instance with m, and the wake benches solve the awake
+reference filter in an operating-point run of its own (benches/wake_reference.sp, run by
 benches/wake.tcl), so the clocked transient carries only the filter under test.
 
 ## Open items

@@ -2,8 +2,8 @@
 
 pellogfilter is a tunable second-order log-domain low-pass filter for SKY130. It sits between
 the current-output front end of a duty-cycled vibration sensor and the ADC's input mirror. It
-takes a current, filters it and delivers a current. It draws 8.42 uA at tt and the top code
-and reaches 51.6 dB of dynamic range at tt (run A under Results). It holds fc from -40 to 85 C
+takes a current, filters it and delivers a current. It draws 8.53 uA at tt and the top code
+and reaches 51.7 dB of dynamic range at tt (run A under Results). It holds fc from -40 to 85 C
 without trim and wakes from power-down under its own sequencer.
 
 ## Design
@@ -83,7 +83,7 @@ plf_core is drawn in Magic (393 x 408 um, 0.160 mm2). Every other block is a sch
 | input source | 10 MOhm in parallel with 1 pF |
 | input signal | 200 nA peak on the 400 nA input bias |
 | load | the ADC's NMOS input mirror, a diode of W4 L2 |
-| precharge | count of 32 in every bench |
+| precharge | count of 32, and 64 in the low range's wake-up bench |
 
 ## Operation
 
@@ -92,12 +92,13 @@ unchanged at every corner, with no trim.
 
 | setting | range | code | fc at tt, run A (kHz) |
 |---|---|---|---|
-| 16 kHz | high | 9 | 16.38 |
+| 16 kHz | high | 9 | 16.37 |
 | 4 kHz | low | 8 | 3.92 |
 
 While wake is low, pd is high and the filter draws a few nA. A rise of wake is synchronised in
 two flip-flops. The sequencer then lowers pd, raises pre and loads count into a down-counter.
-During pre the bias lines start and C1 and C2 are precharged to their working level. At zero
+During pre a metered kick starts the reference line, the bias lines start, C1 and C2 are
+precharged from vpre, a copy of vp, and a second copy charges vr to vp's level. At zero
 the sequencer lowers pre and raises ready, and the filter settles to its output level. A fall
 of wake clears every flip-flop at once, so the filter powers down with the clock stopped.
 
@@ -109,28 +110,28 @@ split out.
 
 | row | limit | tt | ss_cold | ff_hot | status | run |
 |---|---|---|---|---|---|---|
-| low range, lowest code (kHz) | at most 2 | 1.141 | 0.916 | 1.489 | met | A, extracted core |
-| low range, top code (kHz) | at least 8 | 11.21 | 9.11 | 13.85 | met | A, extracted core |
+| low range, lowest code (kHz) | at most 2 | 1.142 | 0.916 | 1.491 | met | A, extracted core |
+| low range, top code (kHz) | at least 8 | 11.20 | 9.11 | 13.84 | met | A, extracted core |
 | high range, lowest code (kHz) | at most 8 | 4.58 | 3.69 | 5.54 | met | A, extracted core |
-| high range, top code (kHz) | at least 32 | 40.85 | 33.58 | 47.77 | met | A, extracted core |
-| fc at the 16 kHz code, 9 (kHz) | figure | 16.38 | 13.35 | 19.43 | | A, extracted core |
+| high range, top code (kHz) | at least 32 | 40.75 | 33.49 | 47.62 | met | A, extracted core |
+| fc at the 16 kHz code, 9 (kHz) | figure | 16.37 | 13.34 | 19.41 | | A, extracted core |
 | fc at the 4 kHz code, 8 (kHz) | figure | 3.92 | 3.17 | 4.92 | | A, extracted core |
-| Q over the range ends and the fixed codes | 0.6 to 0.85 | 0.702 to 0.809 | 0.639 to 0.753 | 0.732 to 0.845 | met | A, extracted core |
-| Q, 30 mismatch samples at tt | 0.6 to 0.85 | 0.634 to 0.842 | | | met | A, extracted core |
-| THD, 1 kHz, 200 nA peak (%) | at most 1 | 0.365 | 0.420 | 0.293 | met (stretch 0.5 met) | A, extracted core |
-| dynamic range (dB) | at least 50 | 51.63 | 51.92 | 50.89 | met (stretch 54 missed) | A, extracted core |
-| output noise, 10 Hz to 2 fc (pA rms) | | 371 | 359 | 404 | | A, extracted core |
-| power-down current at 85 C (nA) | at most 100 | 1.38 to 5.68 over the corners | | 5.68 | met | A, extracted core |
+| Q over the range ends and the fixed codes | 0.6 to 0.85 | 0.683 to 0.788 | 0.620 to 0.732 | 0.714 to 0.824 | met | A, extracted core |
+| Q, 30 mismatch samples at tt | 0.6 to 0.85 | 0.631 to 0.829 | | | met | A, extracted core |
+| THD, 1 kHz, 200 nA peak (%) | at most 1 | 0.365 | 0.421 | 0.293 | met (stretch 0.5 met) | A, extracted core |
+| dynamic range (dB) | at least 50 | 51.65 | 51.94 | 50.92 | met (stretch 54 missed) | A, extracted core |
+| output noise, 10 Hz to 2 fc (pA rms) | | 370 | 358 | 402 | | A, extracted core |
+| power-down current at 85 C (nA) | at most 100 | 2.19 | 1.40 | 5.71 | met | A, extracted core |
 | input bias against 400 nA (%) | at most 5 | 1.56 | 4.26 | 3.40 | met | A, extracted core |
 | buffer loading factor, C1 and C2 | at most 1.1 | 1.001, 1.004 | 1.001, 1.008 | 1.000, 1.002 | met | A, extracted core |
-| follower peaking, b1, b2 and r (dB) | -1 to 1 | -0.08, 0.81, 0.36 | -0.08, 0.71, 0.34 | -0.08, 0.84, 0.39 | met | A, extracted core |
-| core from both extreme capacitor states (%) | at most 1 | 0.34 | 0.30 | 0.31 | met | A, extracted core |
-| bias start (us) | at most 33 | no figure | no figure | no figure | missed | A, extracted core |
-| function, gain at 5 kHz (dB) | -1 to 1 | -0.27 | -0.51 | -0.35 | met | A, extracted core |
-| wake-up, high range, code 9 (us) | at most 100 | 72.5 | no figure | 114.8 | missed at ss_cold and ff_hot | A, extracted core |
-| wake-up, low range, code 8 (us) | at most 400 | 293.9 | 238.1 | 248.2 | met | A, extracted core |
-| supply current, top code (uA) | at most 10 | 8.50 | | | met | A, extracted core |
-| model against transistors, worst fc error of six settings (%) | at most 5 | 0.35 | 0.29 | 0.35 | met | A, model against extracted core |
+| follower peaking, b1, b2 and r (dB) | -1 to 1 | -0.08, 0.79, 0.37 | -0.08, 0.69, 0.35 | -0.08, 0.83, 0.40 | met | A, extracted core |
+| core from both extreme capacitor states (%) | at most 1 | 0.57 | 0.30 | 0.31 | met | A, extracted core |
+| bias start (us) | at most 33 | no figure | 276.0 | no figure | missed | A, extracted core |
+| function, gain at 5 kHz (dB) | -1 to 1 | -0.32 | -0.44 | -0.38 | met | A, extracted core |
+| wake-up, high range, code 9 (us) | at most 100 | 74.2 | 67.8 | 56.6 | met | A, extracted core |
+| wake-up, low range, code 8 (us) | at most 400 | 270.7 | 244.9 | 240.4 | met | A, extracted core |
+| supply current, top code (uA) | at most 10 | 8.53 | | | met | A, extracted core |
+| model against transistors, worst fc error of six settings (%) | at most 5 | 0.35 | 0.30 | 0.34 | met | A, model against extracted core |
 | logic bench failures | 0 | 0 | | | met | A, RTL with the model |
 | flow, setup slack, worse of slow and fast (ns) | at least 0 | 18.10 | | | met | A, routed sequencer |
 | flow, hold slack, worse of slow and fast (ns) | at least 0 | 0.106 | | | met | A, routed sequencer |
@@ -138,18 +139,16 @@ split out.
 
 | run | what ran | commit | netlist |
 |---|---|---|---|
-| A | `.ci/run` on a clean clone, every configuration in signoff/, 2026-12-23, 21 minutes on 8 cores | cea07bc | plf_core extracted from build/gds/plf_core.gds, every other block schematic with estimated wire loads, the sequencer as the kit's standard cells |
-| B | `make datasheet`, tune, sweep, noise and wake_high at tt for the plots below, 2026-12-23, 330 s on 8 cores with the install of gnuplot | a1de469 | as run A |
-| C | `make drift`, tt and 1.8 V from -40 to 85 C | cells of 38a799b | plf_core extracted, other blocks schematic |
-| D | `make crossings`, four crossings | cells of 38a799b | plf_core extracted, other blocks schematic |
+| A | `.ci/run` on a clean clone, every configuration in signoff/, 2026-12-23, 17 minutes on 8 cores | 5a1f0bb | plf_core extracted from build/gds/plf_core.gds, every other block schematic with estimated wire loads, the sequencer as the kit's standard cells |
+| B | `make datasheet`, tune, sweep, noise and wake_high at tt for the plots below, 2026-12-23, 4.6 minutes on 8 cores | 5a1f0bb | as run A |
+| C | `make drift`, tt and 1.8 V from -40 to 85 C | 5a1f0bb | plf_core extracted, other blocks schematic |
+| D | `make crossings`, four crossings | 5a1f0bb | plf_core extracted, other blocks schematic |
 | E | `make deviation`, ss_cold and 1.62 V | a8b400f | schematic |
-| F | `signoff run signoff/plf_core.toml -j 2`, SIGNOFF PASS | ff1c2b6 | plf_core extracted |
 
 Noise is estimated from .noise, since ngspice has no periodic noise analysis. The model row
 compares the real-number model with the transistors at the same corner. Run A ended SIGNOFF
-OPEN, with wake_high_range and bias_start failing and on the pending list. Run B was made on
-the circuit before the DAC line boost, which acts during pre only. Its tt figures agree with
-run A except the wake-up, 72.7 us in run B against 72.5 us in run A.
+OPEN for pellogfilter, with bias_start failing and on the pending list, and SIGNOFF PASS for
+plf_core. Run B gives the same figures as run A at tt.
 
 ## Real-number model
 
@@ -162,27 +161,26 @@ transistors' .ac at the four range ends and the two fixed codes (run A).
 | corner | worst fc error (%) | limit |
 |---|---|---|
 | tt | 0.35 | at most 5 |
-| ss_cold | 0.29 | at most 5 |
-| ff_hot | 0.35 | at most 5 |
+| ss_cold | 0.30 | at most 5 |
+| ff_hot | 0.34 | at most 5 |
 
 ## Typical characteristics
 
 The plots come from run B at tt (1.8 V, 27 C) on the extracted core. Each one's title names
-its bench. Run B predates the DAC line boost during pre, so only its wake-up differs from run A, by
-0.2 us.
+its bench.
 
 ![fc against code](fc_code.png)
 
 fc against code in both ranges (run B, sweep bench, tt, extracted core). The low range runs
-from 1.141 kHz at code 0 to 11.21 kHz at code 31 and the high range from 4.58 to 40.85 kHz.
+from 1.142 kHz at code 0 to 11.20 kHz at code 31 and the high range from 4.58 to 40.75 kHz.
 The dashed segments are the specification's limits at the range ends. The circles are the
-fixed codes, 9 in the high range at 16.38 kHz and 8 in the low range at 3.92 kHz.
+fixed codes, 9 in the high range at 16.37 kHz and 8 in the low range at 3.92 kHz.
 
 ![Response at the fixed codes](response.png)
 
 Response from iin to iout at the two fixed codes (run B, tune bench, tt, extracted core).
-Code 9 of the high range gives fc 16.38 kHz and Q 0.733, and code 8 of the low range 3.92 kHz
-and 0.696. The gain at 10 Hz is -0.16 dB and -0.65 dB. Above 100 kHz the response no longer
+Code 9 of the high range gives fc 16.37 kHz and Q 0.714, and code 8 of the low range 3.92 kHz
+and 0.677. The gain at 10 Hz is -0.16 dB and -0.65 dB. Above 100 kHz the response no longer
 falls. It stays near -20 dB at the high code and near -33 dB at the low code, and the phase
 passes -400 degrees at 400 kHz.
 
@@ -190,32 +188,33 @@ passes -400 degrees at 400 kHz.
 
 Wake-up from power-down in the high range at code 9 (run B, wake_high bench, tt, extracted
 core). The settled level is the operating point of the awake filter at the same code, solved
-in its own run. Wake rises at 5 us. iout is within 2% of its settled level of 337.7 nA from
-72.7 us after wake, and the record ends 1.31% below it. A spike of a few ns at the fall of pd,
-7.25 us, reaches -3.2 uA and is clipped in the upper panel. The step near 40 us is the fall of
+in its own run. Wake rises at 5 us. iout overshoots to the band's upper edge and is within 2%
+of its settled level of 337.8 nA from 74.2 us after wake, and the record ends 0.19% below it. A spike of a few ns at the fall of pd,
+7.25 us, reaches -2.9 uA and is clipped in the upper panel. The step near 40 us is the fall of
 pre.
 
 ![Output noise](noise.png)
 
 Output noise density at code 9 of the high range, estimated from .noise (run B, noise bench,
-tt, extracted core). The output noise is 371 pA rms from 10 Hz to 2 fc (fc 16.38 kHz), which
-gives 51.62 dB of dynamic range for the 141 nA rms signal. The density is near 2 pA/sqrt(Hz)
+tt, extracted core). The output noise is 370 pA rms from 10 Hz to 2 fc (fc 16.37 kHz), which
+gives 51.65 dB of dynamic range for the 141 nA rms signal. The density is near 2 pA/sqrt(Hz)
 across the band and rises to 20 pA/sqrt(Hz) at 10 Hz from flicker noise.
 
 ## Drawn core
 
 ![plf_core layout](plf_core_layout.png)
 
-plf_core as drawn by its Magic script at commit ff1c2b6, rendered by `make picture`. The loop
+plf_core as drawn by its Magic script at commit ff1c2b6, rendered by `make picture`. Since
+then only the precharge switches' far side has moved from vp to the new port vpre. The loop
 pairs are common-centroid with dummies, C1 and C2 alternate unit by unit inside a ring of
 dummy units, and each follower pair sits in its own deep n-well.
 
 | item | figure |
 |---|---|
 | area | 393 x 408 um, 0.160 mm2 |
-| DRC, Magic full rules and the kit's KLayout deck | no violation (run F) |
-| LVS, Magic and netgen | 90 devices and 15 ports match (run F) |
-| core Q at code 9, 30 mismatch samples, tt | 0.706 to 0.778 against 0.6 to 0.85 (run F, extracted core) |
+| DRC, Magic full rules and the kit's KLayout deck | no violation (run A) |
+| LVS, Magic and netgen | match uniquely, 51 devices and 25 nets once netgen joins parallel units, 15 ports (run A) |
+| core Q at code 9, 30 mismatch samples, tt | 0.706 to 0.778 against 0.6 to 0.85 (run A, extracted core) |
 
 ## Temperature drift of fc
 
@@ -224,15 +223,15 @@ figures are against 27 C, interpolated between the runs at 10 and 35 C.
 
 | temperature (C) | fc, 16 kHz code (kHz) | drift (%) | fc, 4 kHz code (kHz) | drift (%) |
 |---|---|---|---|---|
-| -40 | 16.10 | -3.89 | 3.775 | -5.74 |
-| -15 | 16.40 | -2.11 | 3.874 | -3.26 |
-| 10 | 16.63 | -0.75 | 3.957 | -1.20 |
-| 35 | 16.82 | 0.35 | 4.027 | 0.57 |
-| 60 | 16.97 | 1.25 | 4.091 | 2.15 |
-| 85 | 17.09 | 1.96 | 4.150 | 3.61 |
+| -40 | 16.09 | -3.88 | 3.774 | -5.75 |
+| -15 | 16.39 | -2.11 | 3.874 | -3.26 |
+| 10 | 16.61 | -0.74 | 3.956 | -1.20 |
+| 35 | 16.80 | 0.35 | 4.027 | 0.57 |
+| 60 | 16.95 | 1.24 | 4.091 | 2.15 |
+| 85 | 17.07 | 1.95 | 4.149 | 3.61 |
 
 Across the three sign-off corners, which add process and supply to temperature, fc at the
-16 kHz code spans 13.35 to 19.43 kHz (run A).
+16 kHz code spans 13.34 to 19.41 kHz (run A).
 
 ## Crossed corners
 
@@ -242,14 +241,18 @@ tune, thd, noise, the input-bias temperature bench and the bias start (run D).
 | figure | ss_cold, low R | ff_hot, high R | ff_hot, 1.62 V | ss_cold, 1.98 V |
 |---|---|---|---|---|
 | input bias against 400 nA (%), at most 5 | 5.50, missed | 6.14, missed | 2.95 | 3.85 |
-| THD (%), at most 1 | 0.38 | 0.31 | 0.33 | 0.34 |
-| dynamic range (dB), at least 50 | 49.96, missed | 51.90 | 50.76 | 51.73 |
-| low range, codes 0 and 31 (kHz) | 1.169, 11.61 | 1.215, 11.37 | 1.471, 13.71 | no figure |
-| high range, codes 0 and 31 (kHz) | 4.71, 42.6 | 4.53, 39.6 | 5.47, 47.4 | no figure |
-| Q | 0.627 to 0.750 | 0.726 to 0.823 | 0.701 to 0.810 | no figure |
+| THD (%), at most 1 | 0.38 | 0.31 | 0.33 | 164.5, missed |
+| dynamic range (dB), at least 50 | 49.99, missed | 51.92 | 50.78 | 51.77 |
+| low range, codes 0 and 31 (kHz) | 1.168, 11.60 | 1.217, 11.36 | 1.472, 13.70 | no figure |
+| high range, codes 0 and 31 (kHz) | 4.71, 42.5 | 4.53, 39.5 | 5.47, 47.2 | no figure |
+| Q | 0.608 to 0.729 | 0.709 to 0.803 | 0.684 to 0.791 | no figure |
 | bias start | no figure | no figure | no figure | no figure |
 
-At ss_cold and 1.98 V the tune bench lost its operating point at the high range's top code.
+At ss_cold and 1.98 V the operating point failed (gmin and source stepping) in the tune and
+thd benches, which then started from a wrong state: the tune bench gave no figure, and the thd
+transient ran with iin at 0.30 V and a fundamental of 7 nA. The noise bench's operating point
+at that crossing was solved and gave 51.77 dB. The bias-start deck prints no figure under
+the crossings' configuration, which runs it without its post.
 The resistor's corner spread acts on the CTAT share of the input bias alone, which sets its
 error at the two resistor crossings.
 
@@ -279,11 +282,10 @@ table).
 
 These rows are open, as listed in the project's pending list.
 
-- The high-range wake-up has no figure at ss_cold, where the record ends 6.81% off the settled
-  level, and reads 114.8 us at ff_hot (at most 100). At ss_cold the precharge switches of C1
-  and C2 barely conduct, so vp and vr stay 0.12 V high through pre and the filtered reference
-  holds the error after it.
-- The bias start has no figure at any corner. At tt vr ends 2.16% off at the low range's
-  code 0, and the copies of I end 1.02 to 1.45% off.
-- The crossed corners above, with the input bias, the dynamic range at ss_cold with low
-  resistors, the tune bench at ss_cold and 1.98 V and the bias start.
+- The bias start reads 276.0 us at ss_cold (at most 33), where every copy of I holds from 37 us
+  and the loop diode on b1 settles last, and has no figure at tt and ff_hot, where a copy ends
+  just outside its 1% band. The copies sit about 1% below their awake level through pre and
+  dip 5.5% at its fall, as they turn from vss into the loop diodes.
+- The crossed corners above, with the input bias at the two resistor crossings, the dynamic
+  range at ss_cold with low resistors, the tune and thd benches at ss_cold and 1.98 V and the
+  bias start.
