@@ -111,7 +111,8 @@ Figures not from that run:
   and Q within their rows wherever tune ran. The misses are listed in signoff/pending: input
   bias 5.50% (ss_cold, low resistors) and 6.14% (ff_hot, high resistors), 49.99 dB (ss_cold,
   low resistors), and at ss_cold with 1.98 V a failed operating point in tune (no figure) and
-  thd (164.5%, from a wrong starting state). The bias start gives no figure at any crossing.
+  thd (164.5%, from a wrong starting state). The bias start misses as at the main corners:
+  230.1 and 254.5 us at the two ss_cold crossings, no figure at the two ff_hot crossings.
 - The PMOS follower's block run is under "Buffer deviation" in the design review notes.
 
 ## Drawn core

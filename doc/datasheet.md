@@ -246,13 +246,13 @@ tune, thd, noise, the input-bias temperature bench and the bias start (run D).
 | low range, codes 0 and 31 (kHz) | 1.168, 11.60 | 1.217, 11.36 | 1.472, 13.70 | no figure |
 | high range, codes 0 and 31 (kHz) | 4.71, 42.5 | 4.53, 39.5 | 5.47, 47.2 | no figure |
 | Q | 0.608 to 0.729 | 0.709 to 0.803 | 0.684 to 0.791 | no figure |
-| bias start | no figure | no figure | no figure | no figure |
+| bias start (us), at most 33 | 230.1, missed | no figure | no figure | 254.5, missed |
 
 At ss_cold and 1.98 V the operating point failed (gmin and source stepping) in the tune and
 thd benches, which then started from a wrong state: the tune bench gave no figure, and the thd
 transient ran with iin at 0.30 V and a fundamental of 7 nA. The noise bench's operating point
-at that crossing was solved and gave 51.77 dB. The bias-start deck prints no figure under
-the crossings' configuration, which runs it without its post.
+at that crossing was solved and gave 51.77 dB. The bias start, run after the rest with its
+post added to the crossings' configuration, misses as at the main corners.
 The resistor's corner spread acts on the CTAT share of the input bias alone, which sets its
 error at the two resistor crossings.
 
