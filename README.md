@@ -102,17 +102,18 @@ does not split out. The fixed codes are 9 for 16 kHz and 8 for 4 kHz, from `make
 at tt with the extracted core.
 
 Figures not from that run:
-- Temperature drift of fc at tt, 1.8 V, from -40 to 85 C (`make drift`, extracted core, on
-  commit 5a1f0bb): -3.9% to +2.0% at the 16 kHz code (16.74 kHz at 27 C) and -5.7% to +3.6%
-  at the 4 kHz code (4.00 kHz at 27 C), worst at -40 C. The earlier circuit gave -3.1% to
-  +1.4% at the 16 kHz code. The cause of the wider span is not analysed yet.
-- The crossed corners (`make crossings`, same commit): THD 0.31 to 0.38% and dynamic range
-  49.99 to 51.92 dB where the operating point was solved, input bias error 2.95 to 6.14%, fc
-  and Q within their rows wherever tune ran. The misses are listed in signoff/pending: input
-  bias 5.50% (ss_cold, low resistors) and 6.14% (ff_hot, high resistors), 49.99 dB (ss_cold,
-  low resistors), and at ss_cold with 1.98 V a failed operating point in tune (no figure) and
-  thd (164.5%, from a wrong starting state). The bias start misses as at the main corners:
-  230.1 and 254.5 us at the two ss_cold crossings, no figure at the two ff_hot crossings.
+- Temperature drift of fc at tt, 1.8 V, from -40 to 85 C (`make drift` on commit 5a1f0bb,
+  every block schematic, the core included): -3.9% to +2.0% at the 16 kHz code (16.74 kHz at
+  27 C) and -5.7% to +3.6% at the 4 kHz code (4.00 kHz at 27 C), worst at -40 C. The earlier
+  circuit gave -3.1% to +1.4% at the 16 kHz code. The cause of the wider span is not analysed.
+- The crossed corners (`make crossings`, same commit and netlist): THD 0.31 to 0.38% and
+  dynamic range 49.99 to 51.92 dB where the operating point was solved, input bias error 2.95
+  to 6.14%, fc and Q within their rows wherever tune ran. The misses are listed in
+  signoff/pending: input bias 5.50% (ss_cold, low resistors) and 6.14% (ff_hot, high
+  resistors), 49.99 dB (ss_cold, low resistors), and at ss_cold with 1.98 V a failed
+  operating point in tune (no figure) and thd (164.5%, from a wrong starting state). The bias
+  start misses as at the main corners, 230.1 and 254.5 us at the two ss_cold crossings and no
+  figure at the two ff_hot crossings.
 - The PMOS follower's block run is under "Buffer deviation" in the design review notes.
 
 ## Drawn core

@@ -141,8 +141,8 @@ split out.
 |---|---|---|---|
 | A | `.ci/run` on a clean clone, every configuration in signoff/, 2026-12-23, 17 minutes on 8 cores | 5a1f0bb | plf_core extracted from build/gds/plf_core.gds, every other block schematic with estimated wire loads, the sequencer as the kit's standard cells |
 | B | `make datasheet`, tune, sweep, noise and wake_high at tt for the plots below, 2026-12-23, 4.6 minutes on 8 cores | 5a1f0bb | as run A |
-| C | `make drift`, tt and 1.8 V from -40 to 85 C | 5a1f0bb | plf_core extracted, other blocks schematic |
-| D | `make crossings`, four crossings | 5a1f0bb | plf_core extracted, other blocks schematic |
+| C | `make drift`, tt and 1.8 V from -40 to 85 C | 5a1f0bb | every block schematic, plf_core included |
+| D | `make crossings`, four crossings | 5a1f0bb | every block schematic, plf_core included |
 | E | `make deviation`, ss_cold and 1.62 V | a8b400f | schematic |
 
 Noise is estimated from .noise, since ngspice has no periodic noise analysis. The model row
@@ -218,7 +218,7 @@ dummy units, and each follower pair sits in its own deep n-well.
 
 ## Temperature drift of fc
 
-We ran fc at the two fixed codes from -40 to 85 C at tt and 1.8 V (run C, extracted core). The
+We ran fc at the two fixed codes from -40 to 85 C at tt and 1.8 V (run C, schematic). The
 figures are against 27 C, interpolated between the runs at 10 and 35 C.
 
 | temperature (C) | fc, 16 kHz code (kHz) | drift (%) | fc, 4 kHz code (kHz) | drift (%) |
