@@ -17,8 +17,8 @@ Xref_off ref pd vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.5
 * iref alone charges the reference line's some 3 pF of gates in about 20 us at ss_cold, most
 * of a high-range precharge. At the rise of pre a PMOS pushes a metered charge into ref. Its
 * quarter-size copy charges a 1 pF meter capacitor from the same gate voltage, and the kick
-* stops when the meter crosses an inverter's threshold, so the kick gives about 3 pC at every
-* corner. Any excess flows into the reference diode and is gone within a few us. The meter is
+* stops when the meter crosses an inverter's threshold, so the kick is sized for about 3 pC
+* at every corner. Any excess flows into the reference diode and is gone within a few us. The meter is
 * empty while pre is low, and no gate here draws current once the kick has stopped.
 Xkick ref kick_n vdda vdda sky130_fd_pr__pfet_01v8 W=1.68 L=4 AD=0.49 AS=0.49 PD=4.0 PS=4.0  ; about 1 uA at ss_cold and 6 uA at ff_hot
 Xmeter_source meter pre_n vdda vdda sky130_fd_pr__pfet_01v8 W=0.42 L=4 AD=0.122 AS=0.122 PD=1.42 PS=1.42  ; a quarter of the kick

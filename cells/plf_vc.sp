@@ -50,7 +50,7 @@ XMpre_off vpre pd vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2
 * A second copy of eight units joins vp through a switch while pre is high, so vr reaches
 * the level of vp within a few us. The copy sits at vp's level, so the switch carries only
 * vr's charge and opens with almost no voltage across it. Low-Vt devices conduct at 0.7 V
-* on 1.62 V, and their leakage into the 250 nA diode of vp moves it by some 0.1 mV.
+* on 1.62 V. By estimate their leakage into the 250 nA diode of vp moves it by 0.1 mV.
 XPboost vp_boost_source i_vc vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=8 AD=1.16 AS=1.16 PD=8.58 PS=8.58 m=8 mult=8  ; eight sources, 2 uA
 XPboost_switch vp_boost pre_n vp_boost_source vdda sky130_fd_pr__pfet_01v8 W=4 L=0.5 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; on during pre only
 XMboost_top vp_boost vp_boost vp_boost_c vp_boost_c sky130_fd_pr__nfet_01v8 W=20 L=4 AD=5.8 AS=5.8 PD=40.58 PS=40.58 m=8 mult=8  ; eight tops, own p-well as Mtop

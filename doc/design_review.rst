@@ -137,7 +137,7 @@ Figures quoted here come from the runs named in the README's results table.
        run into vss during pre and into the loops at its fall. The line's 13 pF of copy gates
        took 25 us to slew at ss_cold, so during pre a boost branch from plf_bias sinks twice
        the line's current through diode units at the diode's own density. iref alone then
-       took 20 us to charge the reference line at ss_cold, so a metered kick of about 3 pC
+       took 20 us to charge the reference line at ss_cold, so a metered kick sized for about 3 pC
        starts it at the rise of pre, C1 and C2 discharge into vpre rather than vp, and a
        pre-only copy of vp's self-cascode charges vr's 20 pF.
      - bias_start bench (project row bias_start) at every corner, low code 0 and high code
