@@ -435,3 +435,12 @@ schematic runs at tt unless a corner is named.
   and the mismatch run 0.649 to 0.851.
 - Fix: the I_Q units at L12.3 instead of L12.6, which lowers Q by 2.6%. Q now spans 0.620 to
   0.824 over the corners and 0.631 to 0.829 over the mismatch run (signoff sim of tune).
+
+## Operating point at ss_cold and 1.98 V
+- Seen: in `make crossings` on commit 5a1f0bb (schematic core) the tune bench at ss_cold and
+  1.98 V failed its operating point at the low range's top code after gmin and source
+  stepping, and the thd transient ran from a wrong state, iin at 0.30 V and 164.5% THD. The
+  noise bench's operating point at the same crossing was solved.
+- Cause: not found yet. The earlier note on the gigaohm node of vr is the first suspect.
+- Attempt: the same tune deck with the KLU and with the Sparse solver failed the same way.
+- Open, listed in signoff/pending.
