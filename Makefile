@@ -7,16 +7,18 @@ comma = ,
 
 .PHONY: all test function sweep oplist crossings drift deviation picture datasheet clean
 
-all: build/plf_seq.sp build/gds/plf_core.gds build/function_clock.sp
+all: build/plf_seq.sp build/gds/plf_core.gds build/function_clock.sp build/wake_high_clock.sp \
+     build/wake_low_clock.sp
 
 include rtl/seq.mk
 include flow/flow.mk
 
-# FUNCTION BENCH CLOCK
-# The function bench's clock, with inner edge points while the sequencer acts, from its deck.
-build/function_clock.sp: benches/function.sp benches/clock.tcl
+# CLOCKS OF THE LONG CLOCKED BENCHES
+# Each deck's clock, with inner edge points while the sequencer acts, from its count and wake
+# edge. The short supply and power-down records keep benches/clock.sp.
+build/%_clock.sp: benches/%.sp benches/clock.tcl
 	mkdir -p build
-	tclsh benches/clock.tcl benches/function.sp > $@.tmp
+	tclsh benches/clock.tcl $< > $@.tmp
 	mv $@.tmp $@
 
 # CORE LAYOUT

@@ -1,5 +1,4 @@
 source [file join [file dirname [file normalize [info script]]] post.tcl]
-source [file join [file dirname [file normalize [info script]]] clock.tcl]
 
 namespace eval wake {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -74,9 +73,6 @@ proc wake::run {name} {
     try {
         set channel [open setting.sp w]
         puts $channel [join $setting \n]
-        close $channel
-        set channel [open clock.sp w]
-        puts $channel [clock_source::text {*}[clock_source::timing $deck]]
         close $channel
         compose [file join $root benches wake_reference.sp] reference.sp
         simulate $folder reference.sp

@@ -7,7 +7,7 @@ pellogfilter wake-up, high range, code nearest 16 kHz, from power-down to within
 .include $ROOT/cells/plf_filter.sp
 .include $ROOT/cells/plf_top.sp
 .include $ROOT/benches/fixture.sp
-.include clock.sp
+.include $ROOT/build/wake_high_clock.sp
 .include $ROOT/benches/top_fixture.sp
 
 .control

@@ -7,7 +7,7 @@ pellogfilter wake-up, low range, code nearest 4 kHz, from power-down to within 2
 .include $ROOT/cells/plf_filter.sp
 .include $ROOT/cells/plf_top.sp
 .include $ROOT/benches/fixture.sp
-.include clock.sp
+.include $ROOT/build/wake_low_clock.sp
 .include $ROOT/benches/top_fixture.sp
 
 .control

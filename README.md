@@ -356,8 +356,8 @@ The sequencer with the filter model in Icarus, the logic bench:
 
     make logic
 
-`make` alone synthesises the sequencer, draws the core's layout and writes the function
-bench's clock (benches/clock.tcl) into build/.
+`make` alone synthesises the sequencer, draws the core's layout and writes the clocks of
+the function and wake benches (benches/clock.tcl) into build/.
 `make picture` renders doc/plf_core_layout.png from the built GDS. `make sweep` rewrites
 benches/settings.sp from a sweep of fc against code at tt, and `make oplist` lists the
 operating point of every device at ss_cold. `make datasheet` runs the benches behind the

@@ -407,8 +407,8 @@ schematic runs at tt unless a corner is named.
 - Then seen: in the clean-clone CI of commit b6c1847 (18 minutes, 281 passed, 1 failed) every
   wake run met its row in time, but the function bench at ff_hot passed the 12-minute cap.
   Its 300 us record still had the full clock.
-- Fix, third part: benches/clock.tcl writes the clock for the function deck too, into
-  build/function_clock.sp, which `make` builds. The function bench at tt took 4.7 minutes
+- Fix, third part: benches/clock.tcl writes the clock of the function deck too, and `make`
+  builds the clocks of all three long decks into build/ from their count and wake edge. The function bench at tt took 4.7 minutes
   with two runs at once and read -0.31547 dB, against -0.31546 dB with the full clock in that
   CI run.
 
