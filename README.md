@@ -382,10 +382,10 @@ The `.ci/run` on a clean clone of commit 5a1f0bb, with an empty HOME, took 17 mi
 29 rows met, bias_start failing and listed in signoff/pending) and SIGNOFF PASS for plf_core
 (DRC, LVS, the core's Q over 30 samples, the layout fault). The three planted circuit and
 logic faults and the layout fault were caught. Each clocked bench is held to 12 minutes, so
-a run that slows past that fails rather than stretching CI. The last clean-clone run, of
+a run that slows past that fails rather than stretching CI. The later clean-clone runs, of
 commit 7c6acc8 (documents, pending notes and the crossings' configuration changed since
-5a1f0bb), took 15 minutes and ended the same way, 282 passed, 0 failed, with the same
-figures.
+5a1f0bb) and of 82a96f8 (the long benches' clocks built by make in one place), took 15 and
+18 minutes and ended the same way, 282 passed, 0 failed, with the same figures.
 
 The run before 5a1f0bb, of commit b6c1847 with the same circuit, took 18 minutes and ended 281
 passed, 1 failed: the function bench at ff_hot passed its 12-minute cap. The runs of
