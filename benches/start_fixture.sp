@@ -1,6 +1,8 @@
 * WOKEN FILTER WITHOUT SEQUENCER
-* plf_filter with pd falling and pre rising together at wake_at, as the sequencer drives
-* them, and pre falling after pre_time. Control pins through 1 kOhm with 5 ns edges.
+* plf_filter with pd falling and pre and preset rising together at wake_at, as the sequencer
+* drives them, preset falling after half of pre_time in whole microseconds, as the sequencer
+* counts half the cycles at 1 MHz, and pre falling after pre_time. Control pins through
+* 1 kOhm with 5 ns edges.
 * The bench sets .param wake_at, pre_time and asleep (1 for the wake-up, 0 for the awake
 * operating point, where every pin holds its awake level from the start).
 Vdda vdda 0 {vdd}
@@ -13,5 +15,13 @@ Vpren pre_n_src 0 pwl(0 {vdd} {wake_at} {vdd} {wake_at+5n} {(1-asleep)*vdd}
 Rpd pd_src pd 1k
 Rpdn pd_n_src pd_n 1k
 Rpre pre_src pre 1k
+.param preset_time = {1e-6*floor(pre_time/2e-6)}
+Vpreset preset_src 0 pwl(0 0 {wake_at} 0 {wake_at+5n} {asleep*vdd}
++ {wake_at+preset_time} {asleep*vdd} {wake_at+preset_time+5n} 0)
+Vpresetn preset_n_src 0 pwl(0 {vdd} {wake_at} {vdd} {wake_at+5n} {(1-asleep)*vdd}
++ {wake_at+preset_time} {(1-asleep)*vdd} {wake_at+preset_time+5n} {vdd})
 Rpren pre_n_src pre_n 1k
-xdut vdda 0 iref iin iout code0 code1 code2 code3 code4 range pd pd_n pre pre_n plf_filter
+Rpreset preset_src preset 1k
+Rpresetn preset_n_src preset_n 1k
+xdut vdda 0 iref iin iout code0 code1 code2 code3 code4 range pd pd_n pre pre_n preset preset_n
++ plf_filter

@@ -1,4 +1,5 @@
 .subckt plf_filter vdda vss iref iin iout code0 code1 code2 code3 code4 range pd pd_n pre pre_n
++ preset preset_n
 
 * BIAS
 xbias vdda vss iref pd pd_n pre pre_n ref i_dac i_core i_vc i_inb i_auxin i_auxout plf_bias

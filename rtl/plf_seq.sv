@@ -1,4 +1,4 @@
-// Wake-up sequencer that releases power-down, holds precharge for count + 1 clock cycles and then raises ready.
+// Wake-up sequencer that releases power-down, holds precharge for count + 1 clock cycles with a preset over its first half, then raises ready.
 module plf_seq (
   input  logic       clk,
   input  logic       rst_n,
@@ -8,6 +8,8 @@ module plf_seq (
   output logic       pd_n,
   output logic       pre,
   output logic       pre_n,
+  output logic       preset,
+  output logic       preset_n,
   output logic       ready
 );
 
@@ -21,6 +23,8 @@ module plf_seq (
   logic       active;
   logic       precharge;
   logic       done;
+  logic       first_half;
+  logic [6:0] half;
   logic [7:0] remaining;
 
   // SYNCHRONISER
@@ -35,22 +39,29 @@ module plf_seq (
   end
 
   // PRECHARGE COUNTER
+  // The preset holds while more than half of count is left, so count 32 gives 16 of the 33
+  // precharge cycles. half keeps count's value at the release, as remaining does.
   always_ff @(posedge clk or negedge clear_n) begin
     if (!clear_n) begin
-      active    <= 1'b0;
-      precharge <= 1'b0;
-      done      <= 1'b0;
-      remaining <= 8'd0;
+      active     <= 1'b0;
+      precharge  <= 1'b0;
+      first_half <= 1'b0;
+      done       <= 1'b0;
+      half       <= 7'd0;
+      remaining  <= 8'd0;
     end else if (wake_sync && !active) begin
-      active    <= 1'b1;
-      precharge <= 1'b1;
-      remaining <= count;
+      active     <= 1'b1;
+      precharge  <= 1'b1;
+      first_half <= count != 8'd0;
+      half       <= count[7:1];
+      remaining  <= count;
     end else if (precharge) begin
       if (remaining == 8'd0) begin
         precharge <= 1'b0;
         done      <= 1'b1;
       end else begin
         remaining <= remaining - 8'd1;
+        if (remaining - 8'd1 == {1'b0, half}) first_half <= 1'b0;
       end
     end
   end
@@ -60,6 +71,8 @@ module plf_seq (
   assign pd_n  = active;
   assign pre   = precharge;
   assign pre_n = ~precharge;
+  assign preset   = first_half;
+  assign preset_n = ~first_half;
   assign ready = done;
 
 endmodule

@@ -17,7 +17,7 @@ module plf_top_tb;
   logic [7:0] count;
   logic [4:0] code;
   logic       range;               // 1 = high range
-  wire        pd, pd_n, pre, pre_n, ready;
+  wire        pd, pd_n, pre, pre_n, preset, preset_n, ready;
   real        iin = BIAS;
   real        iout;
 
@@ -29,7 +29,8 @@ module plf_top_tb;
 
   plf_seq dut (
     .clk(clk), .rst_n(rst_n), .wake(wake), .count(count),
-    .pd(pd), .pd_n(pd_n), .pre(pre), .pre_n(pre_n), .ready(ready)
+    .pd(pd), .pd_n(pd_n), .pre(pre), .pre_n(pre_n), .preset(preset), .preset_n(preset_n),
+    .ready(ready)
   );
 
   // The parameter file is named by +model_parameters=FILE.
@@ -86,7 +87,7 @@ module plf_top_tb;
   // CHECKS
   // A reduction XOR is x when any bit is x or z. Icarus gives a wrong $isunknown on a
   // concatenation, so the outputs are checked this way.
-  function automatic bit has_unknown(input logic [4:0] value);
+  function automatic bit has_unknown(input logic [6:0] value);
     return (^value) === 1'bx;
   endfunction
 
@@ -101,6 +102,13 @@ module plf_top_tb;
         ready !== done)
       fail($sformatf("%s: pd=%b pd_n=%b pre=%b pre_n=%b ready=%b, expected pd=%b pre=%b ready=%b",
                      where, pd, pd_n, pre, pre_n, ready, power_down, precharge, done));
+    if (!precharge && preset !== 1'b0) fail($sformatf("%s: preset=%b outside the precharge", where, preset));
+  endtask
+
+  // The preset holds while more than half of the count is left.
+  task automatic expect_preset(input string where, input int value, input int left);
+    if (preset !== (left > value / 2))
+      fail($sformatf("%s: preset=%b with %0d of count %0d left", where, preset, left, value));
   endtask
 
   task automatic expect_sleep(input string where);
@@ -121,12 +129,14 @@ module plf_top_tb;
     #7;
     forever begin
       if (checking) begin
-        if (has_unknown({pd, pd_n, pre, pre_n, ready})) begin
+        if (has_unknown({pd, pd_n, pre, pre_n, preset, preset_n, ready})) begin
           unknowns++;
           fail("unknown output");
         end
         if (pd_n !== !pd) fail("pd_n is not the complement of pd");
         if (pre_n !== !pre) fail("pre_n is not the complement of pre");
+        if (preset_n !== !preset) fail("preset_n is not the complement of preset");
+        if (preset === 1'b1 && pre !== 1'b1) fail("preset outside the precharge");
         if (wake !== 1'b1 || rst_n !== 1'b1) begin
           expect_sleep("wake or rst_n low");
           ready_expected = 1'b0;
@@ -157,11 +167,13 @@ module plf_top_tb;
     #SETTLE;
     expect_sleep({name, ": wake just risen"});
     expect_release(name);
+    expect_preset({name, ": first precharge cycle"}, value, value);
     if (change_count) count = ~value;
     for (int cycle = 1; cycle <= value; cycle++) begin
       @(posedge clk);
       #SETTLE;
       expect_precharge($sformatf("%s: precharge cycle %0d", name, cycle + 1));
+      expect_preset($sformatf("%s: precharge cycle %0d", name, cycle + 1), value, value - cycle);
     end
     @(posedge clk);
     #SETTLE;
@@ -296,7 +308,7 @@ module plf_top_tb;
     range = 1'bx;
     repeat (3) @(posedge clk);
     #100;
-    if (has_unknown({pd, pd_n, pre, pre_n, ready})) begin
+    if (has_unknown({pd, pd_n, pre, pre_n, preset, preset_n, ready})) begin
       unknowns++;
       fail("unknown output after reset");
     end

@@ -2,7 +2,7 @@ set verilog_file [expr {$argc > 0 ? [lindex $argv 0] : "build/plf_seq.v"}]
 set spice_file   [expr {$argc > 1 ? [lindex $argv 1] : "build/plf_seq.sp"}]
 set kit $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 set expected_ports {vccd vss clk rst_n wake count0 count1 count2 count3 count4 count5 count6
-                    count7 pd pd_n pre pre_n ready}
+                    count7 pd pd_n pre pre_n preset preset_n ready}
 
 proc fail {message} {
   puts stderr "spice_netlist: $message"
