@@ -2,11 +2,11 @@ pellogfilter core, fc and Q of plf_core alone at the code nearest 16 kHz, high r
 * Bench sources carry the currents and vr that the blocks deliver at tt, code 9, high range,
 * read from an operating point of the whole filter on the tune bench's setting (schematic).
 * The DAC feeds 4 I into each diode of I.
-.param i_loop = 362.4n
-.param i_q = 151.5n
-.param i_bias = 240.3n
-.param i_input = 396.3n
-.param v_ref = 0.6306
+.param i_loop = 377.5n
+.param i_q = 166.7n
+.param i_bias = 336.9n
+.param i_input = 396.6n
+.param v_ref = 0.6309
 
 Vdda vdda 0 {vdd}
 Vpd pd 0 0

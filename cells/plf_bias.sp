@@ -32,8 +32,8 @@ Xkick_nand_na kick_n pre kick_mid vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 AD=0.12
 Xkick_nand_nb kick_mid meter_n vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 AD=0.122 AS=0.122 PD=1.42 PS=1.42
 
 * CORE BIAS
-Xcore core ref vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 AD=1.16 AS=1.16 PD=8.58 PS=8.58 m=5 mult=5  ; five units, 250 nA
-Xcore_top i_core ref core vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 AD=5.8 AS=5.8 PD=40.58 PS=40.58 m=5 mult=5
+Xcore core ref vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 AD=1.16 AS=1.16 PD=8.58 PS=8.58 m=7 mult=7  ; seven units, 350 nA, so the followers lag the top code little
+Xcore_top i_core ref core vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 AD=5.8 AS=5.8 PD=40.58 PS=40.58 m=7 mult=7
 
 * V_C BIAS
 Xvc vc ref vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 AD=1.16 AS=1.16 PD=8.58 PS=8.58 m=5 mult=5  ; five units, 250 nA

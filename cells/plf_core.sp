@@ -45,14 +45,14 @@ Xm3_2 c1 i_b b2 vss sky130_fd_pr__nfet_01v8 W=16 L=2 AD=4.64 AS=4.64 PD=32.58 PS
 Xm3_3 c1 i_b b2 vss sky130_fd_pr__nfet_01v8 W=16 L=2 AD=4.64 AS=4.64 PD=32.58 PS=32.58
 
 * I2 MIRROR
-* Each side sits under a matched limiter, a copy of the followers' bias at 20 times its
+* Each side sits under a matched limiter, a copy of the followers' bias at 14.3 times its
 * W/L. Below 5 uA it is in triode and degenerates the mirror, and it caps I2 there. Without
 * the cap the core held a second state at ss_cold from C2 high: c2 lifted b2 and i_a, so
 * I2 grew faster than I1 and the mirror kept c2 up with I_C1 near 3.7 uA.
 Xp2d p2 p2 p2d_source vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=4 AD=2.32 AS=2.32 PD=16.58 PS=16.58  ; 1:1, lvt for headroom, 32 um2
 Xp2o c2 p2 p2o_source vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=4 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-Xlimit_d p2d_source i_core vdda vdda sky130_fd_pr__pfet_01v8_lvt W=80 L=8 AD=23.2 AS=23.2 PD=160.58 PS=160.58  ; 5 uA at saturation, off in power-down with i_core
-Xlimit_o p2o_source i_core vdda vdda sky130_fd_pr__pfet_01v8_lvt W=80 L=8 AD=23.2 AS=23.2 PD=160.58 PS=160.58
+Xlimit_d p2d_source i_core vdda vdda sky130_fd_pr__pfet_01v8_lvt W=57.2 L=8 AD=16.59 AS=16.59 PD=115.0 PS=115.0  ; 5 uA at saturation, off in power-down with i_core
+Xlimit_o p2o_source i_core vdda vdda sky130_fd_pr__pfet_01v8_lvt W=57.2 L=8 AD=16.59 AS=16.59 PD=115.0 PS=115.0
 Xp2off p2 pd_n vdda vdda sky130_fd_pr__pfet_01v8 W=0.42 L=1 AD=0.122 AS=0.122 PD=1.42 PS=1.42  ; gate to rail in power-down, standard Vt because an lvt switch leaks 0.1 uA at ff 85 C
 
 * CAPACITORS
@@ -95,27 +95,27 @@ Xcapc2_15 c2 vss sky130_fd_pr__cap_mim_m3_1 W=30.5 L=30.5
 * impedance, so the loop currents load neither capacitor. The follower sits in its own
 * p-well with bulk on source, so the shift has no body effect and the gain is one.
 * Every follower copies the same bias, so the shift cancels against the reference follower.
-Xbias i_core i_core vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=8 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; mirror input, 250 nA, each source copies it twice
+Xbias i_core i_core vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=8 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; mirror input, 350 nA, each source copies it twice
 Xbiasoff i_core pd_n vdda vdda sky130_fd_pr__pfet_01v8 W=0.42 L=1 AD=0.122 AS=0.122 PD=1.42 PS=1.42
-Xsrc_b1 yb1 i_core vdda vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=8 AD=2.32 AS=2.32 PD=16.58 PS=16.58  ; 500 nA, the follower noise falls as the square root
+Xsrc_b1 yb1 i_core vdda vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=8 AD=2.32 AS=2.32 PD=16.58 PS=16.58  ; 700 nA, the follower noise falls as the square root
 Xf1_b1a yb1 c1 b1 b1 sky130_fd_pr__nfet_01v8 W=20 L=4 AD=5.8 AS=5.8 PD=40.58 PS=40.58  ; follower, two units, 160 um2 for flicker
 Xf1_b1b yb1 c1 b1 b1 sky130_fd_pr__nfet_01v8 W=20 L=4 AD=5.8 AS=5.8 PD=40.58 PS=40.58
 Xf2_b1 b1 yb1 vss vss sky130_fd_pr__nfet_01v8 W=8 L=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58  ; shunt, sinks up to 4 uA
-Xcc_b1 yb1 vss sky130_fd_pr__cap_mim_m3_1 W=54.8 L=54.8  ; 6 pF, peaking under 0.8 dB against the larger diodes on b1, b2 and r
+Xcc_b1 yb1 vss sky130_fd_pr__cap_mim_m3_1 W=47.5 L=47.5  ; 4.5 pF, peaking under 0.9 dB against the diodes on b1, b2 and r
 Xyoff_b1 yb1 pd vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58  ; shunt off in power-down
 
-Xsrc_b2 yb2 i_core vdda vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=8 AD=2.32 AS=2.32 PD=16.58 PS=16.58  ; 500 nA, the follower noise falls as the square root
+Xsrc_b2 yb2 i_core vdda vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=8 AD=2.32 AS=2.32 PD=16.58 PS=16.58  ; 700 nA, the follower noise falls as the square root
 Xf1_b2a yb2 c2 b2 b2 sky130_fd_pr__nfet_01v8 W=20 L=4 AD=5.8 AS=5.8 PD=40.58 PS=40.58  ; follower, two units, 160 um2 for flicker
 Xf1_b2b yb2 c2 b2 b2 sky130_fd_pr__nfet_01v8 W=20 L=4 AD=5.8 AS=5.8 PD=40.58 PS=40.58
 Xf2_b2 b2 yb2 vss vss sky130_fd_pr__nfet_01v8 W=8 L=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58  ; shunt, sinks up to 4 uA
-Xcc_b2 yb2 vss sky130_fd_pr__cap_mim_m3_1 W=54.8 L=54.8  ; 6 pF, peaking under 0.8 dB against the larger diodes on b1, b2 and r
+Xcc_b2 yb2 vss sky130_fd_pr__cap_mim_m3_1 W=47.5 L=47.5  ; 4.5 pF, peaking under 0.9 dB against the diodes on b1, b2 and r
 Xyoff_b2 yb2 pd vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58  ; shunt off in power-down
 
-Xsrc_r yr i_core vdda vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=8 AD=2.32 AS=2.32 PD=16.58 PS=16.58  ; 500 nA, the follower noise falls as the square root
+Xsrc_r yr i_core vdda vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=8 AD=2.32 AS=2.32 PD=16.58 PS=16.58  ; 700 nA, the follower noise falls as the square root
 Xf1_ra yr vr r r sky130_fd_pr__nfet_01v8 W=20 L=4 AD=5.8 AS=5.8 PD=40.58 PS=40.58  ; follower, two units, 160 um2 for flicker
 Xf1_rb yr vr r r sky130_fd_pr__nfet_01v8 W=20 L=4 AD=5.8 AS=5.8 PD=40.58 PS=40.58
 Xf2_r r yr vss vss sky130_fd_pr__nfet_01v8 W=8 L=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58  ; shunt, sinks up to 4 uA
-Xcc_r yr vss sky130_fd_pr__cap_mim_m3_1 W=54.8 L=54.8  ; 6 pF, peaking under 0.8 dB against the larger diodes on b1, b2 and r
+Xcc_r yr vss sky130_fd_pr__cap_mim_m3_1 W=47.5 L=47.5  ; 4.5 pF, peaking under 0.9 dB against the diodes on b1, b2 and r
 Xyoff_r yr pd vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58  ; shunt off in power-down
 
 * PRECHARGE

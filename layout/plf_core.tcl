@@ -36,8 +36,8 @@ set devices {
     Xm3_3     nfet     {c1 i_b b2 vss}        {w 16 l 2}
     Xp2d      pfet_lvt {p2 p2 p2d_source vdda} {w 8 l 4}
     Xp2o      pfet_lvt {c2 p2 p2o_source vdda} {w 8 l 4}
-    Xlimit_d  pfet_lvt {p2d_source i_core vdda vdda} {w 80 l 8 fingers 4}
-    Xlimit_o  pfet_lvt {p2o_source i_core vdda vdda} {w 80 l 8 fingers 4}
+    Xlimit_d  pfet_lvt {p2d_source i_core vdda vdda} {w 57.2 l 8 fingers 4}
+    Xlimit_o  pfet_lvt {p2o_source i_core vdda vdda} {w 57.2 l 8 fingers 4}
     Xp2off    pfet     {p2 pd_n vdda vdda}    {w 0.42 l 1}
     Xbias     pfet_lvt {i_core i_core vdda vdda} {w 4 l 8}
     Xbiasoff  pfet     {i_core pd_n vdda vdda} {w 0.42 l 1}
@@ -60,9 +60,9 @@ set devices {
     Xpark2    pfet     {c2 pd_n vdda vdda}    {w 0.42 l 1}
     Xpre1     nfet     {c1 pre vpre vss}        {w 2 l 0.5}
     Xpre2     nfet     {c2 pre vpre vss}        {w 2 l 0.5}
-    Xcc_b1    mim      {yb1 vss}              {w 54.8 l 54.8}
-    Xcc_b2    mim      {yb2 vss}              {w 54.8 l 54.8}
-    Xcc_r     mim      {yr vss}               {w 54.8 l 54.8}
+    Xcc_b1    mim      {yb1 vss}              {w 47.5 l 47.5}
+    Xcc_b2    mim      {yb2 vss}              {w 47.5 l 47.5}
+    Xcc_r     mim      {yr vss}               {w 47.5 l 47.5}
     Xcap      array    {c1 c2 vss}            {w 30.5 l 30.5 columns 8 rows 4}
     Dloop_0   nfet     {vss vss vss vss}      {w 16 l 2}
     Dloop_1   nfet     {vss vss vss vss}      {w 16 l 2}
