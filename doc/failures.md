@@ -444,3 +444,26 @@ schematic runs at tt unless a corner is named.
 - Cause: not found yet. The earlier note on the gigaohm node of vr is the first suspect.
 - Attempt: the same tune deck with the KLU and with the Sparse solver failed the same way.
 - Open, listed in signoff/pending.
+
+## Q rising with code and spread over the corners
+- Seen: on the extracted core of commit c7a41e7 Q rose from 0.683 at the low codes to 0.788 at
+  the high range's top code at tt, and spanned 0.620 to 0.824 over the CI corners. A block run
+  of the core alone, fed by ideal copies with a fixed I_Q/I, rose from 0.711 at 25 nA a
+  diode to 0.826 at 1.3 uA.
+- Cause, first part: the followers, not the loop devices' density. With every loop and
+  product unit twice or four times as wide the rise grew (0.717 to 0.869 and 0.710 to 0.925),
+  and at half the width it fell. Halving the followers' compensation or doubling their
+  current took the rise down to 0.70 to 0.77. Each follower lags the top code's fc by a few
+  degrees, and the lag adds to the loops' phase.
+- Cause, second part: the I_Q units were L12.3 against L20 for the copies of I, so I_Q/I was
+  1.75 at ff_hot, 1.76 to 1.79 at tt and 1.82 to 1.89 at ss_cold (operating points of the
+  whole filter at both ends of both ranges). With L20 units on both sides the ratio moved by
+  2% over the three corners.
+- Fix: the followers run at 700 nA (seven core bias units in plf_bias) with 4.5 pF, and the
+  limiters of the I2 mirror are narrowed to keep their 5 uA. I_Q is built of the copies'
+  own unit, 1.75 units for every unit of I, with the fractions as stacks of two or four units
+  in series. Over the CI corners (tune, extracted core) Q is now 0.649 to 0.779, and 0.659 to
+  0.768 over 30 mismatch samples at tt. The supply at tt rose from 8.53 to 9.29 uA, the
+  peaking of b2 fell from 0.83 to 0.79 dB at ff_hot, and DR rose by 0.25 dB.
+- Not done: wider loop units, which the plan proposed, raise the rise and add gate load on
+  the diode nodes.
