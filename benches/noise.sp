@@ -4,7 +4,7 @@ pellogfilter noise, output noise from 10 Hz to 2 fc at the code nearest 16 kHz, 
 .param high = 1
 .include $ROOT/cells/plf_filter.sp
 .include $ROOT/benches/fixture.sp
-.include $ROOT/benches/filter_fixture.sp
+.include $ROOT/benches/awake_fixture.sp
 Isig 0 iin dc 0 ac 1
 * output current as a voltage for .noise
 Hout nout 0 Viout 1
@@ -14,6 +14,10 @@ Hout nout 0 Viout 1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* AWAKE STATE
+set awake_stop = 140u
+.include $ROOT/benches/awake_control.sp
 
 * FC FROM THE RESPONSE
 ac dec 40 100 400k

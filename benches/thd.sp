@@ -4,14 +4,25 @@ pellogfilter thd, 1 kHz at 200 nA peak on the 400 nA input bias, code nearest 16
 .param high = 1
 .include $ROOT/cells/plf_filter.sp
 .include $ROOT/benches/fixture.sp
-.include $ROOT/benches/filter_fixture.sp
-Isig 0 iin dc 0 sin(0 200n 1k)
+.include $ROOT/benches/awake_fixture.sp
+.param amplitude = 200n
+Isig 0 iin dc 0 sin(0 {amplitude} 1k)
 .options reltol=1e-4
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* AWAKE STATE
+* without the tone, whose phase at the record's end would set the nodeset
+alterparam amplitude = 0
+set awake_stop = 140u
+.include $ROOT/benches/awake_control.sp
+
+* TONE
+alterparam amplitude = 200n
+reset
 tran 0.5u 3m 0 0.5u
 let iout_signal = i(viout)
 wrdata thd.txt iout_signal

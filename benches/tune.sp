@@ -4,7 +4,7 @@ pellogfilter tune, fc and Q at both ends of both ranges and at the codes nearest
 .param high = 0
 .include $ROOT/cells/plf_filter.sp
 .include $ROOT/benches/fixture.sp
-.include $ROOT/benches/filter_fixture.sp
+.include $ROOT/benches/awake_fixture.sp
 Isig 0 iin dc 0 ac 1
 
 .control
@@ -15,19 +15,22 @@ set wr_vecnames
 * LOW RANGE
 alterparam code = 0
 alterparam high = 0
-reset
+set awake_stop = 1000u
+.include $ROOT/benches/awake_control.sp
 ac dec 40 10 400k
 let h = i(viout)
 wrdata tune_low_min.txt h
 
 alterparam code = 31
-reset
+set awake_stop = 160u
+.include $ROOT/benches/awake_control.sp
 ac dec 40 10 400k
 let h = i(viout)
 wrdata tune_low_max.txt h
 
 alterparam code = {code4k}
-reset
+set awake_stop = 340u
+.include $ROOT/benches/awake_control.sp
 ac dec 40 10 400k
 let h = i(viout)
 wrdata tune_low_4k.txt h
@@ -35,19 +38,22 @@ wrdata tune_low_4k.txt h
 * HIGH RANGE
 alterparam code = 0
 alterparam high = 1
-reset
+set awake_stop = 300u
+.include $ROOT/benches/awake_control.sp
 ac dec 40 10 400k
 let h = i(viout)
 wrdata tune_high_min.txt h
 
 alterparam code = 31
-reset
+set awake_stop = 120u
+.include $ROOT/benches/awake_control.sp
 ac dec 40 10 400k
 let h = i(viout)
 wrdata tune_high_max.txt h
 
 alterparam code = {code16k}
-reset
+set awake_stop = 140u
+.include $ROOT/benches/awake_control.sp
 ac dec 40 10 400k
 let h = i(viout)
 wrdata tune_high_16k.txt h

@@ -441,6 +441,23 @@ schematic runs at tt unless a corner is named.
   1.98 V failed its operating point at the low range's top code after gmin and source
   stepping, and the thd transient ran from a wrong state, iin at 0.30 V and 164.5% THD. The
   noise bench's operating point at the same crossing was solved.
-- Cause: not found yet. The earlier note on the gigaohm node of vr is the first suspect.
-- Attempt: the same tune deck with the KLU and with the Sparse solver failed the same way.
-- Open, listed in signoff/pending.
+- Cause: no second DC state. At ss, -40 C and 1.98 V every DC method fails from nothing, and
+  ngspice's transient op stops with the gigaohm filters' nodes where its ramp left them: vr
+  0.19 V below vp, the DAC line 0.22 V above its diode, the input-bias gate 0.11 V high and
+  the vc filter's bias 0.11 V off, which carries 13 pA where its sink draws 473 pA. That point
+  is no DC solution (Newton started from it fails too), and the core sits 0.25 V away in c1.
+  An awake transient of the same deck ends within 2 mV of the DC state in the core, and
+  Newton from its end converges at once.
+- Fix: tune, thd and noise start from the awake state (benches/awake_fixture.sp and
+  awake_control.sp). Each setting first wakes the filter as the sequencer does (count 32),
+  takes the end of the record as the nodeset of 37 nodes (every net between the blocks,
+  the core's inner nodes and the filters' nodes), and fails with no figure when the core
+  still moves or the operating point lies away from the record's end. At the crossing tune
+  reads 0.990 to 35.9 kHz over the range ends, Q 0.643 to 0.754 and a phase within 1 degree
+  at 10 Hz, and thd 0.342%. At tt, ss_cold and ff_hot every figure is unchanged, and so is
+  the Q of the 30 mismatch samples (0.631 to 0.829).
+- Then seen: with a 5 us step bound in the awake transient, the low range's 4 kHz code at
+  the crossing ended with the b2 follower railed (yb2 at 1.92 V, b2 at 0.2 mV), steady for
+  300 us. From that state with a 1 us bound the core leaves it within 100 us, and its nodeset
+  gives the normal operating point, so it is the coarse step's. The awake transient keeps a
+  1 us bound, and the check stopped the run instead of printing from that state.
