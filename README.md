@@ -110,10 +110,15 @@ Figures not from that run:
   dynamic range 49.99 to 51.92 dB where the operating point was solved, input bias error 2.95
   to 6.14%, fc and Q within their rows wherever tune ran. The misses are listed in
   signoff/pending: input bias 5.50% (ss_cold, low resistors) and 6.14% (ff_hot, high
-  resistors), 49.99 dB (ss_cold, low resistors), and at ss_cold with 1.98 V a failed
-  operating point in tune (no figure) and thd (164.5%, from a wrong starting state). The bias
-  start misses as at the main corners, 230.1 and 254.5 us at the two ss_cold crossings and no
-  figure at the two ff_hot crossings.
+  resistors) and 49.99 dB (ss_cold, low resistors). The bias start misses as at the main
+  corners, 230.1 and 254.5 us at the two ss_cold crossings and no figure at the two ff_hot
+  crossings.
+- At ss_cold with 1.98 V tune failed its operating point (no figure) and thd ran from a wrong
+  state (164.5%) in that run. Since tune, thd and noise start from the awake state (the
+  failure notes under "Operating point at ss_cold and 1.98 V"), tune reads 0.990 to 35.9 kHz
+  over the range ends and Q 0.643 to 0.754 there, and thd 0.342% (`signoff sim
+  runs/crossings.toml tune thd noise`, every crossing, schematic). The other crossings and
+  the CI corners read as before, and so does the Q of the 30 mismatch samples.
 - The PMOS follower's block run is under "Buffer deviation" in the design review notes.
 
 ## Drawn core
