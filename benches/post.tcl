@@ -68,7 +68,9 @@ proc post::thd {} {
 
 # NOISE
 # The signal is 200 nA peak, 141 nA rms. The band ends at 2 fc, fc from the bench's
-# own response.
+# own response. The listing comes from the deck's summary plot over the same band, with
+# each device's drain, gate and source from the run's netlists, which name the renumbered
+# devices of an extracted block.
 proc post::noise {} {
     set response [response::read [file noise_ac.txt]]
     set fc [response::natural_frequency $response]
@@ -78,59 +80,12 @@ proc post::noise {} {
         [vectors::figure noise_fc_khz [expr {$fc / 1e3}]] \
         [vectors::figure noise_pa [expr {$rms * 1e12}]] \
         [vectors::figure dr_db [noise::dynamic_range_db $signal $rms]]]
-    set listing [file noise_devices.txt]
-    return [concat $lines [blocks $listing] [devices $listing $rms]]
-}
-
-# Each block's share, the root of the sum of its devices' squared rms values.
-proc post::blocks {path} {
-    set shares {}
-    foreach {device value} [contributions $path] {
-        if {![regexp {^[^.]+\.xdut\.x([^.]+)\.} $device -> block]} {
-            set block bench
-        }
-        if {![dict exists $shares $block]} {
-            dict set shares $block 0.0
-        }
-        dict set shares $block [expr {[dict get $shares $block] + $value * $value}]
-    }
-    set lines [list "output noise by block, pA rms"]
-    foreach {block power} [lsort -stride 2 -index 1 -real -decreasing $shares] {
-        lappend lines [format "  %-16s %8.1f" $block [expr {sqrt($power) * 1e12}]]
-    }
-    return $lines
-}
-
-# Device and rms value pairs of a .noise summary, without the per-mechanism entries.
-proc post::contributions {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    set pairs {}
-    foreach line [split $text \n] {
-        if {[regexp {^onoise_total\.(\S+)\s*=\s*(\S+)$} [string trim $line] -> device value]
-                && ![regexp {\.(1overf|id|rs|rd|rg|igs|igd|igb|rbps|rbpd|rbpb|rbdb|rbsb)$} $device]} {
-            lappend pairs $device [vectors::number $value "the noise of $device"]
-        }
-    }
-    if {![llength $pairs]} {
-        error "$path: no device contributions"
-    }
-    return $pairs
-}
-
-# Largest contributors, printed without an equals sign.
-proc post::devices {path total} {
-    set rows {}
-    foreach {device value} [contributions $path] {
-        lappend rows [list $device $value]
-    }
-    set lines [list "largest contributors to the output noise, pA rms"]
-    foreach row [lrange [lsort -real -decreasing -index 1 $rows] 0 14] {
-        lassign $row device value
-        lappend lines [format "  %-60s %8.1f" $device [expr {$value * 1e12}]]
-    }
-    return $lines
+    set netlists [lmap name {run.sp cells.spice} {
+        if {![::file exists [file $name]]} continue
+        file $name
+    }]
+    set summary [::noise::summary [file noise_devices.txt]]
+    return [concat $lines [::noise::listing $summary 25 [::noise::terminals $netlists]]]
 }
 
 # STABILITY

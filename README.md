@@ -119,6 +119,14 @@ Figures not from that run:
   over the range ends and Q 0.643 to 0.754 there, and thd 0.342% (`signoff sim
   runs/crossings.toml tune thd noise`, every crossing, schematic). The other crossings and
   the CI corners read as before, and so does the Q of the 30 mismatch samples.
+- The noise bench lists every device's share over 10 Hz to 2 fc with its flicker and white
+  (shot and thermal) parts, parallel units as one. At ff_hot with the schematic core
+  (`signoff sim signoff/pellogfilter.toml noise --corner ff_hot --schematic`) 407 pA rms
+  splits into 175 pA of flicker and 368 pA of white noise. The devices that the plan names
+  give 296 pA, and the other 280 pA come mostly from Xc1 (110), Xm3 (105), Xdin (87), Xdr
+  (85), iref's diode in plf_bias (74, flicker), the b1 follower (70), Xdb (67), Xda (63),
+  the output mirror (74), the DAC copies (58), the reference follower's source (55) and I_Q
+  (50), each but iref's diode mostly white.
 - The PMOS follower's block run is under "Buffer deviation" in the design review notes.
 
 ## Drawn core
