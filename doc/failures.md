@@ -461,3 +461,23 @@ schematic runs at tt unless a corner is named.
   300 us. From that state with a 1 us bound the core leaves it within 100 us, and its nodeset
   gives the normal operating point, so it is the coarse step's. The awake transient keeps a
   1 us bound, and the check stopped the run instead of printing from that state.
+
+## Input-bias filter at 10 pF
+- Seen: the filter's series device gives 104 pA rms at ff_hot, its pole near 25 Hz inside
+  the band from 10 Hz. With 10 pF instead of 2 pF (pole near 5 Hz) its share fell to 49 pA and
+  the output noise to 387 pA (51.25 dB), but the input bias ended 2.1% low at ss_cold in the
+  bias-start record, as the input diode's 400 nA alone cannot slew the gate from vdda within
+  pre and the error then decays over some 30 ms.
+- Attempt: the gate driven during pre by a cascoded diode of four times the input diode's W/L
+  on a copy of four times its current (a PMOS copy of the input diode into an NMOS mirror),
+  joined by a T-switch whose middle returns to the input node when pre falls, and the bypass
+  kept for power-down only. Output noise 364 pA at tt and 381 pA at ff_hot (51.79 and
+  51.40 dB), but the bias start failed. An lvt join switch leaked 25 nA from the floating
+  helper into the input node at ff_hot while awake, 8% of the bias. With a standard-Vt switch
+  the helper still carried 0.7% more than four copies through its NMOS mirror, and the input
+  line itself 1.1% more during pre than awake, so the input bias ended 2.2% high at ff_hot.
+  At ss_cold and 1.62 V the mirror and the standard-Vt switch had no headroom (81% low), and
+  the awake check of thd and noise stopped both runs there.
+- Open: the circuit stays at 2 pF. The capacitance route needs a precharge accurate to some
+  0.3% at every corner, or an end of pre driven by the input diode alone, and the line's
+  difference between pre and awake removed in plf_bias.
