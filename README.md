@@ -110,10 +110,23 @@ Figures not from that run:
   dynamic range 49.99 to 51.92 dB where the operating point was solved, input bias error 2.95
   to 6.14%, fc and Q within their rows wherever tune ran. The misses are listed in
   signoff/pending: input bias 5.50% (ss_cold, low resistors) and 6.14% (ff_hot, high
-  resistors), 49.99 dB (ss_cold, low resistors), and at ss_cold with 1.98 V a failed
-  operating point in tune (no figure) and thd (164.5%, from a wrong starting state). The bias
-  start misses as at the main corners, 230.1 and 254.5 us at the two ss_cold crossings and no
-  figure at the two ff_hot crossings.
+  resistors) and 49.99 dB (ss_cold, low resistors). The bias start misses as at the main
+  corners, 230.1 and 254.5 us at the two ss_cold crossings and no figure at the two ff_hot
+  crossings.
+- At ss_cold with 1.98 V tune failed its operating point (no figure) and thd ran from a wrong
+  state (164.5%) in that run. Since tune, thd and noise start from the awake state (the
+  failure notes under "Operating point at ss_cold and 1.98 V"), tune reads 0.990 to 35.9 kHz
+  over the range ends and Q 0.643 to 0.754 there, and thd 0.342% (`signoff sim
+  runs/crossings.toml tune thd noise`, every crossing, schematic). The other crossings and
+  the CI corners read as before, and so does the Q of the 30 mismatch samples.
+- The noise bench lists every device's share over 10 Hz to 2 fc with its flicker and white
+  (shot and thermal) parts, parallel units as one. At ff_hot with the schematic core
+  (`signoff sim signoff/pellogfilter.toml noise --corner ff_hot --schematic`) 407 pA rms
+  splits into 175 pA of flicker and 368 pA of white noise. The devices that the plan names
+  give 296 pA, and the other 280 pA come mostly from Xc1 (110), Xm3 (105), Xdin (87), Xdr
+  (85), iref's diode in plf_bias (74, flicker), the b1 follower (70), Xdb (67), Xda (63),
+  the output mirror (74), the DAC copies (58), the reference follower's source (55) and I_Q
+  (50), each but iref's diode mostly white.
 - The PMOS follower's block run is under "Buffer deviation" in the design review notes.
 
 ## Drawn core
