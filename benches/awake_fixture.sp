@@ -1,8 +1,8 @@
 * AWAKE FILTER FROM ITS WAKE-UP
 * plf_filter woken as in start_fixture.sp while asleep is 1, and with every pin at its awake
-* level from the start while asleep is 0. benches/awake_control.sp runs the
-* wake-up and writes the end of its record into the awake_ parameters, the nodesets of the
-* operating point that the deck's analysis starts from.
+* level from the start while asleep is 0. benches/awake_control.sp runs the wake-up and
+* writes the end of its record into the awake_ parameters, the nodesets of the operating
+* point that the deck's analysis starts from.
 .param asleep = 0
 .param wake_at = 1u
 .param pre_time = 33u
