@@ -210,10 +210,15 @@ proc post::sweep {} {
 }
 
 # BIAS START
-# The deck wakes the filter at 5 us and writes one record and one file of final values for
-# each setting.
+# The deck wakes the filter at 5 us and writes, for each setting, the record of the copies,
+# the input bias and vr, held to the awake operating point, and the record of the loop
+# diodes, held to the operating point of the second half of pre until pre falls at 38 us.
 proc post::bias_start {} {
-    return [start::command [folder] 5e-6 low_code0 high_code31]
+    set settings {}
+    foreach setting {low_code0 low_code31 high_code0 high_code31} {
+        lappend settings $setting ${setting}_diodes@38e-6
+    }
+    return [start::command [folder] 5e-6 {*}$settings]
 }
 
 # CORE STATES

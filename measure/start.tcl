@@ -39,13 +39,21 @@ proc start::finals {path} {
 # the time from the wake edge until the line stays within the band. An excursion shorter
 # than hold, such as the coupling of a control edge into a line for some nanoseconds, is
 # not counted. A line whose record ends outside the band, or that has no final value,
-# fails the whole setting.
-proc start::lines {data finals wake {band 0.01} {hold 0.2e-6}} {
+# fails the whole setting. With until, the record ends at the last sample before it.
+proc start::lines {data finals wake {band 0.01} {hold 0.2e-6} {until ""}} {
     set path [dict get $data file]
     set wake [vectors::number $wake "the wake time"]
     set band [vectors::positive $band "the band"]
     set hold [vectors::number $hold "the hold time"]
     set time [vectors::column $data 0]
+    set last [expr {[llength $time] - 1}]
+    if {$until ne ""} {
+        set until [vectors::number $until "the end time"]
+        while {$last > 0 && [lindex $time $last] > $until} {
+            incr last -1
+        }
+        set time [lrange $time 0 $last]
+    }
     if {$wake < [lindex $time 0] || $wake >= [lindex $time end]} {
         error "$path: wake edge at $wake s is outside the record\
             ([lindex $time 0] to [lindex $time end] s)"
@@ -60,7 +68,7 @@ proc start::lines {data finals wake {band 0.01} {hold 0.2e-6}} {
             error "$name: the final value is zero, the band is relative to it"
         }
         set limit [expr {$band * abs($final)}]
-        set values [vectors::signal $data $name]
+        set values [lrange [vectors::signal $data $name] 0 $last]
         set end_error [expr {([lindex $values end] - $final) / abs($final)}]
         if {abs($end_error) > $band} {
             error "$name: $path: the record ends [format %.2f [expr {100 * $end_error}]]% from\
@@ -106,18 +114,23 @@ proc start::lines {data finals wake {band 0.01} {hold 0.2e-6}} {
 
 # COMMAND LINE
 # FOLDER holds SETTING.txt (time and one column a line) and SETTING_final.txt for each
-# setting named. Prints each setting's time, the worst of them, and the slowest lines.
+# setting named. A setting given as SETTING@END_S is read up to that time. Prints each
+# setting's time, the worst of them, and the slowest lines.
 proc start::command {args} {
     if {[llength $args] < 3} {
-        error "usage: tclsh start.tcl FOLDER WAKE_S SETTING ?SETTING ...?"
+        error "usage: tclsh start.tcl FOLDER WAKE_S SETTING?@END_S? ?SETTING?@END_S? ...?"
     }
     set settings [lassign $args folder wake]
     set lines {}
     set times {}
-    foreach setting $settings {
+    foreach item $settings {
+        set until [lassign [split $item @] setting]
+        if {[llength $until] > 1} {
+            error "$item: expected SETTING or SETTING@END_S"
+        }
         set data [vectors::read [file join $folder $setting.txt]]
         set finals [finals [file join $folder ${setting}_final.txt]]
-        if {[catch {lines $data $finals $wake} pairs]} {
+        if {[catch {lines $data $finals $wake 0.01 0.2e-6 [lindex $until 0]} pairs]} {
             error "$setting: $pairs"
         }
         lassign [extremes::highest $pairs] name time

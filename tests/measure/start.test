@@ -134,6 +134,47 @@ test start-lines-7 {an excursion longer than the hold time is counted} -body {
     format %.1f [expr {[lindex [glitch long 1e-6] 1] * 1e6}]
 } -result 26.0
 
+# RECORD READ UP TO AN END TIME
+# A line settled at 1.0 from the wake edge that steps to 1.1 at 40 us, as a loop diode's
+# V_GS does when pre falls and its source follows the capacitors.
+proc stepped {name} {
+    set time {}
+    set line {}
+    for {set t 0.0} {$t <= 80e-6} {set t [expr {$t + 0.05e-6}]} {
+        lappend time $t
+        if {$t <= 5e-6} {
+            lappend line 0.0
+        } elseif {$t < 40e-6} {
+            lappend line [expr {1 - exp(-($t - 5e-6) / 2e-6)}]
+        } else {
+            lappend line 1.1
+        }
+    }
+    vectors::write [file join $::folder $name.txt] {time line1} [list $time $line]
+    write ${name}_final.txt "line1 = 1.0\n"
+}
+
+test start-lines-8 {with an end time the record ends there} -body {
+    stepped stepped
+    set pairs [start::lines [vectors::read [file join $folder stepped.txt]] \
+        [start::finals [file join $folder stepped_final.txt]] 5e-6 0.01 0.2e-6 38e-6]
+    format %.2f [expr {[lindex $pairs 1] * 1e6}]
+} -result 9.21
+
+test start-lines-9 {without an end time the step fails the record} -body {
+    start::lines [vectors::read [file join $folder stepped.txt]] \
+        [start::finals [file join $folder stepped_final.txt]] 5e-6
+} -returnCodes error -match glob -result {*ends 10.00% from the final value*}
+
+test start-command-6 {a setting given with @ is read up to that time} -body {
+    set lines [start::command $folder 5e-6 known stepped@38e-6]
+    list [format %.2f [figure $lines stepped_us]] [lindex $lines end]
+} -result {9.21 {start_us from known}}
+
+test start-command-7 {a setting with two end times fails} -body {
+    start::command $folder 5e-6 stepped@38e-6@39e-6
+} -returnCodes error -match glob -result {stepped@38e-6@39e-6: expected SETTING or SETTING@END_S}
+
 # MISSING OR GARBLED INPUT
 test start-finals-1 {a missing file of final values fails} -body {
     start::finals [file join $folder absent_final.txt]
