@@ -8,6 +8,8 @@ Rpd pd_src pd 1k
 Rpd_n vdda pd_n 1k
 Rpre pre 0 1k
 Rpre_n vdda pre_n 1k
+Rpreset preset 0 1k
+Rpreset_n vdda preset_n 1k
 
 * PTAT REFERENCE
 * 100 nA at 27 C with 100 MOhm output resistance, clamped near 2 V for an open pin
@@ -29,7 +31,7 @@ Xauxin i_auxin i_auxin vdda vdda sky130_fd_pr__pfet_01v8_lvt W=2 L=8 AD=0.58 AS=
 Xauxout i_auxout i_auxout vdda vdda sky130_fd_pr__pfet_01v8_lvt W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
 Xdac i_dac i_dac vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=8 AD=1.16 AS=1.16 PD=8.58 PS=8.58
 
-Xbias vdda 0 iref pd pd_n pre pre_n ref i_dac i_core i_vc i_inb i_auxin i_auxout plf_bias
+Xbias vdda 0 iref pd pd_n pre pre_n preset preset_n ref i_dac i_core i_vc i_inb i_auxin i_auxout plf_bias
 
 .control
 set num_threads=1

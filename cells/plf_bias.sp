@@ -1,4 +1,4 @@
-.subckt plf_bias vdda vss iref pd pd_n pre pre_n ref i_dac i_core i_vc i_inb i_auxin i_auxout
+.subckt plf_bias vdda vss iref pd pd_n pre pre_n preset preset_n ref i_dac i_core i_vc i_inb i_auxin i_auxout
 
 * REFERENCE INPUT
 * Every NMOS mirror unit is a self-cascode pair: a W4 L2 bottom device under a W20 L0.5 top
@@ -46,11 +46,16 @@ Xdac dac ref vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 AD=1.16 AS=1.16 PD=8.58 PS=
 Xdac_top i_dac ref dac vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 AD=5.8 AS=5.8 PD=40.58 PS=40.58 m=8 mult=8
 
 * DAC LINE BOOST
-* Sixteen more units sink 800 nA from the DAC's diode while pre is high, matched to the
-* eight of the DAC line, so the diode keeps its density with its boost units joined.
-Xdac_boost dac_boost ref vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 AD=1.16 AS=1.16 PD=8.58 PS=8.58 m=16 mult=16  ; sixteen units, 800 nA
-Xdac_boost_top dac_boost_drain ref dac_boost vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 AD=5.8 AS=5.8 PD=40.58 PS=40.58 m=16 mult=16
-Xdac_boost_switch i_dac pre dac_boost_drain vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; on during pre only
+* Sixteen more units sink 800 nA from the DAC's diode while preset is high, matched to the
+* eight of the DAC line, so the diode keeps its density with its boost units joined. The
+* boost ends with preset, halfway through pre, so that pre's second half runs at the awake
+* density. The units are switched by their gates, which join ref while preset is high and
+* are grounded after. A switch in their drains kicked ref by some 25 mV as the drains fell
+* to vss, and ref then took some 10 us to return, while every copy of I follows ref.
+Xdac_boost dac_boost boost_gate vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 AD=1.16 AS=1.16 PD=8.58 PS=8.58 m=16 mult=16  ; sixteen units, 800 nA
+Xdac_boost_top i_dac boost_gate dac_boost vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 AD=5.8 AS=5.8 PD=40.58 PS=40.58 m=16 mult=16
+Xboost_join boost_gate preset ref vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42  ; minimum, about 1 fC into ref as it opens
+Xboost_off boost_gate preset_n vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42  ; grounds the gates once preset falls
 
 * CASCODE BIAS OF THE INPUT-BIAS MIRROR
 Xauxin auxin ref vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 AD=1.16 AS=1.16 PD=8.58 PS=8.58 m=2 mult=2  ; two units, 100 nA
@@ -104,6 +109,7 @@ Cw_stack_low stack_low vss 2f
 Cw_ctat ctat vss 20f
 Cw_leg leg vss 2f
 Cw_dac dac vss 2f
+Cw_boost_gate boost_gate vss 5f
 Cw_meter meter vss 5f
 Cw_kick_n kick_n vss 2f
 .ends plf_bias

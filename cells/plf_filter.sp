@@ -2,12 +2,12 @@
 + preset preset_n
 
 * BIAS
-xbias vdda vss iref pd pd_n pre pre_n ref i_dac i_core i_vc i_inb i_auxin i_auxout plf_bias
+xbias vdda vss iref pd pd_n pre pre_n preset preset_n ref i_dac i_core i_vc i_inb i_auxin i_auxout plf_bias
 xvc vdda vss pd pd_n pre pre_n i_vc vr vp vpre plf_vc
 
 * TUNING
-xdac vdda vss pd pd_n pre pre_n code0 code1 code2 code3 code4 range ref i_dac line i_r i_a i_b
-+ code0_n code1_n code2_n code3_n code4_n plf_dac
+xdac vdda vss pd pd_n pre pre_n preset_n code0 code1 code2 code3 code4 range ref i_dac line
++ i_r i_a i_b code0_n code1_n code2_n code3_n code4_n plf_dac
 xiq vdda vss pd i_dac line code0_n code1_n code2_n code3_n code4_n c1 plf_iq
 
 * SIGNAL PATH
