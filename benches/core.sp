@@ -13,6 +13,7 @@ Vpd pd 0 0
 Vpdn pd_n 0 {vdd}
 Vpre pre 0 0
 Vpren pre_n 0 {vdd}
+Vpresetn preset_n 0 {vdd}
 
 * TUNING AND BIAS
 Ir vdda i_r {i_loop}
@@ -36,7 +37,7 @@ Isig 0 iin dc 0 ac 1
 Vout out out_diode 0
 Xdiode out_diode out_diode vdda vdda sky130_fd_pr__pfet_01v8_lvt W=30 L=7 AD=8.7 AS=8.7 PD=60.58 PS=60.58
 
-xdut vdda 0 pd pd_n pre pre_n iin out i_r i_a i_b c1 i_core vr vpre plf_core
+xdut vdda 0 pd pd_n pre pre_n preset_n iin out i_r i_a i_b c1 i_core vr vpre plf_core
 
 .control
 set num_threads=1

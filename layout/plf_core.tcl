@@ -17,7 +17,7 @@ set devices {
     Xdin_1    nfet     {iin iin b2 vss}       {w 16 l 2}
     Xdin_2    nfet     {iin iin b2 vss}       {w 16 l 2}
     Xdin_3    nfet     {iin iin b2 vss}       {w 16 l 2}
-    Xm1       nfet     {c2 iin r vss}         {w 34.4 l 4 fingers 2}
+    Xm1       nfet     {m1_drain iin r vss}   {w 34.4 l 4 fingers 2}
     Xda_0     nfet     {i_a i_a b2 vss}       {w 64 l 2 fingers 4}
     Xda_1     nfet     {i_a i_a b2 vss}       {w 64 l 2 fingers 4}
     Xda_2     nfet     {i_a i_a b2 vss}       {w 64 l 2 fingers 4}
@@ -30,12 +30,12 @@ set devices {
     Xdb_1     nfet     {i_b i_b b1 vss}       {w 64 l 2 fingers 4}
     Xdb_2     nfet     {i_b i_b b1 vss}       {w 64 l 2 fingers 4}
     Xdb_3     nfet     {i_b i_b b1 vss}       {w 64 l 2 fingers 4}
-    Xm3_0     nfet     {c1 i_b b2 vss}        {w 16 l 2}
-    Xm3_1     nfet     {c1 i_b b2 vss}        {w 16 l 2}
-    Xm3_2     nfet     {c1 i_b b2 vss}        {w 16 l 2}
-    Xm3_3     nfet     {c1 i_b b2 vss}        {w 16 l 2}
+    Xm3_0     nfet     {m3_drain i_b b2 vss}  {w 16 l 2}
+    Xm3_1     nfet     {m3_drain i_b b2 vss}  {w 16 l 2}
+    Xm3_2     nfet     {m3_drain i_b b2 vss}  {w 16 l 2}
+    Xm3_3     nfet     {m3_drain i_b b2 vss}  {w 16 l 2}
     Xp2d      pfet_lvt {p2 p2 p2d_source vdda} {w 8 l 4}
-    Xp2o      pfet_lvt {c2 p2 p2o_source vdda} {w 8 l 4}
+    Xp2o      pfet_lvt {p2o_drain p2 p2o_source vdda} {w 8 l 4}
     Xlimit_d  pfet_lvt {p2d_source i_core vdda vdda} {w 80 l 8 fingers 4}
     Xlimit_o  pfet_lvt {p2o_source i_core vdda vdda} {w 80 l 8 fingers 4}
     Xp2off    pfet     {p2 pd_n vdda vdda}    {w 0.42 l 1}
@@ -48,18 +48,34 @@ set devices {
     Xf1_b1b   nfet     {yb1 c1 b1 b1}         {w 20 l 4}
     Xf2_b1    nfet     {b1 yb1 vss vss}       {w 8 l 1}
     Xyoff_b1  nfet     {yb1 pd vss vss}       {w 1 l 0.5}
+    Xboost_b1 pfet_lvt {boost_b1 i_core vdda vdda} {w 8 l 2}
+    Xboost_b1_on pfet  {yb1 preset_n boost_b1 vdda} {w 1 l 0.5}
     Xf1_b2a   nfet     {yb2 c2 b2 b2}         {w 20 l 4}
     Xf1_b2b   nfet     {yb2 c2 b2 b2}         {w 20 l 4}
     Xf2_b2    nfet     {b2 yb2 vss vss}       {w 8 l 1}
     Xyoff_b2  nfet     {yb2 pd vss vss}       {w 1 l 0.5}
+    Xboost_b2 pfet_lvt {boost_b2 i_core vdda vdda} {w 8 l 2}
+    Xboost_b2_on pfet  {yb2 preset_n boost_b2 vdda} {w 1 l 0.5}
     Xf1_ra    nfet     {yr vr r r}            {w 20 l 4}
     Xf1_rb    nfet     {yr vr r r}            {w 20 l 4}
     Xf2_r     nfet     {r yr vss vss}         {w 8 l 1}
-    Xyoff_r   nfet     {yr pd vss vss}        {w 1 l 0.5}
+    Xyoff_r   pfet     {yr pd_n vdda vdda}    {w 1 l 0.5}
+    Xboost_r  pfet_lvt {boost_r i_core vdda vdda} {w 8 l 2}
+    Xboost_r_on pfet   {yr preset_n boost_r vdda} {w 1 l 0.5}
+    Xsleep_b1 nfet     {b1 pd vss vss}        {w 1 l 0.5}
+    Xsleep_b2 nfet     {b2 pd vss vss}        {w 1 l 0.5}
     Xpark1    pfet     {c1 pd_n vdda vdda}    {w 0.42 l 1}
     Xpark2    pfet     {c2 pd_n vdda vdda}    {w 0.42 l 1}
-    Xpre1     nfet     {c1 pre vpre vss}        {w 2 l 0.5}
-    Xpre2     nfet     {c2 pre vpre vss}        {w 2 l 0.5}
+    Xpre1     nfet     {c1 pre vpre vss}      {w 8 l 0.5}
+    Xpre1p    pfet     {c1 pre_n vpre vdda}   {w 8 l 0.5}
+    Xpre2     nfet     {c2 pre vpre vss}      {w 8 l 0.5}
+    Xpre2p    pfet     {c2 pre_n vpre vdda}   {w 8 l 0.5}
+    Xm1_write nfet     {c2 pre_n m1_drain vss} {w 1 l 0.5}
+    Xm1_park  pfet     {m1_drain pre_n vdda vdda} {w 0.42 l 1}
+    Xm3_write nfet     {c1 pre_n m3_drain vss} {w 1 l 0.5}
+    Xm3_park  pfet     {m3_drain pre_n vdda vdda} {w 0.42 l 1}
+    Xp2o_write nfet    {c2 pre_n p2o_drain vss} {w 1 l 0.5}
+    Xp2o_park nfet     {p2o_drain pre vss vss} {w 0.42 l 1}
     Xcc_b1    mim      {yb1 vss}              {w 54.8 l 54.8}
     Xcc_b2    mim      {yb2 vss}              {w 54.8 l 54.8}
     Xcc_r     mim      {yr vss}               {w 54.8 l 54.8}
@@ -82,8 +98,8 @@ set devices {
 set rows {
     {
         {psub   Dloop_2 Xdin_0 Xdin_1 Xm1 Xdin_2 Xdin_3 Dloop_3}
-        {nwell  Xpark1 Xp2off Xp2d Xp2o Xlimit_d Xlimit_o Xbiasoff Xbias Xsrc_b1 Xsrc_b2 Xsrc_r Xpark2}
-        {psub   Xpre1 Xyoff_b1 Xf2_b1 Xyoff_b2 Xf2_b2 Xyoff_r Xf2_r Xpre2}
+        {nwell  Xpark1 Xpre1p Xm3_park Xp2off Xp2d Xp2o Xlimit_d Xlimit_o Xbiasoff Xbias Xsrc_b1 Xboost_b1 Xboost_b1_on Xsrc_b2 Xboost_b2 Xboost_b2_on Xsrc_r Xboost_r Xboost_r_on Xyoff_r Xm1_park Xpre2p Xpark2}
+        {psub   Xpre1 Xm3_write Xsleep_b1 Xyoff_b1 Xf2_b1 Xsleep_b2 Xyoff_b2 Xf2_b2 Xf2_r Xm1_write Xp2o_write Xp2o_park Xpre2}
         {dnwell Xf1_b1a Xf1_b1b}
         {dnwell Xf1_ra Xf1_rb}
         {dnwell Xf1_b2a Xf1_b2b}
@@ -102,7 +118,7 @@ set rows {
 }
 
 # Ports in the schematic's order
-set ports {vdda vss pd pd_n pre pre_n iin out i_r i_a i_b c1 i_core vr vpre}
+set ports {vdda vss pd pd_n pre pre_n preset_n iin out i_r i_a i_b c1 i_core vr vpre}
 
 # RULES AND PITCHES
 # Distances in um. Tracks are met3, stubs met2 (MOS) or met4 (MIM), spines met2.
