@@ -444,3 +444,75 @@ schematic runs at tt unless a corner is named.
 - Cause: not found yet. The earlier note on the gigaohm node of vr is the first suspect.
 - Attempt: the same tune deck with the KLU and with the Sparse solver failed the same way.
 - Open, listed in signoff/pending.
+
+## Floating nodes in power-down at -40 C
+- Seen: the powerdown bench read 232 nA at ss_cold's own -40 C and 3.77 uA at ff, -40 C,
+  1.98 V, against 1.4 to 5.7 nA at 85 C. In power-down i_r sat at 0.57 V, r at 0.33 V and
+  b1 at 6 mV.
+- Cause: with the copies and the followers off, i_r, r, b1 and b2 had no driver. At 85 C
+  leakage pulls them down, at -40 C it does not, and Xc1 conducted from the output mirror's
+  sleep switch through b1 and the b1 follower into the yb1 shunt switch.
+- Fix: i_r, i_a and i_b are tied to vss in plf_dac, b1 and b2 in plf_core, and yr sits at
+  vdda in power-down, so r's own shunt ties r. 0.22 nA at ss_cold's -40 C and 0.31 nA at
+  ff, -40 C, 1.98 V (schematic operating points), 5.7 nA at ff_hot.
+
+## Loop diodes read against the awake operating point
+- Seen: with the diodes on their copies through pre, V_GS of the a and b diodes stood 6.5%
+  above its awake value at the end of pre at ss_cold, low range, code 0, though each diode
+  carried its copy within 0.03%, and reached the awake value only with the wake-up.
+- Cause: the diodes' bulks are at vss. At fixed current V_GS moves with m - 1 of the source,
+  and b1 and b2 follow C1 and C2, which pre holds at vpre, about 100 mV above their awake
+  level at that code. No bias start can reach that value before the capacitors settle.
+- Fix: the bias-start bench holds the diodes to an operating point of the second half of
+  pre (pd low, pre high, preset low), up to the fall of pre. The copies, I_Q, the input bias
+  and vr are held to the awake operating point over the whole record, which catches any
+  step at the fall of pre.
+
+## Copies dipped at the fall of pre with their drains held
+- Seen: with every copy on its loop diode through pre, the copies still dipped 3 to 8% for
+  some 10 us at the fall of pre, and sat 1.0 to 1.3% below their awake level through pre at
+  tt and ff_hot.
+- Cause: the DAC line boost's switch in plf_bias. As it opened, the sixteen sink units'
+  drains fell from 0.8 V to vss and their gate-drain capacitance pulled ref down by some
+  27 mV, which iref took about 10 us to restore, and every copy follows ref. The tops of the
+  copies take their gates from the unfiltered diode, which followed. The low level came from
+  the filter's replica, whose 5 nA the diode shares with the boost units during pre, so the
+  diode ran 0.8% below its awake density.
+- Attempt: ending the boost with preset, with the same drain switch. The kick then came
+  halfway through pre, while the line was still joined to the diode, and the copies fell
+  25% and were still 2.4% low when pre fell.
+- Fix: the boost ends with preset, and its sink units are switched by their gates, which
+  join ref through a minimum switch while preset is high and are grounded after. The
+  second half of pre runs at the awake density. The copies are within 0.07% of their awake
+  level from pre's end on (tt, high range, code 31).
+
+## Loops running from C1 and C2 at vdda
+- Seen: with the diodes on their copies from the fall of pd, at ss_cold r rose to 0.95 V for
+  10 us and held i_r at vdda, the I2 mirror held C2 near 1.5 V for 15 us against the NMOS
+  precharge switch, and at the low range's code 0 C1, C2 and vpre were dragged down to
+  0.15 V, from where vpre's 2 uA took until pre's end to bring them back.
+- Cause: while C1 and C2 come down from vdda, b2 stands above r, and Xm1 takes
+  (I_in / 4) exp((b2 - r) / m V_T), tens of uA, from C2 into r, and Xm3 as much from C1.
+  The followers' shunts start from vss and came up only some 10 us into pre at ss_cold,
+  while the input bias and the diodes' presets pulled b1 and b2 up to 0.8 V. A W2 NMOS
+  with its source at vpre passed only some 2 uA at ss_cold.
+- Attempts: transmission gates for the precharge, then also yr at vdda in power-down, then
+  a vpre source of 16 uA. Each was better, and C1, C2 and vpre still collapsed at the low
+  range's code 0. A follower boost through i_core made i_core settle some 10 us after the
+  boost, through the limiters' 1,300 um2 of gate.
+- Fix, as the plan's fallback has it: Xm1 and Xm3 drain into vdda and the I2 mirror's output
+  into vss while pre is high, so the precharge alone sets C1 and C2. vpre could not take
+  those currents, so the steered drains go to the rails. The precharge switches are
+  transmission gates of W8, yr sits at vdda in power-down, and each follower has a source
+  some eight times stronger while preset is high. C1 and C2 reach vpre within 10 us of the
+  fall of pd at ss_cold at both ends of the ranges.
+
+## Preset of eight times at the top code
+- Seen: with a preset group beside every group of the copies, each diode at the high range's
+  top code took some 9 uA during preset at ss_cold, and the copies lost their compliance
+  with i_r at vdda.
+- Cause: the diodes' currents flow into r, b1 and b2, whose shunts sink some 4 uA, and at
+  that code the diodes charge on their own copies within 2 us anyway.
+- Fix: preset groups beside the base group and the three low bits only. The preset is eight
+  times the copy at code 0 and some 2.4 times at code 31, where the diodes charge on their
+  own copies within 2 us.
