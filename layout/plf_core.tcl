@@ -100,14 +100,14 @@ set rows {
         {psub   Dloop_2 Xdin_0 Xdin_1 Xm1 Xdin_2 Xdin_3 Dloop_3}
         {nwell  Xpark1 Xpre1p Xm3_park Xp2off Xp2d Xp2o Xlimit_d Xlimit_o Xbiasoff Xbias Xsrc_b1 Xboost_b1 Xboost_b1_on Xsrc_b2 Xboost_b2 Xboost_b2_on Xsrc_r Xboost_r Xboost_r_on Xyoff_r Xm1_park Xpre2p Xpark2}
         {psub   Xpre1 Xm3_write Xsleep_b1 Xyoff_b1 Xf2_b1 Xsleep_b2 Xyoff_b2 Xf2_b2 Xf2_r Xm1_write Xp2o_write Xp2o_park Xpre2}
-        {dnwell Xf1_b1a Xf1_b1b}
-        {dnwell Xf1_ra Xf1_rb}
-        {dnwell Xf1_b2a Xf1_b2b}
     }
     {
         {psub   Dloop_0 Xdr_0 Xc1_0 Xdr_1 Xc1_1 Xc1_2 Xdr_2 Xc1_3 Xdr_3 Dloop_1}
         {psub   Dloop_4 Xda_0 Xm2_0 Xda_1 Xm2_1 Xm2_2 Xda_2 Xm2_3 Xda_3 Dloop_5}
         {psub   Dloop_6 Xdb_0 Xm3_0 Xdb_1 Xm3_1 Xm3_2 Xdb_2 Xm3_3 Xdb_3 Dloop_7}
+        {dnwell Xf1_b1a Xf1_b1b}
+        {dnwell Xf1_ra Xf1_rb}
+        {dnwell Xf1_b2a Xf1_b2b}
     }
     {
         {psub   Xcc_b1 Xcc_r Xcc_b2}
