@@ -191,6 +191,34 @@ Figures quoted here come from the runs named in the README's results table.
      - costs CI time
      - Both costs removed, as in the CI-time case above.
      - CI wall time; signoff time limits
+   * - Power-down at cold. i_r, r, b1 and b2 had no driver in power-down, and at -40 C Xc1
+       conducted from the output mirror's sleep switch into the b1 follower, 232 nA at
+       ss_cold's own -40 C and 3.77 uA at ff, -40 C, 1.98 V.
+     - blocks the power-down function at cold
+     - i_r, i_a and i_b are tied to vss in plf_dac, b1 and b2 in plf_core, and r by its own
+       shunt, whose gate sits at vdda in power-down. No parked node reaches a loop device's
+       gate or source.
+     - powerdown bench at 85 C (power_down_current) and at each corner's own temperature
+       (power_down_current_own_temperature)
+   * - Loop diodes not driven during pre, and the copies dipping at its fall.
+     - blocks the bias-start row
+     - The copies drain into the loop diodes through pre. The devices that write into C1 and
+       C2 are steered into the rails during pre, because running from C1 and C2 at vdda they
+       dragged the capacitors and vpre far below vpre's level. The dip came from the DAC line
+       boost's switch kicking ref, so the boost ends with preset and switches its units by
+       their gates.
+     - bias_start at both ends of both ranges, core_states, function and wake rows
+   * - The diodes' own copies too weak at the low codes.
+     - blocks the bias-start row at ss_cold
+     - A preset copy of the selected low units, eight times the copy at code 0, while preset
+       is high, then the diode's own copy alone. The followers run at some eight times their
+       bias while preset is high, so their shunts hold b1, b2 and r from the start.
+     - bias_start, low range code 0 at every corner
+   * - Replica diodes cannot hold the diodes' voltage.
+     - leaves the bias start without a fallback
+     - No replica. The diodes keep their copies, and the fallback of steered drains is in
+       use, into the rails rather than vpre, which sources some 2 uA.
+     - bias_start, core_states, function and wake rows
 
 Buffer deviation
 ----------------

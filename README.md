@@ -44,10 +44,10 @@ in the design review notes under "Buffer deviation".
 
 | block | file | what it holds |
 |---|---|---|
-| plf_core | cells/plf_core.sp | translinear loops with their diodes of I at 4 I, C1 and C2 (16 MIM units each), flipped followers at 500 nA, I2 mirror under matched limiters, park and precharge switches; drawn by layout/plf_core.tcl |
+| plf_core | cells/plf_core.sp | translinear loops with their diodes of I at 4 I, C1 and C2 (16 MIM units each), flipped followers at 500 nA and boosted while preset is high, I2 mirror under matched limiters, steering of the devices that write into C1 and C2 during pre, park, precharge and power-down switches. Drawn by layout/plf_core.tcl |
 | plf_vc | cells/plf_vc.sp | self-cascode reference vp, one follower shift above r, and vr, vp through a replica-biased low-pass of 20 pF, bypassed during pre. During pre only, vpre (a copy of vp for the precharge of C1 and C2) and a second copy joined to vp |
-| plf_bias | cells/plf_bias.sp | iref intake with series switch, a metered start kick into ref at the rise of pre, fixed biases, the DAC line's 400 nA and its boost during pre, flat 400 nA from a PTAT and a CTAT share |
-| plf_dac | cells/plf_dac.sp | 5-bit DAC, I = I_LSB (3 + code), range bit about four, a steering array of units for each copy of 4 I on one line of fixed current, filtered after the precharge |
+| plf_bias | cells/plf_bias.sp | iref intake with series switch, a metered start kick into ref at the rise of pre, fixed biases, the DAC line's 400 nA and its boost while preset is high, flat 400 nA from a PTAT and a CTAT share |
+| plf_dac | cells/plf_dac.sp | 5-bit DAC, I = I_LSB (3 + code), range bit about four, a steering array of units for each copy of 4 I on one line of fixed current, filtered after the precharge. The copies drain into the loop diodes through pre, with a preset copy of the selected low units in pre's first half, and the diodes' gates are tied to vss in power-down |
 | plf_iq | cells/plf_iq.sp | steering array for I_Q = 1.71 I on the DAC's line |
 | plf_inbias | cells/plf_inbias.sp | cascoded 1:1 PMOS mirror of the flat bias into iin |
 | plf_outmirror | cells/plf_outmirror.sp | cascoded 1:1 PMOS mirror of I_C1 into iout |
@@ -91,11 +91,51 @@ real-number model with those transistors. Noise is estimated from .noise.
 | flow, hold slack, worse of slow and fast (ns) | at least 0 | 0.106 | | | met |
 | flow, routing DRC and antenna violations | 0 | 0 | | | met |
 
-The bias start is the one row missed (signoff/pending has it). At ss_cold every copy of I
-holds within 1% from 37 us, but the loop diode on b1 settles only at 276 us, and at tt and
-ff_hot a copy ends just outside its 1% band (I_Q 1.02% low at tt, the copy for r 1.10% low
-at ff_hot). The copies sit about 1% below their awake level through pre and dip 5.5% at its
-fall, as they turn from vss into the loop diodes.
+The bias start was the one row missed in that run. The circuit since then meets it and
+holds every node in power-down, with the figures under "Bias start and power-down" below.
+
+## Bias start and power-down
+
+The loop diodes carry their copies through pre, and the devices that write into C1 and C2
+(Xm1, Xm3 and the I2 mirror's output) are steered into the rails while pre is high, so the
+loops run while the precharge alone sets the capacitors. Over the first half of pre
+(preset) each diode takes a preset copy of its selected low units, the three followers run
+at some eight times their bias, and the DAC line's boost runs. In the second half every
+line settles at its awake density. In power-down i_r, i_a, i_b, b1 and b2 are tied to vss
+and r is held by its own shunt, so no node of the signal path floats at -40 C.
+
+The bias-start bench wakes the filter at both ends of both ranges. The copies of I, I_Q,
+the input bias and vr are held to the awake operating point over the whole record, so a
+step at the fall of pre would show. The loop diodes are held to the operating point of
+pre's second half up to the fall of pre, since their bulks are at vss and their V_GS
+carries m - 1 of the capacitors' offset from the awake state (doc/failures.md).
+
+| figure | tt | ss_cold | ff_hot | limit |
+|---|---|---|---|---|
+| bias start, worst setting (us) | 21.3 | 25.2 | 23.0 | at most 33 |
+| low range code 0, copies and diodes (us) | 17.3, 20.5 | 25.2, 21.4 | 18.3, 21.3 | |
+| low range code 31, copies and diodes (us) | 17.7, 17.4 | 24.9, 18.8 | 18.8, 17.3 | |
+| high range code 0, copies and diodes (us) | 20.7, 18.2 | 16.3, 18.1 | 22.5, 18.3 | |
+| high range code 31, copies and diodes (us) | 21.3, 17.3 | 16.3, 16.6 | 23.0, 17.3 | |
+| slowest line, worst setting | copy for i_a, high code 31 | copy for i_r, low code 0 | copy for i_a, high code 31 | |
+| core from both extreme capacitor states (%) | 0.32 | 0.15 | 0.27 | at most 1 |
+| power-down at 85 C (nA) | 2.56 | 1.78 | 5.74 | at most 100 |
+| power-down at the corner's own temperature (nA) | 0.31 | 0.22 | 5.74 | at most 100 |
+| power-down at -40 C and 1.98 V, process of the corner (nA) | 0.31 | 0.32 | 0.31 | |
+| function, gain at 5 kHz (dB) | -0.31 | -0.45 | | -1 to 1 |
+| wake-up, high range, code 9 (us) | 69.3 | 82.4 | | at most 100 |
+| wake-up, low range, code 8 (us) | 209.6 | 271.4 | | at most 400 |
+
+These come from `signoff sim signoff/pellogfilter.toml BENCH --corner CORNER` on the
+extracted core of this circuit (the other blocks schematic), one run each. Before, the
+powerdown bench read 232 nA at ss_cold's own -40 C and 3.77 uA at ff, -40 C, 1.98 V.
+The wake-up at ss_cold is some 15 us slower than in the CI run above (67.8 us), and the cause
+is not analysed yet. tune, stability, loading, thd and noise at tt, and tune, stability and
+loading at the three corners, read as before. The model bench at tt gives 0.374%, with start
+delays of 16.0 and 18.6 us, as the copies include their preset over its 16 us.
+At the four crossed corners (`signoff sim runs/crossings.toml bias_start`, every block
+schematic) the bias start reads 26.2 us at ss_cold with low resistors, 19.2 us at ss_cold
+with 1.98 V, 23.0 us at ff_hot with high resistors and 22.7 us at ff_hot with 1.62 V.
 
 Blank cells are corners that the row does not run or whose worst figure the run's table
 does not split out. The fixed codes are 9 for 16 kHz and 8 for 4 kHz, from `make sweep`
@@ -112,8 +152,8 @@ Figures not from that run:
   signoff/pending: input bias 5.50% (ss_cold, low resistors) and 6.14% (ff_hot, high
   resistors), 49.99 dB (ss_cold, low resistors), and at ss_cold with 1.98 V a failed
   operating point in tune (no figure) and thd (164.5%, from a wrong starting state). The bias
-  start misses as at the main corners, 230.1 and 254.5 us at the two ss_cold crossings and no
-  figure at the two ff_hot crossings.
+  start missed as at the main corners, and with the current circuit it is met at all four
+  crossings (below).
 - The PMOS follower's block run is under "Buffer deviation" in the design review notes.
 
 ## Drawn core
@@ -144,14 +184,17 @@ size is a one-line edit.
 
 | item | figure |
 |---|---|
-| area | 393 x 408 um, 0.160 mm2 |
+| area | 401 x 424 um, 0.170 mm2 |
 | DRC, Magic full rules and the kit's KLayout deck | no violation |
-| LVS, Magic and netgen | match uniquely, 51 devices and 25 nets once netgen joins parallel units, 15 ports |
+| LVS, Magic and netgen | match uniquely, 68 devices and 32 nets once netgen joins parallel units, 16 ports |
 | wiring capacitance | 3962 fF, of it 0.75 pF from C1 and 0.75 pF from C2 to vss, 24 fF between them |
 | core Q at code 9, 30 mismatch samples, tt | 0.706 to 0.778 (0.6 to 0.85) |
 
-DRC, LVS and the core's Q come from the clean-clone CI run of commit 5a1f0bb (SIGNOFF PASS
-for plf_core), which also caught the planted layout fault by LVS. The wiring capacitance comes
+The core's Q comes from the clean-clone CI run of commit 5a1f0bb (SIGNOFF PASS for plf_core).
+DRC, LVS and the planted layout fault, caught by LVS, come from `signoff run
+signoff/plf_core.toml --only drc,lvs` and `--only faults` on the current layout, which adds
+the steering, boost, power-down and precharge switches and moves the three follower pairs
+into the row of the loops. The wiring capacitance comes
 from `signoff run signoff/plf_core.toml -j 2` on the layout of commit ff1c2b6, whose only
 change since is the precharge switches' far side, moved from vp to the new port vpre. The
 core bench alone at tt (`signoff sim signoff/plf_core.toml core --corner tt --samples 0`)
@@ -244,8 +287,9 @@ iout             = k I_C1 through one pole at f_p, the output mirror's         (
 
 - In power-down I_C1, I_C2 and iout are zero, as the capacitors are parked at vdda and the
   output is grounded.
-- During pre both states sit at the precharge level and iout is zero, since the copies of I
-  run into vss.
+- During pre both states sit at the precharge level and iout is zero, as the copies of I
+  ran into vss during pre when the model was written. The transistors now pass I_C1 at the
+  precharge level into iout during pre, up to some 2.4 I, which the model does not follow yet.
 - After pre the loops start once the bias-start delay from the fall of pd has passed. Until
   then the states hold and iout stays zero.
 

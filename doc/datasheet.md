@@ -282,10 +282,9 @@ table).
 
 These rows are open, as listed in the project's pending list.
 
-- The bias start reads 276.0 us at ss_cold (at most 33), where every copy of I holds from 37 us
-  and the loop diode on b1 settles last, and has no figure at tt and ff_hot, where a copy ends
-  just outside its 1% band. The copies sit about 1% below their awake level through pre and
-  dip 5.5% at its fall, as they turn from vss into the loop diodes.
 - The crossed corners above, with the input bias at the two resistor crossings, the dynamic
-  range at ss_cold with low resistors, the tune and thd benches at ss_cold and 1.98 V and the
-  bias start.
+  range at ss_cold with low resistors, and the tune and thd benches at ss_cold and 1.98 V.
+- The bias start of this record (276.0 us at ss_cold) is met by the later circuit, with the
+  loop diodes on their copies through pre, at 21.3 to 25.2 us at the three corners and 19.2
+  to 26.2 us at the crossings, and power-down at -40 C reads 0.22 to 0.32 nA (README, "Bias
+  start and power-down"). The results here are not yet rerun on that circuit.
