@@ -36,7 +36,10 @@ proc wake::compose {source target} {
 # SIMULATION
 # A run fails on its exit code and on any error that ngspice reports and carries on past.
 proc wake::simulate {folder deck} {
+    variable root
     set log [file rootname $deck].log
+    # Fixtures that include fixtures name $ROOT, which ngspice reads from the environment.
+    set ::env(ROOT) $root
     if {[catch {exec ngspice -b $deck >& $log} message]} {
         error "ngspice failed on $deck: $message (see [file join $folder $log])"
     }
