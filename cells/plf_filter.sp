@@ -11,7 +11,7 @@ xdac vdda vss pd pd_n pre pre_n code0 code1 code2 code3 code4 range ref i_dac li
 xiq vdda vss pd i_dac line code0_n code1_n code2_n code3_n code4_n c1 plf_iq
 
 * SIGNAL PATH
-xinbias vdda vss pd pd_n pre pre_n i_inb i_auxin iin plf_inbias
+xinbias vdda vss pd pd_n pre pre_n preset preset_n i_inb i_auxin iin plf_inbias
 xcore vdda vss pd pd_n pre pre_n iin core_out i_r i_a i_b c1 i_core vr vpre plf_core
 xoutmirror vdda vss pd pd_n pre pre_n i_auxout core_out iout plf_outmirror
 .ends plf_filter
