@@ -504,3 +504,41 @@ schematic runs at tt unless a corner is named.
 - Open: the circuit stays at 2 pF. The capacitance route needs a precharge accurate to some
   0.3% at every corner, or an end of pre driven by the input diode alone, and the line's
   difference between pre and awake removed in plf_bias.
+- Fix, second attempt: the node is driven in the first half of pre only. A copy of the
+  input diode at four times its W/L (W10 L5) has its gate on the input node, and a
+  transmission gate on preset joins its drain to the node, where a boost of four times the
+  line (four copies of the cascode bias diode into an NMOS mirror) pulls 1.6 uA. The node
+  then slews on 2 uA and holds near the diode's own density. In the second half the input
+  diode alone settles the boost's error, and the helper never touches the filtered gate.
+  With five 2 pF units the input bias ends pre 0.20% low at ss_cold and 0.04% low at tt, and
+  holds within 0.6% after it (bias-start bench, both settings).
+- Then seen: the boost is PTAT and the line flat, so the node ends the first half 21 mV high
+  at ss_cold and 13 mV low at ff_hot. The second half takes that to 0.13 and 0.09 mV, so the
+  helper needs no trim.
+
+## Input-bias filter open at ff_hot
+- Seen: the noise listing at ff_hot gave the filter's series device 104 pA rms, against 56
+  at tt and 27 at ss_cold. The operating point put it at 0.70 GOhm at ff_hot, 3.4 at tt and
+  8.6 at ss_cold, so with 2.9 pF its pole sat near 78 Hz at ff_hot, not 25 Hz.
+- Cause: the lvt replica diode passed the sink's 2.2 nA at 18 mV of V_SG at ff_hot, with
+  its gate nearly at its source, and no longer set the series device. The W0.42 series device was
+  also some three times stronger per W/L than the W16.8 replica at tt.
+- Fix: series device and replica are standard Vt and of one width, W0.5 L16 against forty
+  units of W0.5 L2, which gives 3.4, 5.5 and 8.5 GOhm at ff_hot, tt and ss_cold, no more than
+  the 2 pF filter had at ss_cold. With 10 pF the device gives 18.5 pA at ff_hot and the
+  reference diode 28.9 pA against 70.9 (its flicker came in below the old pole).
+- Then seen: ngspice stops on the kit's standard-Vt W0.42 L20 PMOS at ss (Pclm negative)
+  unless its model check is off, as in signoff's runs. W0.5 and W0.42 L16 pass.
+
+## Input bias dipping at the fall of pre
+- Seen: the bias-start bench read the input bias 1.1 to 1.7% low for about 2 us after the
+  fall of pre at every CI corner and crossing, so the line settled at 35 us against 33.
+- Cause: ref dips some 28 mV at the fall of pre (tt) as the DAC line boost's switch opens (with
+  the switch held off the dip is 0.3 mV). The input-bias mirror's cascode bias is a copy of
+  ref, so its gate rose and took the mirror drains with it, and at ss_cold the output
+  mirror had only 0.24 V across it against 0.13 V of saturation voltage.
+- Fix: the cascode bias diode is L20 instead of L12, which leaves 0.31 to 0.48 V across the
+  mirrors over the corners, and the sink chain of the filter's replica is four L20 devices
+  so that it stays a quarter of that diode. The dip is 0.2 to 0.6% at the CI corners and
+  crossings, and the input bias settles by 22 us at tt and 28 us at ss_cold.
+- Open: the dip of ref itself, in plf_bias, reaches every line copied from it.
