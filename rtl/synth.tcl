@@ -33,7 +33,7 @@ yosys insbuf -buf sky130_fd_sc_hd__clkbuf_4 A X
 # renamed and a buf_2 is placed between it and the port. Re-adding the ports in order
 # keeps the port list as the RTL has it.
 yosys cd plf_seq
-foreach port {pd pd_n pre pre_n ready} {
+foreach port {pd pd_n pre pre_n preset preset_n ready} {
   yosys rename $port ${port}_core
   yosys delete -output w:${port}_core
   yosys add -output $port 1
