@@ -7,16 +7,33 @@ proc clock_source::read {path} {
     return $text
 }
 
+# EDGE POINTS
+# Times in us into the period and levels as fractions of vdd. Each 5 ns edge carries a point
+# every tenth of vdd, 0.5 ns apart, so that no time step inside an edge is longer than
+# 0.2 ns, whichever part of the edge the clock buffer and the flip-flops switch in.
+proc clock_source::fine {} {
+    set points {}
+    foreach {start from to} {0.25 0 1 0.75 1 0} {
+        for {set step 1} {$step <= 10} {incr step} {
+            lappend points [format %.4f [expr {$start + $step * 0.0005}]] \
+                [expr {($from * (10 - $step) + $to * $step) / 10.0}]
+        }
+        if {$start == 0.25} {
+            lappend points 0.7500 1.0
+        }
+    }
+    return $points
+}
+
 # CLOCK OF A CLOCKED DECK
 # The clock of benches/clock.sp, with the inner points of its edges for the cycles in which
 # the sequencer acts, from the start to eight cycles past the end of the precharge. After
 # that every flip-flop holds its state with D equal to Q, and the clock runs on with plain
-# 5 ns edges, which spares the long records three steps in five. A flip-flop that flipped
+# 5 ns edges, which spares the long records most of their steps. A flip-flop that flipped
 # there would raise pre or pd and move the output out of its band.
 proc clock_source::text {count wake_at} {
     set active [expr {int(ceil($wake_at / 1e-6 - 1e-6)) + $count + 12}]
-    set fine {0.2525 0.5 0.2530 0.6 0.2535 0.7 0.2540 0.8 0.2550 1
-        0.75 1 0.7530 0.4 0.7535 0.3 0.7540 0.2 0.7545 0.1 0.7550 0}
+    set fine [fine]
     set plain {0.2550 1 0.75 1 0.7550 0}
     set points [list "0 0"]
     for {set cycle 0} {$cycle <= $active} {incr cycle} {

@@ -40,5 +40,27 @@ test wake-clock-2 {the repeated period is a plain 5 ns pulse} -body {
     lrange [split [clock_source::text 0 1e-6] \n] end-6 end
 } -result {{+ 13u 0} {+ 13.25u 0} {+ 13.2550u {1*vdd}} {+ 13.7500u {1*vdd}} {+ 13.7550u {0*vdd}} {+ 14u 0} {+ ) r=13u}}
 
+test wake-clock-3 {every edge carries a point each tenth of vdd, 0.5 ns apart} -body {
+    set fine [clock_source::fine]
+    list [llength $fine] [lrange $fine 0 3] [lrange $fine 16 21] [lrange $fine end-1 end]
+} -result {42 {0.2505 0.1 0.2510 0.2} {0.2545 0.9 0.2550 1.0 0.7500 1.0} {0.7550 0.0}}
+
+# The short records' clock in benches/clock.sp has the same inner points.
+test wake-clock-4 {benches/clock.sp carries the points of clock.tcl} -body {
+    set text [string map {"\n+" " "} [clock_source::read [file join $root benches clock.sp]]]
+    regexp {pwl\((.*)\)\s*r=0} $text -> body
+    set points {}
+    foreach {time level} [regexp -all -inline {\S+} $body] {
+        regexp {^([0-9.]+)u?$} $time -> time
+        set level [string map {"*vdd" "" "vdd" 1} [string trim $level "{}"]]
+        if {$time ni {0 0.25 1}} {
+            lappend points [format %.4f $time] [format %.1f $level]
+        }
+    }
+    set expected [lmap value [clock_source::fine] {format %.4f $value}]
+    set expected [lmap {time level} $expected {list $time [format %.1f $level]}]
+    expr {$points eq [concat {*}$expected]}
+} -result 1
+
 file delete -force $folder
 cleanupTests
