@@ -18,5 +18,16 @@ set wr_vecnames
 tran 0.1u 0.3m 0 250n
 let iout_signal = i(viout)
 wrdata function.txt iout_signal
+
+* SEQUENCER PINS
+* benches/post.tcl counts the cycles of pre and preset in them.
+let clock_in = v(clk)
+let wake_in = v(wake)
+let pre_out = v(xdut.pre)
+let preset_out = v(xdut.preset)
+let pd_out = v(xdut.pd)
+let ready_out = v(ready)
+let supply = v(vccd)
+wrdata sequence.txt clock_in wake_in pre_out preset_out pd_out ready_out supply
 .endc
 .end

@@ -6,8 +6,12 @@ source [file join [file dirname [file dirname [file normalize [info script]]]] m
 source [file join [file dirname [file dirname [file normalize [info script]]]] measure gain.tcl]
 source [file join [file dirname [file dirname [file normalize [info script]]]] measure start.tcl]
 source [file join [file dirname [file dirname [file normalize [info script]]]] measure states.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] measure sequence.tcl]
+source [file join [file dirname [file normalize [info script]]] clock.tcl]
 
-namespace eval post {}
+namespace eval post {
+    variable root [::file dirname [::file dirname [::file normalize [info script]]]]
+}
 
 proc post::folder {} {
     if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
@@ -163,10 +167,47 @@ proc post::stability {} {
     return $lines
 }
 
+# SEQUENCER OF A CLOCKED BENCH
+# The cycles of pre and preset against the deck's count. A miscount, which a race in
+# simulation gives, fails the bench with no figure.
+proc post::sequence {deck} {
+    variable root
+    lassign [clock_source::timing [::file join $root benches $deck.sp]] count
+    return [sequence::check [file sequence.txt] $count]
+}
+
+# SEQUENCER ALONE
+# Four wake-ups in one record, at the counts of the deck's count_1 to count_4 lines.
+proc post::counts {deck} {
+    set channel [open $deck]
+    set text [read $channel]
+    close $channel
+    set counts {}
+    set index 0
+    foreach {line number value} [regexp -all -inline -line {^\.param\s+count_([0-9]+)\s*=\s*(\S+)\s*$} $text] {
+        if {$number != [incr index]} {
+            error "$deck: count_$number where count_$index was expected"
+        }
+        lappend counts [vectors::whole $value "count_$number of $deck" 0]
+    }
+    if {![llength $counts]} {
+        error "$deck: no .param count_1 line"
+    }
+    return $counts
+}
+
+proc post::sequencer {} {
+    variable root
+    set counts [counts [::file join $root benches sequencer.sp]]
+    return [sequence::report [sequence::analyse [vectors::read [file sequence.txt]] $counts]]
+}
+
 # FUNCTION
 # The last whole period of the 5 kHz tone, 200 nA peak at the input.
 proc post::function {} {
-    return [list [vectors::figure gain_db [gain::measure [vectors::read [file function.txt]] 1 5e3 200e-9]]]
+    set lines [sequence function]
+    lappend lines [vectors::figure gain_db [gain::measure [vectors::read [file function.txt]] 1 5e3 200e-9]]
+    return $lines
 }
 
 # WAKE
@@ -255,8 +296,8 @@ proc post::core_states {} {
 }
 
 if {[info exists ::argv0] && [::file normalize $::argv0] eq [::file normalize [info script]]} {
-    if {[llength $::argv] != 1 || [lindex $::argv 0] ni {tune thd noise stability function sweep core bias_start core_states}} {
-        puts stderr "usage: tclsh benches/post.tcl tune|thd|noise|stability|function|sweep|core|bias_start|core_states"
+    if {[llength $::argv] != 1 || [lindex $::argv 0] ni {tune thd noise stability function sequencer sweep core bias_start core_states}} {
+        puts stderr "usage: tclsh benches/post.tcl tune|thd|noise|stability|function|sequencer|sweep|core|bias_start|core_states"
         exit 2
     }
     vectors::main [info script] post::[lindex $::argv 0] {}

@@ -81,7 +81,8 @@ proc wake::run {name} {
     } finally {
         cd $here
     }
-    return [post::wake]
+    set lines [post::sequence $name]
+    return [concat $lines [post::wake]]
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

@@ -35,6 +35,8 @@ proc setting {name low high} {
     }
 }
 
+source [file join $root tests measure sequence_record.tcl]
+
 proc figure {lines name} {
     foreach line $lines {
         if {[regexp "^$name = (\\S+)\$" $line -> value]} {
@@ -76,6 +78,54 @@ test post-core-states-5 {a garbled record fails} -body {
     write low_0_c1_high.txt "time i_c1 c1 c2\n0 1e-7 0.6\n"
     post::core_states
 } -returnCodes error -match glob -result {*3 fields, the header has 4}
+
+# SEQUENCER OF THE FUNCTION BENCH
+# The deck's count is 32 and its wake edge at 5 us.
+test post-function-1 {a precharge one cycle short fails before the gain is measured} -body {
+    record sequence.txt {{32 5.0 {}}} 60e-6 pre_extra -1
+    post::function
+} -returnCodes error -match glob -result {*miscounted in simulation (count 32): pre 32 cycles against 33*}
+
+test post-function-2 {pre and preset of the deck's count} -body {
+    record sequence.txt {{32 5.0 {}}} 60e-6
+    post::sequence function
+} -result {{pre_cycles = 33} {preset_cycles = 16}}
+
+test post-function-3 {the wake_low deck's count of 64} -body {
+    record sequence.txt {{64 5.0 {}}} 80e-6
+    post::sequence wake_low
+} -result {{pre_cycles = 65} {preset_cycles = 32}}
+
+test post-function-4 {without a record it fails} -body {
+    file delete [file join $folder sequence.txt]
+    post::sequence wake_high
+} -returnCodes error -match glob -result {*sequence.txt: no such file}
+
+# SEQUENCER ALONE
+test post-sequencer-1 {the deck's counts in their order} -body {
+    post::counts [file join $root benches sequencer.sp]
+} -result {0 1 32 255}
+
+test post-sequencer-2 {the four wake-ups of the deck} -body {
+    record sequence.txt {{0 5.0 10.0} {1 12.0 18.0} {32 20.0 57.0} {255 59.0 {}}}
+    set lines [post::sequencer]
+    list [figure $lines pre_cycles_count255] [figure $lines cycle_error]
+} -result {256.000 0.000}
+
+test post-sequencer-3 {counts out of order fail} -body {
+    write counts.sp "title\n.param count_1 = 0\n.param count_3 = 32\n"
+    post::counts [file join $folder counts.sp]
+} -returnCodes error -match glob -result {*count_3 where count_2 was expected}
+
+test post-sequencer-4 {a count that is an expression fails} -body {
+    write counts.sp "title\n.param count_1 = {2*16}\n"
+    post::counts [file join $folder counts.sp]
+} -returnCodes error -match glob -result {count_1 of * must be a whole number*}
+
+test post-sequencer-5 {a deck without counts fails} -body {
+    write counts.sp "title\n.param count = 32\n"
+    post::counts [file join $folder counts.sp]
+} -returnCodes error -match glob -result {*no .param count_1 line}
 
 file delete -force $folder
 cleanupTests
