@@ -59,10 +59,12 @@ oplist: all
 
 # CROSSED CORNERS
 # The block runs at the crossings that the specification's ranges allow, once, outside CI,
-# then one table of their figures in build/crossings.txt. A missed row, a missing figure or
-# the missing bias-start deck fails the target after the table is written.
-CROSSINGS = ss_cold_res_low,ff_hot_res_high,ff_hot_low_supply,ss_cold_high_supply
+# then one table of their figures in build/crossings.txt. The clocked benches run on a line
+# of their own, each held to its 12 minutes. A missed row, a missing figure or the missing
+# bias-start deck fails the target after the table is written.
+CROSSINGS = ss_cold_res_low,ff_hot_res_high,ff_hot_low_supply,ss_cold_high_supply,ff_cold_high_supply
 CROSSING_BENCHES = inbias_temp,tune,thd,noise
+CROSSING_CLOCKED = sequencer,function,wake_high,wake_low
 
 crossings: all
 	mkdir -p build
@@ -79,8 +81,11 @@ crossings: all
 	    rm -rf build/crossings_bias_start; \
 	    status=1; \
 	fi; \
-	tclsh measure/crossings.tcl $(CROSSINGS) $(CROSSING_BENCHES),bias_start \
-	    build/crossings/spec build/crossings_bias_start/spec > build/crossings.txt || status=1; \
+	signoff sim runs/crossings.toml $(subst $(comma), ,$(CROSSING_CLOCKED)) --corner $(CROSSINGS) --samples 0 -j 2 \
+	    --out build/crossings_clocked > build/crossings_clocked.log 2>&1 || status=1; \
+	cat build/crossings_clocked.log; \
+	tclsh measure/crossings.tcl $(CROSSINGS) $(CROSSING_BENCHES),bias_start,$(CROSSING_CLOCKED) \
+	    build/crossings/spec build/crossings_bias_start/spec build/crossings_clocked/spec > build/crossings.txt || status=1; \
 	cat build/crossings.txt; \
 	exit $$status
 

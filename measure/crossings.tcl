@@ -60,9 +60,9 @@ proc crossings::summary {corners benches folders} {
         }
     }
 
-    set lines [list [format "%-32s" figure][join [lmap corner $corners {format " %20s" $corner}] ""]]
+    set lines [list [format "%-40s" figure][join [lmap corner $corners {format " %20s" $corner}] ""]]
     foreach row [dict keys $table] {
-        set line [format "%-32s" $row]
+        set line [format "%-40s" $row]
         foreach corner $corners {
             if {[dict exists $table $row $corner]} {
                 append line [format " %20.5g" [dict get $table $row $corner]]
