@@ -170,10 +170,23 @@ proc post::stability {} {
 # SEQUENCER OF A CLOCKED BENCH
 # The cycles of pre and preset against the deck's count. A miscount, which a race in
 # simulation gives, fails the bench with no figure.
-proc post::sequence {deck} {
+proc post::sequence {deck {keep {}}} {
     variable root
     lassign [clock_source::timing [::file join $root benches $deck.sp]] count
+    if {$keep ne ""} {
+        upvar 1 $keep kept
+        return [sequence::check [file sequence.txt] $count kept]
+    }
     return [sequence::check [file sequence.txt] $count]
+}
+
+# The output current farthest from zero from the fall of pd until ready, which an ADC that
+# sampled before ready would read.
+proc post::before_ready {data column result} {
+    lassign [sequence::peak $data $column [dict get $result pd_fall_time] [dict get $result ready_rise_time]] \
+        value time
+    return [list [vectors::figure iout_before_ready_na [expr {$value * 1e9}]] \
+        [vectors::figure iout_before_ready_at_us [expr {$time * 1e6}]]]
 }
 
 # SEQUENCER ALONE
@@ -205,8 +218,10 @@ proc post::sequencer {} {
 # FUNCTION
 # The last whole period of the 5 kHz tone, 200 nA peak at the input.
 proc post::function {} {
-    set lines [sequence function]
-    lappend lines [vectors::figure gain_db [gain::measure [vectors::read [file function.txt]] 1 5e3 200e-9]]
+    set lines [sequence function result]
+    set data [vectors::read [file function.txt]]
+    lappend lines {*}[before_ready $data 1 $result]
+    lappend lines [vectors::figure gain_db [gain::measure $data 1 5e3 200e-9]]
     return $lines
 }
 

@@ -81,7 +81,8 @@ proc wake::run {name} {
     } finally {
         cd $here
     }
-    set lines [post::sequence $name]
+    set lines [post::sequence $name result]
+    lappend lines {*}[post::before_ready [vectors::read [post::file wake.txt]] iout_signal $result]
     return [concat $lines [post::wake]]
 }
 

@@ -90,8 +90,8 @@ proc sequence::pulse {crossings start stop what} {
 # One wake-up for each count, in the order of the record's rising wake edges. Each runs from
 # its wake edge to the next one or to the end of the record. Returns a list with one dict for
 # each count: the cycles measured and expected of the release (wake to pre), pre and preset,
-# and the offsets in cycles of preset's start from pre's, of pd's fall from pre's rise and of
-# ready's rise from pre's fall, which are zero.
+# the offsets in cycles of preset's start from pre's, of pd's fall from pre's rise and of
+# ready's rise from pre's fall, which are zero, and the times of pd's fall and ready's rise.
 proc sequence::analyse {data counts} {
     variable columns
     set path [dict get $data file]
@@ -194,7 +194,8 @@ proc sequence::analyse {data counts} {
             preset [expr {$preset_fall - $preset_rise}] preset_expected [expr {($count + 1) / 2}] \
             preset_start [expr {$preset_rise - $pre_rise}] \
             pd_offset [expr {$pd_fall - $pre_rise}] \
-            ready_offset [expr {$ready_rise - $pre_fall}]]
+            ready_offset [expr {$ready_rise - $pre_fall}] \
+            pd_fall_time [lindex $pd 0 0] ready_rise_time [lindex $ready 0 0]]
     }
     return $results
 }
@@ -236,8 +237,13 @@ proc sequence::report {results} {
 # CHECK OF A CLOCKED BENCH
 # A bench with one wake-up prints the lengths of pre and preset, and fails with no figure
 # when any cycle count is off, so that a race in simulation never passes as a result.
-proc sequence::check {path count} {
+# The wake-up's result goes into the caller's variable named by keep, when given.
+proc sequence::check {path count {keep {}}} {
     set result [lindex [analyse [vectors::read $path] [list $count]] 0]
+    if {$keep ne ""} {
+        upvar 1 $keep kept
+        set kept $result
+    }
     if {[difference $result] != 0} {
         return -code error [format "%s: the sequencer miscounted in simulation (count %d): pre %d cycles\
             against %d, preset %d against %d, release %d against %d, offsets of preset, pd and ready %d, %d, %d" \
@@ -249,6 +255,21 @@ proc sequence::check {path count} {
     return [list \
         [vectors::figure pre_cycles [dict get $result pre]] \
         [vectors::figure preset_cycles [dict get $result preset]]]
+}
+
+# OUTPUT BEFORE READY
+# The sample of a signal farthest from zero from start to stop, as value and time.
+proc sequence::peak {data name start stop} {
+    set best {}
+    foreach t [vectors::column $data 0] value [vectors::signal $data $name] {
+        if {$t >= $start && $t <= $stop && ($best eq "" || abs($value) > abs([lindex $best 0]))} {
+            set best [list $value $t]
+        }
+    }
+    if {$best eq ""} {
+        error "[dict get $data file]: no sample of $name from $start to $stop s"
+    }
+    return $best
 }
 
 # COMMAND LINE

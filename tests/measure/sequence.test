@@ -125,5 +125,28 @@ test sequence-4.7 {the command line without a count fails} -body {
     sequence::command [record plain.txt {{32 5.0 {}}}]
 } -returnCodes error -match glob -result {usage:*}
 
+# OUTPUT BEFORE READY
+proc current {name samples} {
+    set time {}
+    set values {}
+    foreach {t value} $samples {
+        lappend time $t
+        lappend values $value
+    }
+    vectors::read [vectors::write [file join $::folder $name] {time iout_signal} [list $time $values]]
+}
+
+test sequence-5.1 {the negative peak is the larger} -body {
+    sequence::peak [current negative.txt {0 0 1e-6 -3.2e-6 2e-6 1.5e-6 3e-6 0 4e-6 9e-6}] iout_signal 0.5e-6 3.5e-6
+} -result {-3.2e-6 1e-6}
+
+test sequence-5.2 {the positive peak is the larger} -body {
+    sequence::peak [current positive.txt {0 0 1e-6 1.5e-6 2e-6 -3.2e-6 3e-6 4e-6 4e-6 -9e-6}] iout_signal 0.5e-6 3.5e-6
+} -result {4e-6 3e-6}
+
+test sequence-5.3 {a window without samples fails} -body {
+    sequence::peak [current sparse.txt {0 0 1e-6 1e-6}] iout_signal 0.2e-6 0.4e-6
+} -returnCodes error -match glob -result {*no sample of iout_signal from 0.2e-6 to 0.4e-6 s}
+
 file delete -force $folder
 cleanupTests
