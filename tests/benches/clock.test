@@ -31,14 +31,14 @@ test wake-timing-3 {a wake edge that is an expression fails} -body {
 } -returnCodes error -match glob -result {*is not a plain number}
 
 # CLOCK
-test wake-clock-1 {inner points up to the last active cycle, then one plain period repeated} -body {
+test wake-clock-1 {inner points up to the last active cycle, then held low} -body {
     set text [clock_source::text 2 5e-6]
-    list [regexp -all {\.2525u} $text] [regexp -all {\.2550u} $text] [lindex [split $text \n] end]
-} -result {19 20 {+ ) r=19u}}
+    list [regexp -all {\.2525u} $text] [regexp -all {\.2550u} $text] [lrange [split $text \n] end-1 end]
+} -result {19 19 {{+ 19u 0} {+ )}}}
 
-test wake-clock-2 {the repeated period is a plain 5 ns pulse} -body {
-    lrange [split [clock_source::text 0 1e-6] \n] end-6 end
-} -result {{+ 13u 0} {+ 13.25u 0} {+ 13.2550u {1*vdd}} {+ 13.7500u {1*vdd}} {+ 13.7550u {0*vdd}} {+ 14u 0} {+ ) r=13u}}
+test wake-clock-2 {no repeat after the last point} -body {
+    list [regexp {r=} [clock_source::text 0 1e-6]] [lindex [split [clock_source::text 0 1e-6] \n] 0]
+} -result {0 {* CLOCK, written by benches/clock.tcl for 13 cycles, then held low}}
 
 test wake-clock-3 {every edge carries a point each tenth of vdd, 0.5 ns apart} -body {
     set fine [clock_source::fine]
