@@ -30,8 +30,7 @@ proc clock_source::fine {} {
 # eight cycles past the end of the precharge, then held low. By then every flip-flop holds
 # its state with D equal to Q and the outputs are static, so the filter sees the same pins
 # as with a running clock, whose edges cost the long records most of their time: at ff,
-# -40 C and 1.98 V plain edges took some 2.7 s a cycle, and the function bench passed its
-# 12 minutes.
+# -40 C and 1.98 V the function bench passed its 12 minutes with plain edges there.
 proc clock_source::text {count wake_at} {
     set active [expr {int(ceil($wake_at / 1e-6 - 1e-6)) + $count + 12}]
     set points [list "0 0"]

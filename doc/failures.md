@@ -444,3 +444,31 @@ schematic runs at tt unless a corner is named.
 - Cause: not found yet. The earlier note on the gigaohm node of vr is the first suspect.
 - Attempt: the same tune deck with the KLU and with the Sparse solver failed the same way.
 - Open, listed in signoff/pending.
+
+## Sequencer raced at ff, -40 C, 1.98 V
+- Seen: a function run at ff, -40 C and 1.98 V took 13.5 minutes, with pre toggling from 80 to
+  215 us. The sequencer alone there (Yosys netlist, the function bench's clock, count 32)
+  raised pre a cycle early and never lowered it. With preset added, the same deck ran pre
+  for 32 cycles on the kit's .lib models and let pd fall 46 cycles late on the combined
+  models, which signoff uses.
+- Cause: the clock's inner points covered 0.5 to 1 of vdd on the rise and 0.4 to 0 on the
+  fall. The 2.5 ns and 3 ns before them had none, and ngspice's step grows to about 1 ns
+  there. At this corner the clock buffer's output crosses mid-supply 2.57 ns into the rise,
+  so its first stage switches before the first point, inside such a step.
+- Fix: a point every tenth of vdd over the whole edge, 0.5 ns apart, so no step inside an
+  edge exceeds 0.2 ns. Spacings of 0.25 and 1 ns also counted right there and cost the same
+  or more, as larger steps take more Newton iterations. The function and wake benches now
+  count pre and preset in clock cycles and fail with no figure on a miscount, and the
+  sequencer bench runs counts 0, 1, 32 and 255 at every corner.
+
+## Plain clock edges slow at the cold fast corner
+- Seen: with the sequencer counting right, the function bench at ff, -40 C, 1.98 V still
+  passed its 12 minutes.
+- Cause: after the sequencer's 49 active cycles the clock ran on with plain 5 ns edges, and
+  at this corner the clock buffer and the flip-flops take many Newton iterations at each of
+  them. The first 100 us, with 51 plain cycles, took 241 s of analysis, while the filter
+  alone is cheap.
+- Fix: the long benches hold the clock low after the active cycles. The sequencer then holds
+  ready with every flip-flop at D equal to Q, and its outputs are static. The whole 300 us
+  record took 110 s of analysis, and the function bench at that corner 159 s under signoff,
+  -0.365 dB. At tt it reads -0.31548 dB as before, in 119 s against 292 s.
