@@ -181,12 +181,15 @@ proc post::sequence {deck {keep {}}} {
 }
 
 # The output current farthest from zero from the fall of pd until ready, which an ADC that
-# sampled before ready would read.
+# sampled before ready would read, and the charge that reaches the ADC in that time.
 proc post::before_ready {data column result} {
-    lassign [sequence::peak $data $column [dict get $result pd_fall_time] [dict get $result ready_rise_time]] \
-        value time
+    set start [dict get $result pd_fall_time]
+    set stop [dict get $result ready_rise_time]
+    lassign [sequence::peak $data $column $start $stop] value time
+    set charge [sequence::charge $data $column $start $stop]
     return [list [vectors::figure iout_before_ready_na [expr {$value * 1e9}]] \
-        [vectors::figure iout_before_ready_at_us [expr {$time * 1e6}]]]
+        [vectors::figure iout_before_ready_at_us [expr {$time * 1e6}]] \
+        [vectors::figure charge_before_ready_fc [expr {$charge * 1e15}]]]
 }
 
 # SEQUENCER ALONE

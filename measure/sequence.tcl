@@ -272,6 +272,33 @@ proc sequence::peak {data name start stop} {
     return $best
 }
 
+# The integral of a signal from start to stop, by the trapezoid rule between samples, with
+# the ends interpolated.
+proc sequence::charge {data name start stop} {
+    set time [vectors::column $data 0]
+    set values [vectors::signal $data $name]
+    if {$start < [lindex $time 0] || $stop > [lindex $time end] || $stop <= $start} {
+        error "[dict get $data file]: $start to $stop s is not inside the record\
+            ([lindex $time 0] to [lindex $time end] s)"
+    }
+    set total 0.0
+    set previous_time $start
+    set previous [vectors::interpolate $time $values $start]
+    foreach t $time value $values {
+        if {$t <= $start} {
+            continue
+        }
+        if {$t >= $stop} {
+            break
+        }
+        set total [expr {$total + ($t - $previous_time) * ($value + $previous) / 2}]
+        set previous_time $t
+        set previous $value
+    }
+    set last [vectors::interpolate $time $values $stop]
+    return [expr {$total + ($stop - $previous_time) * ($last + $previous) / 2}]
+}
+
 # COMMAND LINE
 proc sequence::command {args} {
     if {[llength $args] < 2} {

@@ -105,7 +105,7 @@ test post-function-5 {the output before ready, not the larger step after it} -bo
     set data [vectors::read [vectors::write [file join $folder output.txt] {time iout_signal} \
         {{0 7e-6 7.3e-6 20e-6 40.3e-6 41e-6} {0 0 1.5e-6 3e-9 -8e-8 4e-7}}]]
     post::before_ready $data iout_signal {pd_fall_time 7.25e-6 ready_rise_time 40.25e-6}
-} -result {{iout_before_ready_na = 1500} {iout_before_ready_at_us = 7.3}}
+} -result {{iout_before_ready_na = 1500} {iout_before_ready_at_us = 7.3} {charge_before_ready_fc = 8835.24}}
 
 # SEQUENCER ALONE
 test post-sequencer-1 {the deck's counts in their order} -body {

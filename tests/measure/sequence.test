@@ -148,5 +148,21 @@ test sequence-5.3 {a window without samples fails} -body {
     sequence::peak [current sparse.txt {0 0 1e-6 1e-6}] iout_signal 0.2e-6 0.4e-6
 } -returnCodes error -match glob -result {*no sample of iout_signal from 0.2e-6 to 0.4e-6 s}
 
+test sequence-5.4 {charge of a constant 1 uA over 2 us} -body {
+    format %.4g [sequence::charge [current constant.txt {0 1e-6 1e-6 1e-6 4e-6 1e-6}] iout_signal 0.5e-6 2.5e-6]
+} -result 2e-12
+
+test sequence-5.5 {charge of a ramp, the ends interpolated} -body {
+    format %.4g [sequence::charge [current ramp.txt {0 0 4e-6 4e-6}] iout_signal 1e-6 3e-6]
+} -result 4e-12
+
+test sequence-5.6 {a spike of either sign cancels} -body {
+    format %.3g [sequence::charge [current spikes.txt {0 0 1e-6 -2e-6 2e-6 0 3e-6 2e-6 4e-6 0}] iout_signal 0 4e-6]
+} -result 0
+
+test sequence-5.7 {a window past the record fails} -body {
+    sequence::charge [current short.txt {0 0 1e-6 1e-6}] iout_signal 0.5e-6 2e-6
+} -returnCodes error -match glob -result {*is not inside the record*}
+
 file delete -force $folder
 cleanupTests
