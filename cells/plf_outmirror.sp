@@ -15,6 +15,11 @@ xsleep_cascode i_aux pd_n vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12
 * The lvt pair still passes about 1.3 nA at ff and 85 C with both gates at vdda, so the
 * output is also grounded in power-down to keep that current out of the ADC.
 xsleep_output  iout  pd   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, long for low leakage
+* The output stays grounded through pre as well, so the ADC reads nothing until ready. The
+* preset share leaves the gate below the level that the core holds during pre, and the
+* diode carries the difference off as a current that the output would copy, 1.5 uA falling
+* to a few nA over pre at ff_hot.
+xhold_output   iout  pre  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, sinks the mirror's start at some mV
 
 * PRESET
 * The preset capacitors are emptied in power-down and shared with the gates when pre rises,

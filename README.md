@@ -50,7 +50,7 @@ in the design review notes under "Buffer deviation".
 | plf_dac | cells/plf_dac.sp | 5-bit DAC, I = I_LSB (3 + code), range bit about four, a steering array of units for each copy of 4 I on one line of fixed current, filtered after the precharge |
 | plf_iq | cells/plf_iq.sp | steering array for I_Q = 1.71 I on the DAC's line |
 | plf_inbias | cells/plf_inbias.sp | cascoded 1:1 PMOS mirror of the flat bias into iin |
-| plf_outmirror | cells/plf_outmirror.sp | cascoded 1:1 PMOS mirror of I_C1 into iout |
+| plf_outmirror | cells/plf_outmirror.sp | cascoded 1:1 PMOS mirror of I_C1 into iout, the output grounded until ready |
 | plf_seq | rtl/plf_seq.sv | wake-up sequencer, synthesised to sky130_fd_sc_hd cells by `make` |
 | plf_filter, plf_top | cells/ | parents that only wire the leaves |
 

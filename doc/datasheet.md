@@ -102,6 +102,12 @@ precharged from vpre, a copy of vp, and a second copy charges vr to vp's level. 
 the sequencer lowers pre and raises ready, and the filter settles to its output level. A fall
 of wake clears every flip-flop at once, so the filter powers down with the clock stopped.
 
+iout is grounded from power-down until ready, so an ADC that samples earlier reads no
+current. The ADC waits for ready all the same: at the fall of pd the grounding switches' edges
+pass a spike of about 1 ns, up to 2.3 uA at ff_hot, whose charge cancels to 0.4 fC, and at
+ready the opening switch passes -0.6 to -0.8 fC in under 1 ns (function bench, tt, ss_cold and
+ff_hot).
+
 ## Results
 
 The table holds every row of the specification at every corner, and the runs are listed

@@ -472,3 +472,19 @@ schematic runs at tt unless a corner is named.
   ready with every flip-flop at D equal to Q, and its outputs are static. The whole 300 us
   record took 110 s of analysis, and the function bench at that corner 159 s under signoff,
   -0.365 dB. At tt it reads -0.31548 dB as before, in 119 s against 292 s.
+
+## Output current before ready
+- Seen: at the fall of pd iout read -3.0 uA for about 1 ns and then +1.5 uA, falling to 100 nA
+  within 1 us and to 3 nA by the end of pre (function bench, ff_hot). From the fall of pd to
+  ready the ADC took 298, 436 and 632 fC at tt, ss_cold and ff_hot, where the model and the
+  datasheet give zero.
+- Cause: at the rise of pre the preset capacitors pull the mirror's gate most of the way from
+  vdda to its working level, but through pre the core sinks next to nothing from it. The
+  mirror's diode carries that charge off as a decaying current, and the output copied it,
+  since the output was grounded on pd alone. The spike is the grounding switch's channel
+  charge and the preset shares' edges.
+- Fix: a second grounding switch on pre in plf_outmirror, so iout is held until ready. The
+  charge before ready is now 0.38 fC at all three corners: a spike of about 1 ns, up to
+  1.8 uA at tt and 2.3 uA at ff_hot, whose two signs cancel. At ready the opening switch
+  passes -0.6 to -0.8 fC in under 1 ns, up to -3.9 uA at ff_hot. gain_db and wake_high's
+  settle_us are unchanged within 0.01%.
