@@ -214,6 +214,57 @@ routing 13 s of those. CI runs it in the flow bench, held to 12 minutes.
   netgen serve the analog core, and the analog benches simulate the Yosys netlist, not this
   block.
 
+## Sequencer at transistor level
+
+The analog benches simulate the Yosys netlist of rtl/synth.tcl in the kit's transistors, with
+the clock's 5 ns edges through 1 kOhm. With ngspice's default trtol one time step can span
+a flip-flop's clock-to-output delay and the next stage's setup, and the counter then races in
+simulation, not in silicon. The clock (benches/clock.sp, and benches/clock.tcl for the long
+decks) therefore carries a PWL breakpoint every tenth of vdd over the whole of each edge, so
+no step inside an edge exceeds 0.2 ns wherever the clock buffer and the flip-flops switch.
+Points from mid-edge on only let the sequencer race at ff, -40 C, 1.98 V (doc/failures.md).
+
+- `sequencer` in signoff/pellogfilter.toml (benches/sequencer.sp) runs plf_seq alone, 0.2 pF
+  on each output as the flow's constraints take, through four wake-ups at counts 0, 1, 32 and
+  255 with wake low for 2 us between them.
+- measure/sequence.tcl gives each output edge the index of the rising clock edge before it
+  and counts pre against count + 1, preset against half of that rounded down, and the release
+  from wake to pre against 3 edges. pd must fall with pre's rise and ready rise with its fall.
+  The project row sequencer_cycles holds the worst difference at 0.
+- An output that moves later than half a period after a rising edge, or that switches more
+  than once in a wake-up, fails the measure with no figure.
+- The function and wake benches count pre and preset the same way and fail with no figure on
+  a miscount. They also print the largest output current and the charge into the ADC from the
+  fall of pd to ready.
+- `make crossings` runs the four clocked benches at the five crossings on a line of its own.
+
+| corner | pre at counts 0, 1, 32, 255 | preset | release | sequencer_cycles | run time (min:s) |
+|---|---|---|---|---|---|
+| tt | 1, 2, 33, 256 | 0, 1, 16, 128 | 3 | 0 | 7:38 |
+| ss_cold | 1, 2, 33, 256 | 0, 1, 16, 128 | 3 | 0 | 8:51 |
+| ff_hot | 1, 2, 33, 256 | 0, 1, 16, 128 | 3 | 0 | 8:17 |
+| ff_cold_high_supply | 1, 2, 33, 256 | 0, 1, 16, 128 | 3 | 0 | 11:04 |
+
+These are `signoff sim` runs of commit 4d1deb1 on this machine, two at once with other work
+beside them. The sequencer's own clock network costs 1.4 to 2 s a cycle of simulation, and
+the bench's 319 cycles cannot be shortened without dropping a count, so it is the longest
+clocked run. At ff_cold_high_supply it is within a minute of its 12-minute limit.
+
+Run times of the other clocked benches, one `signoff sim` run a corner on this machine, before
+(commit 2e7841c, plain clock edges after the active cycles) and after (commit 44e259a, the clock
+held low):
+
+| bench | tt before | tt after | ss_cold before | ss_cold after | ff_hot before | ff_hot after |
+|---|---|---|---|---|---|---|
+| function (s) | 292 | 119 | 253 | 123 | 267 | 141 |
+| wake_high (s) | 166 | 114 | 181 | 144 | 175 | 117 |
+| wake_low (s) | 322 | 178 | 346 | 231 | 311 | 194 |
+
+The figures held: function -0.31548, -0.43937 and -0.37537 dB, wake_high 74.20, 67.77 and
+56.56 us, wake_low 270.70, 244.83 and 240.44 us. At ff_cold_high_supply the function bench
+passed its 12 minutes with plain edges after the active cycles, and takes 159 s with the
+clock held low, reading -0.365 dB with pre at 33 cycles.
+
 ## Real-number model
 
 rtl/plf_filter_model.sv models plf_filter in real numbers for the benches of the system
@@ -393,11 +444,11 @@ cea07bc and 6486665 before those took 21 and 22 minutes, and in the second wake_
 its cap at every corner. The failure notes under "wake_low at its time cap" give the three
 steps that brought the clocked runs down.
 
-Three things keep the clocked runs short. The clock's 5 ns edges carry PWL breakpoints where
-the clock buffer and the flip-flops switch, so ngspice resolves each edge with short steps
-and the default trtol serves the rest. The function and wake benches keep those breakpoints
-only while the sequencer acts and then run on with plain edges (benches/clock.tcl). Equal
-units in parallel are one kit instance with m, and the wake benches solve the awake
+Three things keep the clocked runs short. The clock's 5 ns edges carry a PWL breakpoint every
+tenth of vdd over the whole edge, so ngspice resolves each edge with short steps and the
+default trtol serves the rest. The function and wake benches run the clock only while the
+sequencer acts, to eight cycles past the precharge, and then hold it low (benches/clock.tcl).
+Equal units in parallel are one kit instance with m, and the wake benches solve the awake
 reference filter in an operating-point run of its own (benches/wake_reference.sp, run by
 benches/wake.tcl), so the clocked transient carries only the filter under test.
 
