@@ -82,8 +82,8 @@ Figures quoted here come from the runs named in the README's results table.
      - The clock's edges carry breakpoints where the flip-flops act, so the default trtol
        serves. The reference filter is solved in an operating-point run of its own. Each
        clocked bench is held to 12 minutes, so an overrun fails. Equal units in parallel are
-       one kit instance with m (some 550 devices fewer), and the wake benches keep the edge
-       breakpoints only while the sequencer acts, then run on with plain 5 ns edges.
+       one kit instance with m (some 550 devices fewer), and the long benches run the clock
+       only while the sequencer acts, then hold it low.
      - CI wall time in the README, signoff time limits
    * - Headroom with pfet_01v8 under vdda.
      - blocks ss_cold
@@ -191,6 +191,23 @@ Figures quoted here come from the runs named in the README's results table.
      - costs CI time
      - Both costs removed, as in the CI-time case above.
      - CI wall time; signoff time limits
+   * - The sequencer raced in simulation at ff, -40 C, 1.98 V (pre a cycle early and never
+       ending), where the clock's inner points covered only the part of each edge in which
+       the cells switch at the CI corners, and the function bench there passed its 12 minutes.
+     - wrong measurement; blocks function at that corner
+     - A breakpoint every tenth of vdd over the whole edge. Every clocked bench counts pre
+       and preset in clock cycles and fails with no figure on a miscount. The long benches
+       hold the clock low after the active cycles, as plain edges cost most of the time
+       there.
+     - sequencer bench (sequencer_cycles, counts 0, 1, 32 and 255) at every corner and
+       crossing; function and wake benches at the crossings, ff_cold_high_supply among them
+   * - A current into the ADC before ready: +1.5 uA falling over pre after a spike of -3 uA at
+       the fall of pd (ff_hot), 0.3 to 0.6 pC in all.
+     - integration hazard
+     - iout is grounded through pre as well as power-down. What remains is a spike of about
+       1 ns whose charge cancels to 0.4 fC, and -0.6 to -0.8 fC as the switch opens at
+       ready. The datasheet states both, and that the ADC waits for ready.
+     - function and wake benches (iout_before_ready_na, charge_before_ready_fc)
 
 Buffer deviation
 ----------------
