@@ -84,7 +84,9 @@ proc wake::run {name} {
     } finally {
         cd $here
     }
-    return [post::wake]
+    set lines [post::sequence $name result]
+    lappend lines {*}[post::before_ready [vectors::read [post::file wake.txt]] iout_signal $result]
+    return [concat $lines [post::wake]]
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
