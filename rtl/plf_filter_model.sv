@@ -152,11 +152,11 @@ module plf_filter_model #(
         asleep = 1'b0;
         if (pre) begin
           // PRECHARGE
-          // C1 and C2 held at the precharge level, the loops running on their copies, and
-          // I_C1 at that level into the output mirror.
+          // C1 and C2 held at the precharge level with the loops running on their copies,
+          // and the output grounded until ready.
           i_c1 = level;
           i_c2 = level;
-          iout = iout + (mirror_gain * i_c1 - iout) * lag;
+          iout = 0.0;
         end else if ($realtime - woken < delay) begin
           // BIAS START
           // Released before the copies of I are up: the loops stay off and C1, C2 hold.

@@ -25,7 +25,7 @@ module plf_top_tb;
   int unknowns = 0;
   bit checking = 1'b0;
   bit ready_expected = 1'b0;       // set by a wake-up that reached ready, cleared when wake or rst_n falls
-  bit quiet = 1'b0;                // pd high at the monitor's last sample
+  bit quiet = 1'b0;                // pd or pre high at the monitor's last sample
 
   plf_seq dut (
     .clk(clk), .rst_n(rst_n), .wake(wake), .count(count),
@@ -146,12 +146,12 @@ module plf_top_tb;
         if (pre === 1'b1 && pd !== 1'b0) fail("precharge while powered down");
         if (ready === 1'b1 && (pd !== 1'b0 || pre !== 1'b0)) fail("ready during power-down or precharge");
         // MODEL
-        // The model acts on its next step, so pd must have held since the last sample.
+        // The model acts on its next step, so pd or pre must have held since the last sample.
         if (iout != iout) fail("model output is not a number");
-        if (quiet && pd === 1'b1 && iout != 0.0)
-          fail($sformatf("model output %g A during power-down", iout));
+        if (quiet && (pd === 1'b1 || pre === 1'b1) && iout != 0.0)
+          fail($sformatf("model output %g A during power-down or precharge", iout));
       end
-      quiet = pd === 1'b1;
+      quiet = pd === 1'b1 || pre === 1'b1;
       #10;
     end
   end
