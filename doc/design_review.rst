@@ -4,9 +4,11 @@ Design review
 The plan was reviewed before design by reviewers who had no part in it, working concrete
 cases by hand. A second review of the plan added three cases, and a review of the first
 circuit's CI record added its run time. A third review read the first circuit's record and
-the revised plan (findings 13 to 21 of the plan's second review). The table keeps every
-case that held, with what the design does about it and the test or run that covers it.
-Figures quoted here come from the runs named in the README's results table.
+the revised plan (findings 13 to 21 of the plan's second review). A fourth review read the
+record of the drawn core with runs at corners that CI does not run, and one more reader
+checked the plan that answered it (findings 22 to 32). The table keeps every case that held,
+with what the design does about it and the test or run that covers it. Figures quoted here
+come from the runs named in the README's results table unless a run is named beside them.
 
 .. list-table::
    :header-rows: 1
@@ -229,6 +231,42 @@ Figures quoted here come from the runs named in the README's results table.
        there.
      - sequencer bench (sequencer_cycles, counts 0, 1, 32 and 255) at every corner and
        crossing; function and wake benches at the crossings, ff_cold_high_supply among them
+   * - Q with no margin. Q moved with code by up to 15% within one corner (tt, 0.683 to
+       0.788), spanned 0.620 to 0.824 over the CI corners and 0.631 to 0.829 over the
+       mismatch run.
+     - margin of the Q rows
+     - The plan blamed the loop devices' density, but wider units made the rise larger. A
+       block run of the core alone showed the followers' lag at the top code, and
+       operating points of the whole filter showed I_Q/I moving from 1.75 at ff_hot to 1.89
+       at ss_cold, because the I_Q units were L12.3 against the copies' L20. The followers
+       run at 700 nA with 4.5 pF, and I_Q is built of the copies' own unit with half and
+       quarter stacks. The failure notes under "Q rising with code and spread over the
+       corners" hold the runs.
+     - tune at every corner and crossing (q_min, q_max), the mismatch run, stability
+   * - Dynamic range with no margin. 50.92 dB at ff_hot, 49.99 dB at one crossing, and the
+       listing left some 280 pA unsplit.
+     - margin of the dynamic range row; the stretch
+     - The noise bench splits every device's share into flicker and white noise. About four
+       fifths of the power is white (shot noise of the loop and product devices), so area
+       serves only iref's diode and the input-bias filter. The input-bias filter has 10 pF
+       (finding 32) and the followers more current. The 52 dB aim is missed at ff_hot and at
+       two crossings, and the rest sits in plf_core's own shot noise.
+     - noise at every corner and crossing, with the listing; signoff/pending for the aim
+   * - The .ac benches lost their operating point at ss, -40 C, 1.98 V (tune no figure, thd
+       from a wrong state), while the whole circuit woke correctly there.
+     - wrong measurement at a crossing
+     - No second DC state: every DC method failed from nothing and ngspice's fallback left
+       the gigaohm filter nodes where its ramp put them. tune, thd and noise wake the filter
+       first and take the end of that record as the nodeset of their operating point, and
+       fail when the core has not settled or the operating point lies away from it.
+     - tune, thd and noise at every corner and crossing
+   * - The input-bias filter's pole by resistance lets leakage set the bias, and by
+       capacitance the gate cannot settle inside pre.
+     - blocks the capacitance route without a precharge
+     - 10 pF, driven over the first half of pre by a copy of the input diode at four times
+       its W/L with a boost of four times the line, and left to the input diode alone for the
+       second half. The series device and its replica are standard Vt.
+     - inbias_temp, bias_start, thd and noise at every corner
    * - A current into the ADC before ready: +1.5 uA falling over pre after a spike of -3 uA at
        the fall of pd (ff_hot), 0.3 to 0.6 pC in all.
      - integration hazard
