@@ -156,20 +156,6 @@ compares the real-number model with the transistors at the same corner. Run A en
 OPEN for pellogfilter, with bias_start failing and on the pending list, and SIGNOFF PASS for
 plf_core. Run B gives the same figures as run A at tt.
 
-## Real-number model
-
-rtl/plf_filter_model.sv models the filter for the system's verification. It integrates the
-state equations in the capacitor currents, with I, fc/I and Q as tables against code for each
-range, measured on plf_dac, plf_iq and plf_core alone at the same corner, and holds its loops
-for the measured bias start after the fall of pd. The model bench compares its fc with the
-transistors' .ac at the four range ends and the two fixed codes (run A).
-
-| corner | worst fc error (%) | limit |
-|---|---|---|
-| tt | 0.35 | at most 5 |
-| ss_cold | 0.30 | at most 5 |
-| ff_hot | 0.34 | at most 5 |
-
 ## Typical characteristics
 
 The plots come from run B at tt (1.8 V, 27 C) on the extracted core. Each one's title names
@@ -206,21 +192,357 @@ tt, extracted core). The output noise is 370 pA rms from 10 Hz to 2 fc (fc 16.37
 gives 51.65 dB of dynamic range for the 141 nA rms signal. The density is near 2 pA/sqrt(Hz)
 across the band and rises to 20 pA/sqrt(Hz) at 10 Hz from flicker noise.
 
+## Bias start and power-down
+
+The loop diodes carry their copies through pre, and the devices that write into C1 and C2
+(Xm1, Xm3 and the I2 mirror's output) are steered into the rails while pre is high, so the
+loops run while the precharge alone sets the capacitors. Over the first half of pre
+(preset) each diode takes a preset copy of its selected low units, the three followers run
+at some eight times their bias, and the DAC line's boost runs. In the second half every
+line settles at its awake density. In power-down i_r, i_a, i_b, b1 and b2 are tied to vss
+and r is held by its own shunt, so no node of the signal path floats at -40 C.
+
+The bias-start bench wakes the filter at both ends of both ranges. The copies of I, I_Q,
+the input bias and vr are held to the awake operating point over the whole record, so a
+step at the fall of pre would show. The loop diodes are held to the operating point of
+pre's second half up to the fall of pre, since their bulks are at vss and their V_GS
+carries m - 1 of the capacitors' offset from the awake state (doc/failures.md).
+
+| figure | tt | ss_cold | ff_hot | limit |
+|---|---|---|---|---|
+| bias start, worst setting (us) | 21.3 | 25.2 | 23.0 | at most 33 |
+| low range code 0, copies and diodes (us) | 17.3, 20.5 | 25.2, 21.4 | 18.3, 21.3 | |
+| low range code 31, copies and diodes (us) | 17.7, 17.4 | 24.9, 18.8 | 18.8, 17.3 | |
+| high range code 0, copies and diodes (us) | 20.7, 18.2 | 16.3, 18.1 | 22.5, 18.3 | |
+| high range code 31, copies and diodes (us) | 21.3, 17.3 | 16.3, 16.6 | 23.0, 17.3 | |
+| slowest line, worst setting | copy for i_a, high code 31 | copy for i_r, low code 0 | copy for i_a, high code 31 | |
+| core from both extreme capacitor states (%) | 0.32 | 0.15 | 0.27 | at most 1 |
+| power-down at 85 C (nA) | 2.56 | 1.78 | 5.74 | at most 100 |
+| power-down at the corner's own temperature (nA) | 0.31 | 0.22 | 5.74 | at most 100 |
+| power-down at -40 C and 1.98 V, process of the corner (nA) | 0.31 | 0.32 | 0.31 | |
+| function, gain at 5 kHz (dB) | -0.31 | -0.45 | | -1 to 1 |
+| wake-up, high range, code 9 (us) | 69.3 | 82.4 | | at most 100 |
+| wake-up, low range, code 8 (us) | 209.6 | 271.4 | | at most 400 |
+
+These come from `signoff sim signoff/pellogfilter.toml BENCH --corner CORNER` on the
+extracted core of this circuit (the other blocks schematic), one run each. Before, the
+powerdown bench read 232 nA at ss_cold's own -40 C and 3.77 uA at ff, -40 C, 1.98 V.
+The wake-up at ss_cold is some 15 us slower than in the CI run above (67.8 us), and the cause
+is not analysed yet. tune, stability, loading, thd and noise at tt, and tune, stability and
+loading at the three corners, read as before. The model bench at tt gives 0.374%, with start
+delays of 16.0 and 18.6 us, as the copies include their preset over its 16 us.
+At the four crossed corners (`signoff sim runs/crossings.toml bias_start`, every block
+schematic) the bias start reads 26.2 us at ss_cold with low resistors, 19.2 us at ss_cold
+with 1.98 V, 23.0 us at ff_hot with high resistors and 22.7 us at ff_hot with 1.62 V.
+
+Blank cells are corners that the row does not run or whose worst figure the run's table
+does not split out. The fixed codes are 9 for 16 kHz and 8 for 4 kHz, from `make sweep`
+at tt with the extracted core.
+
+Figures not from that run:
+- Temperature drift of fc at tt, 1.8 V, from -40 to 85 C (`make drift` on commit 5a1f0bb,
+  every block schematic, the core included): -3.9% to +2.0% at the 16 kHz code (16.74 kHz at
+  27 C) and -5.7% to +3.6% at the 4 kHz code (4.00 kHz at 27 C), worst at -40 C. The earlier
+  circuit gave -3.1% to +1.4% at the 16 kHz code. The cause of the wider span is not analysed.
+- The crossed corners (`make crossings`, same commit and netlist): THD 0.31 to 0.38% and
+  dynamic range 49.99 to 51.92 dB where the operating point was solved, input bias error 2.95
+  to 6.14%, fc and Q within their rows wherever tune ran. The misses are listed in
+  signoff/pending: input bias 5.50% (ss_cold, low resistors) and 6.14% (ff_hot, high
+  resistors) and 49.99 dB (ss_cold, low resistors). The bias start misses as at the main
+  corners, 230.1 and 254.5 us at the two ss_cold crossings and no figure at the two ff_hot
+  crossings.
+- At ss_cold with 1.98 V tune failed its operating point (no figure) and thd ran from a wrong
+  state (164.5%) in that run. Since tune, thd and noise start from the awake state (the
+  failure notes under "Operating point at ss_cold and 1.98 V"), tune reads 0.990 to 35.9 kHz
+  over the range ends and Q 0.643 to 0.754 there, and thd 0.342% (`signoff sim
+  runs/crossings.toml tune thd noise`, every crossing, schematic). The other crossings and
+  the CI corners read as before, and so does the Q of the 30 mismatch samples.
+- The noise bench lists every device's share over 10 Hz to 2 fc with its flicker and white
+  (shot and thermal) parts, parallel units as one. At ff_hot with the schematic core
+  (`signoff sim signoff/pellogfilter.toml noise --corner ff_hot --schematic`) 407 pA rms
+  splits into 175 pA of flicker and 368 pA of white noise. The devices that the plan names
+  give 296 pA, and the other 280 pA come mostly from Xc1 (110), Xm3 (105), Xdin (87), Xdr
+  (85), iref's diode in plf_bias (74, flicker), the b1 follower (70), Xdb (67), Xda (63),
+  the output mirror (74), the DAC copies (58), the reference follower's source (55) and I_Q
+  (50), each but iref's diode mostly white.
+- The PMOS follower's block run is under "Buffer deviation" in the design review notes.
+
 ## Drawn core
 
 ![plf_core layout](plf_core_layout.png)
 
-plf_core as drawn by its Magic script at commit ff1c2b6, rendered by `make picture`. Since
-then only the precharge switches' far side has moved from vp to the new port vpre. The loop
-pairs are common-centroid with dummies, C1 and C2 alternate unit by unit inside a ring of
-dummy units, and each follower pair sits in its own deep n-well.
+layout/plf_core.tcl draws plf_core in Magic from the kit's device generators, and `make`
+writes build/gds/plf_core.gds from it. A table gives every device with its nets and size on
+one line, and a list of rows and well groups gives the placement, so a change of nets or
+size is a one-line edit.
+
+- Routing runs on one met2 spine a net at the left. Each row has a channel of met3 tracks
+  above it for the gates and one below for drains, sources and bulks, reached by a met2
+  stub from every terminal (met4 from the capacitors).
+- The loop pairs are common-centroid with a dummy at each end of their group. The diode
+  units of I alternate with the product units and mirror about the group's middle (ABAB
+  BABA). Xm1 sits between the two halves of Xdin, under the loop of I_C1.
+- The diodes of 4 I are drawn in fingers of the product unit's width, Xda and Xdb in four
+  of W16 L2, Xdr in two of W16 L4, and Xm1 in two of W17.2 L4.
+- The two limiters of the I2 mirror, W80 L8 each, are drawn in four fingers of W20 side by
+  side in one orientation, beside Xp2d and Xp2o in the n-well group.
+- C1 and C2 alternate unit by unit on an 8 by 4 grid inside a ring of 28 dummy units whose
+  plates are shorted. Their bottom plates share one met3 sheet. Met5 strips join the top plates.
+- The three 6 pF follower plates stand in a row of their own under the array. A plate's met3
+  bottom cannot cross a row's met3 tracks, so none sits over the devices.
+- Each follower pair sits in its own deep n-well, its n-well ring on vdda and its p-well tap
+  ring on the follower's source. A substrate tie ring on vss surrounds the core.
 
 | item | figure |
 |---|---|
-| area | 393 x 408 um, 0.160 mm2 |
-| DRC, Magic full rules and the kit's KLayout deck | no violation (run A) |
-| LVS, Magic and netgen | match uniquely, 51 devices and 25 nets once netgen joins parallel units, 15 ports (run A) |
-| core Q at code 9, 30 mismatch samples, tt | 0.706 to 0.778 against 0.6 to 0.85 (run A, extracted core) |
+| area | 401 x 424 um, 0.170 mm2 |
+| DRC, Magic full rules and the kit's KLayout deck | no violation |
+| LVS, Magic and netgen | match uniquely, 68 devices and 32 nets once netgen joins parallel units, 16 ports |
+| wiring capacitance | 3962 fF, of it 0.75 pF from C1 and 0.75 pF from C2 to vss, 24 fF between them |
+| core Q at code 9, 30 mismatch samples, tt | 0.706 to 0.778 (0.6 to 0.85) |
+
+The core's Q comes from the clean-clone CI run of commit 5a1f0bb (SIGNOFF PASS for plf_core).
+DRC, LVS and the planted layout fault, caught by LVS, come from `signoff run
+signoff/plf_core.toml --only drc,lvs` and `--only faults` on the current layout, which adds
+the steering, boost, power-down and precharge switches and moves the three follower pairs
+into the row of the loops. The wiring capacitance comes
+from `signoff run signoff/plf_core.toml -j 2` on the layout of commit ff1c2b6, whose only
+change since is the precharge switches' far side, moved from vp to the new port vpre. The
+core bench alone at tt (`signoff sim signoff/plf_core.toml core --corner tt --samples 0`)
+gives 16.06 kHz and Q 0.743 on the extraction, 16.41 kHz and Q 0.734 on the schematic. The
+whole filter at tt, code 9 of the high range, from `signoff sim signoff/pellogfilter.toml
+tune --corner tt --samples 0` and `noise --corner tt` (with `--schematic` for the schematic
+core):
+
+| netlist of the core | fc (kHz) | Q | output noise (pA rms) | dynamic range (dB) |
+|---|---|---|---|---|
+| schematic | 16.76 | 0.724 | 377.4 | 51.47 |
+| extracted layout | 16.38 | 0.733 | 370.9 | 51.62 |
+
+## Sequencer flow
+
+`make flow` takes plf_seq from rtl/plf_seq.sv through the kit's stock OpenROAD flow
+(OpenROAD-flow-scripts at $FLOW_HOME, platform sky130hd) to a routed 6_final.odb in
+build/flow, and prints the three figures of the flow bench. flow/config.mk holds the flow's
+settings and flow/plf_seq.sdc the constraints.
+
+- The clock is 1 MHz on clk, with 1 ns of setup and 0.1 ns of hold uncertainty.
+- The flow repairs two corners (CORNERS = slow fast), ss_n40C_1v60 and ff_n40C_1v95 from
+  the kit's Liberty, with a HOLD_SLACK_MARGIN and a SETUP_SLACK_MARGIN of 0.1 ns. Synthesis
+  uses the platform's typical view.
+- The SDC derates cells and nets by 5%, early and late.
+- count is an input of the same clock, 0 to 200 ns after the edge. The outputs drive 0.2 pF
+  and must settle within 800 ns of the edge. Every input has the benches' 5 ns edge.
+- wake and rst_n are asynchronous. They reach only the flip-flops' clear pins, bounded at
+  20 ns with no hold check, and the release of wake is taken by the synchroniser.
+- flow/timing.tcl times 6_final.odb with the flow's extracted SPEF, one corner a session,
+  and measure/flow.tcl takes the worse corner of each slack. Violations are the detailed
+  router's DRC count plus the nets in its last antenna check.
+- A failed step, a time-out (8 minutes for the flow, 1 for each corner) or a missing or
+  garbled report fails the target with no figure printed.
+
+| figure | slow | fast | row | status |
+|---|---|---|---|---|
+| setup slack (ns) | 18.10 | 19.94 | at least 0 | met |
+| hold slack (ns) | 0.579 | 0.106 | at least 0 | met |
+| routing DRC and antenna violations | 0 | | at most 0 | met |
+
+These come from `make flow` from an empty build/ on commit 0e5785b, 2026-12-23, and again
+from `signoff sim signoff/pellogfilter.toml flow --corner tt`, which met all three rows. The
+setup figure is the 20 ns bound on the clear pins. The worst path of the clock has 795 ns of
+slack at the slow corner. The worst hold path is the synchroniser's second stage at the fast
+corner. The routed block is 57 by 57 um with 13 flip-flops and 25 buffers that the flow adds
+at the ports and for timing.
+
+The flow took 59 s on 2 cores from an empty build/. Its own steps took 32 s of that, and
+routing 13 s of those. CI runs it in the flow bench, held to 12 minutes.
+
+- The 5 ns input edge is beyond the Liberty's 1.5 ns limit. The flow's final report lists a
+  max slew violation at the first cell of each of the 11 inputs, which nothing inside the
+  block can remove, and that cell's delay is extrapolated. The bench's violations count
+  routing and antennas only. The transistor-level benches run the Yosys netlist of
+  rtl/synth.tcl with the real edge.
+- Both corners read the flow's one extraction corner. Only the net derate covers RC spread.
+- The routed block gets no LVS, because the flow's `make lvs` fails as installed. KLayout
+  cannot read the platform's CDL, whose conb_1 holds resistors without a value. Magic and
+  netgen serve the analog core, and the analog benches simulate the Yosys netlist, not this
+  block.
+
+## Sequencer at transistor level
+
+The analog benches simulate the Yosys netlist of rtl/synth.tcl in the kit's transistors, with
+the clock's 5 ns edges through 1 kOhm. With ngspice's default trtol one time step can span
+a flip-flop's clock-to-output delay and the next stage's setup, and the counter then races in
+simulation, not in silicon. The clock (benches/clock.sp, and benches/clock.tcl for the long
+decks) therefore carries a PWL breakpoint every tenth of vdd over the whole of each edge, so
+no step inside an edge exceeds 0.2 ns wherever the clock buffer and the flip-flops switch.
+Points from mid-edge on only let the sequencer race at ff, -40 C, 1.98 V (doc/failures.md).
+
+- `sequencer` in signoff/pellogfilter.toml (benches/sequencer.sp) runs plf_seq alone, 0.2 pF
+  on each output as the flow's constraints take, through four wake-ups at counts 0, 1, 32 and
+  255 with wake low for 2 us between them.
+- measure/sequence.tcl gives each output edge the index of the rising clock edge before it
+  and counts pre against count + 1, preset against half of that rounded down, and the release
+  from wake to pre against 3 edges. pd must fall with pre's rise and ready rise with its fall.
+  The project row sequencer_cycles holds the worst difference at 0.
+- An output that moves later than half a period after a rising edge, or that switches more
+  than once in a wake-up, fails the measure with no figure.
+- The function and wake benches count pre and preset the same way and fail with no figure on
+  a miscount. They also print the largest output current and the charge into the ADC from the
+  fall of pd to ready.
+- `make crossings` runs the four clocked benches at the five crossings on a line of its own.
+
+| corner | pre at counts 0, 1, 32, 255 | preset | release | sequencer_cycles | run time (min:s) |
+|---|---|---|---|---|---|
+| tt | 1, 2, 33, 256 | 0, 1, 16, 128 | 3 | 0 | 7:38 |
+| ss_cold | 1, 2, 33, 256 | 0, 1, 16, 128 | 3 | 0 | 8:51 |
+| ff_hot | 1, 2, 33, 256 | 0, 1, 16, 128 | 3 | 0 | 8:17 |
+| ff_cold_high_supply | 1, 2, 33, 256 | 0, 1, 16, 128 | 3 | 0 | 11:04 |
+
+These are `signoff sim` runs of commit 4d1deb1 on this machine, two at once with other work
+beside them. The sequencer's own clock network costs 1.4 to 2 s a cycle of simulation, and
+the bench's 319 cycles cannot be shortened without dropping a count, so it is the longest
+clocked run. At ff_cold_high_supply it is within a minute of its 12-minute limit.
+
+Run times of the other clocked benches, one `signoff sim` run a corner on this machine, before
+(commit 2e7841c, plain clock edges after the active cycles) and after (commit 44e259a, the clock
+held low):
+
+| bench | tt before | tt after | ss_cold before | ss_cold after | ff_hot before | ff_hot after |
+|---|---|---|---|---|---|---|
+| function (s) | 292 | 119 | 253 | 123 | 267 | 141 |
+| wake_high (s) | 166 | 114 | 181 | 144 | 175 | 117 |
+| wake_low (s) | 322 | 178 | 346 | 231 | 311 | 194 |
+
+The figures held: function -0.31548, -0.43937 and -0.37537 dB, wake_high 74.20, 67.77 and
+56.56 us, wake_low 270.70, 244.83 and 240.44 us. At ff_cold_high_supply the function bench
+passed its 12 minutes with plain edges after the active cycles, and takes 159 s with the
+clock held low, reading -0.365 dB with pre at 33 cycles.
+
+## Real-number model
+
+rtl/plf_filter_model.sv models plf_filter in real numbers for the benches of the system
+around it. It integrates the state equations (13a) to (13c) of "A New Current-Mode Synthesis
+Method for Dynamic Translinear Filters and its Applications in Hearing Instruments" (Masmoudi
+et al., section 3) in the capacitor currents, by forward Euler at a fixed step (parameter
+STEP, 10 ns). Its parameters are measured on the blocks at one corner and read at time zero
+from a plain-text file, one `name value` a line, named by `+model_parameters=FILE` or by the
+parameter PARAMETERS. A file that misses, repeats or garbles a name stops the simulation.
+tests/cases/plf_filter_model_tt.par holds the typical corner's.
+
+| port | direction | description |
+|---|---|---|
+| pd | input | power-down, high = off |
+| pre | input | precharge |
+| code[4:0] | input | fc code |
+| range | input | 1 = high range |
+| iin | input, real | input current in A, bias plus signal |
+| iout | output, real | output current in A |
+
+With I from the code and range and C m V_T = 1 / (2 pi fc/I):
+
+```
+C m V_T dI_C1/dt = I I_C2 - I_Q I_C1       I_Q = I / Q                         (13a)
+C m V_T dI_C2/dt = I (g I_in - I_C1)                                           (13b)
+iout             = k I_C1 through one pole at f_p, the output mirror's         (13c)
+```
+
+- In power-down I_C1, I_C2 and iout are zero, as the capacitors are parked at vdda and the
+  output is grounded.
+- During pre both states sit at the precharge level and iout is zero, as the copies of I
+  ran into vss during pre when the model was written. The transistors now pass I_C1 at the
+  precharge level into iout during pre, up to some 2.4 I, which the model does not follow yet.
+- After pre the loops start once the bias-start delay from the fall of pd has passed. Until
+  then the states hold and iout stays zero.
+
+| parameter | meaning | block run |
+|---|---|---|
+| current_RANGE_CODE | I (A) | plf_bias, plf_dac and plf_iq at every code, each copy into a source at its load's working voltage |
+| fc_per_current_RANGE_CODE | fc/I (Hz/A), C with its loading and m | plf_core alone with that code's copies of I and I_Q, .ac |
+| q_RANGE_CODE | Q, and so I_Q = I / Q as the loops see it | the same |
+| gain_RANGE_CODE | g, I_C1 / I_in at low frequency | the same |
+| precharge_RANGE_CODE | state current over I with C1 and C2 held at vpre, set to vp's level | plf_core alone, pre high, loops running |
+| start_delay_low, start_delay_high | time (s) from the fall of pd until every copy of I and I_Q holds within 2% | plf_bias, plf_dac and plf_iq from power-down with pre high, low code 0 and high code 31 |
+| mirror_gain | k, iout / I_C1 | operating point of the awake filter, code 9 of the high range |
+| mirror_pole | f_p (Hz) | plf_outmirror alone, its phase lag at 32 kHz as one pole |
+
+The load voltages, fixed biases, vr and vp come from the awake filter's operating point at
+the same corner. A load source in place of the core's diode moves a copy by 0.013%.
+
+**Model bench.** `model` in signoff/pellogfilter.toml (benches/model.tcl) runs those block
+runs at the corner that signoff gives it and writes the parameter file. It then runs the
+model in Icarus at the six settings of the tune bench, with 17 sines of 1 nA at multiples of
+f0, about fc/16, read by a DFT over one period of f0, and runs benches/tune.sp on the
+transistors. measure/model.tcl takes fc from both records as the tune bench does and prints
+each setting and the largest error, fc_error_pct.
+
+One run of `signoff sim signoff/pellogfilter.toml model --corner CORNER` a corner, extracted
+plf_core, other blocks schematic, on commit 469a227, 2026-12-23:
+
+| setting | tt model (kHz) | tt transistors (kHz) | ss_cold model | ss_cold transistors | ff_hot model | ff_hot transistors |
+|---|---|---|---|---|---|---|
+| low range, code 0 | 1.1434 | 1.1414 | 0.9171 | 0.9157 | 1.4923 | 1.4892 |
+| low range, code 31 | 11.231 | 11.205 | 9.133 | 9.114 | 13.886 | 13.848 |
+| low range, code 8 | 3.9246 | 3.9166 | 3.1719 | 3.1667 | 4.9283 | 4.9166 |
+| high range, code 0 | 4.5850 | 4.5757 | 3.6988 | 3.6923 | 5.5542 | 5.5410 |
+| high range, code 31 | 40.999 | 40.855 | 33.674 | 33.577 | 47.933 | 47.765 |
+| high range, code 9 | 16.428 | 16.384 | 13.384 | 13.353 | 19.486 | 19.428 |
+| fc_error_pct (at most 5) | 0.353 | | 0.289 | | 0.352 | |
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| bias start, low range, code 0 (us) | 29.5 | 41.3 | 22.9 |
+| bias start, high range, code 31 (us) | 256.3 | 269.9 | 31.5 |
+| mirror gain | 1.0008 | 1.0006 | 1.0021 |
+| mirror pole (kHz) | 787 | 1018 | 654 |
+| run time on one core (min:s) | 1:44 | 2:16 | 1:31 |
+
+The model reads high by 0.15 to 0.35% everywhere, a little more at the top codes. With the
+schematic core (`--schematic`, tt, commit 6004eb2) it reads 0.003% high at the low range's
+code 0 and 0.162% at the high range's code 31, so most of the offset comes with the
+extraction. The
+copies of the high range's code 31 reach 98% within 40 us of the fall of pd and then creep
+for 200 us more at tt and ss_cold, so that range's bias-start delay is long.
+
+## Logic bench
+
+rtl/plf_top_tb.sv runs in Icarus with plf_seq driving pd and pre of the real-number model
+as plf_top wires them. The model reads the typical corner's parameters
+(tests/cases/plf_filter_model_tt.par), and its input is the 400 nA bias. The bench takes the
+fixed codes from benches/settings.sp and the counts from the two wake decks, so it follows
+`make sweep`. It prints `failures = N`, the figure of the logic bench in
+signoff/pellogfilter.toml. `make logic` also prints the level figures and fails on any
+failure.
+
+| case | what is checked |
+|---|---|
+| reset with wake, count, code and range unknown | no unknown output, power-down |
+| every 10 ns | no unknown output, the complements, power-down while wake or rst_n is low, ready held once reached, the model's output zero through power-down and pre |
+| wake with counts 0, 1, 2, 3, 5, 32, 64 and 255 | two edges in the synchroniser, count + 1 cycles of pre, then ready, with count sampled at the release only |
+| wake falling in pre, and with the clock stopped in pre and in ready | power-down at once, without an edge |
+| wake pulses shorter than the synchroniser | no release |
+| rst_n while asleep, after the first and second edge, in pre and in ready | power-down at once, the release synchronised again |
+| code 31, then low range at code 8, set in ready | ready held, output within 0.5% of the new level after 200 and 500 us |
+| wake-up, high range, code 9, count 32 | output within 2% of the settled level from 100 us after wake to the end of a 400 us record |
+| wake-up, low range, code 8, count 64 | the same from 400 us, in an 800 us record |
+
+The settled level is the awake model's DC level, k g I_in from the parameters that the model
+read, as the transistor wake benches take theirs from an awake reference filter.
+
+`make logic` on commit 9b35cf4, 2026-12-23, model at tt (parameters from the model bench at tt
+on commit 9b35cf4), 1.8 s:
+
+| figure | value | limit | status |
+|---|---|---|---|
+| wake-up, high range, code 9 (us) | 68.7 | at most 100 | met |
+| wake-up, low range, code 8 (us) | 300.2 | at most 400 | met |
+| high range, code 9 to 31 in ready, error after 200 us (%) | 0.000 | at most 0.5 | met |
+| high range code 31 to low range code 8 in ready, error after 500 us (%) | -0.003 | at most 0.5 | met |
+| failures | 0 | 0 | met |
+
+The model's high-range wake-up, 68.7 us, sits near the transistors' 72.7 us at tt (wake_high,
+the run under Results). With the planted fault that synchronises the fall of wake, a copy of
+commit 2913554 read 6979 failures.
 
 ## Temperature drift of fc
 
