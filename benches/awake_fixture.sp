@@ -6,6 +6,7 @@
 .param asleep = 0
 .param wake_at = 1u
 .param pre_time = 33u
+.param held = 0
 .include $ROOT/benches/start_fixture.sp
 
 * NODESETS

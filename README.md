@@ -27,7 +27,7 @@ in the design review notes under "Buffer deviation".
 +---v------+               +----v-----v-----v------v----+
 | plf_bias |-- i_vc -->    |          plf_seq           |--> ready
 +-+--+--+--+  plf_vc --vr  +-------+-------------+------+
-  |  |  |            |             pd, pd_n      pre, pre_n  (to every analog block)
+  |  |  |            |     pd, pd_n, pre, pre_n, preset, preset_n  (to the analog blocks)
   |  |  +-- i_inb --------> plf_inbias --400 nA--+
   |  |               |                            |   iin (front end)
   |  +-- i_core --+  |                            v
@@ -44,14 +44,14 @@ in the design review notes under "Buffer deviation".
 
 | block | file | what it holds |
 |---|---|---|
-| plf_core | cells/plf_core.sp | translinear loops with their diodes of I at 4 I, C1 and C2 (16 MIM units each), flipped followers at 500 nA and boosted while preset is high, I2 mirror under matched limiters, steering of the devices that write into C1 and C2 during pre, park, precharge and power-down switches. Drawn by layout/plf_core.tcl |
+| plf_core | cells/plf_core.sp | translinear loops with their diodes of I at 4 I, C1 and C2 (16 MIM units each), flipped followers at 700 nA and boosted while preset is high, I2 mirror under matched limiters, steering of the devices that write into C1 and C2 during pre, park, precharge and power-down switches. Drawn by layout/plf_core.tcl |
 | plf_vc | cells/plf_vc.sp | self-cascode reference vp, one follower shift above r, and vr, vp through a replica-biased low-pass of 20 pF, bypassed during pre. During pre only, vpre (a copy of vp for the precharge of C1 and C2) and a second copy joined to vp |
 | plf_bias | cells/plf_bias.sp | iref intake with series switch, a metered start kick into ref at the rise of pre, fixed biases, the DAC line's 400 nA and its boost while preset is high, flat 400 nA from a PTAT and a CTAT share |
 | plf_dac | cells/plf_dac.sp | 5-bit DAC, I = I_LSB (3 + code), range bit about four, a steering array of units for each copy of 4 I on one line of fixed current, filtered after the precharge. The copies drain into the loop diodes through pre, with a preset copy of the selected low units in pre's first half, and the diodes' gates are tied to vss in power-down |
-| plf_iq | cells/plf_iq.sp | steering array for I_Q = 1.71 I on the DAC's line |
-| plf_inbias | cells/plf_inbias.sp | cascoded 1:1 PMOS mirror of the flat bias into iin |
+| plf_iq | cells/plf_iq.sp | steering array for I_Q = 1.75 I on the DAC's line, built of the copies' own unit |
+| plf_inbias | cells/plf_inbias.sp | cascoded 1:1 PMOS mirror of the flat bias into iin, its gate filtered by 10 pF and driven by a helper diode over the first half of pre |
 | plf_outmirror | cells/plf_outmirror.sp | cascoded 1:1 PMOS mirror of I_C1 into iout, the output grounded until ready |
-| plf_seq | rtl/plf_seq.sv | wake-up sequencer, synthesised to sky130_fd_sc_hd cells by `make` |
+| plf_seq | rtl/plf_seq.sv | wake-up sequencer with preset over the first half of pre, synthesised to sky130_fd_sc_hd cells by `make` |
 | plf_filter, plf_top | cells/ | parents that only wire the leaves |
 
 ## Results

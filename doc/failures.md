@@ -662,3 +662,22 @@ schematic runs at tt unless a corner is named.
   1.8 uA at tt and 2.3 uA at ff_hot, whose two signs cancel. At ready the opening switch
   passes -0.6 to -0.8 fC in under 1 ns, up to -3.9 uA at ff_hot. gain_db and wake_high's
   settle_us are unchanged within 0.01%.
+
+## Awake fixture without the start fixture's new parameter
+- Seen: in the clean-clone CI run of commit 86042fb tune, thd, noise and the model bench
+  stopped in ngspice with "Undefined parameter [held]", so every row that they feed gave no
+  figure and the DAC fault could not be told from the good circuit.
+- Cause: benches/awake_fixture.sp takes its pins from benches/start_fixture.sp, which had
+  gained the parameter held for the bias start's reference point in a branch of its own.
+- Fix: the awake fixture sets held to 0. The DAC fault's patch follows the copies' drains,
+  which now run to the loop diodes directly.
+
+## Core from both extreme states at ss_cold, low range code 0
+- Seen: in the same run core_states read 1.05% at ss_cold (at most 1), from C1 high at the
+  low range's code 0, at the end of a 6 ms record.
+- Cause: from C1 at vdda and C2 at vss the products pull C1 to near vss at once, and C1 then
+  comes back up on I_Q alone, some 8 nA, for about 4.5 ms before the loops take over. The
+  record ended while I_C1 was still ringing in. Both starts end at the same state (the two
+  runs differ by 0.002% after 10 ms), so no second equilibrium shows.
+- Fix: the low range's code 0 runs 10 ms. The row reads 0.42% at ss_cold (`signoff sim`,
+  extracted core), the high range's 16 kHz code being now the worse setting.
