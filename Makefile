@@ -62,18 +62,20 @@ oplist: all
 # then one table of their figures in build/crossings.txt. The clocked benches run on a line
 # of their own, each held to its 12 minutes. A missed row, a missing figure or the missing
 # bias-start deck fails the target after the table is written.
+# CROSSING_JOBS sets the runs at once.
 CROSSINGS = ss_cold_res_low,ff_hot_res_high,ff_hot_low_supply,ss_cold_high_supply,ff_cold_high_supply
-CROSSING_BENCHES = inbias_temp,tune,thd,noise
+CROSSING_BENCHES = inbias_temp,tune,thd,noise,powerdown,core_states
+CROSSING_JOBS ?= 2
 CROSSING_CLOCKED = sequencer,function,wake_high,wake_low
 
 crossings: all
 	mkdir -p build
 	status=0; \
-	signoff sim runs/crossings.toml $(subst $(comma), ,$(CROSSING_BENCHES)) --corner $(CROSSINGS) --samples 0 -j 2 \
+	signoff sim runs/crossings.toml $(subst $(comma), ,$(CROSSING_BENCHES)) --corner $(CROSSINGS) --samples 0 -j $(CROSSING_JOBS) \
 	    --out build/crossings > build/crossings.log 2>&1 || status=1; \
 	cat build/crossings.log; \
 	if [ -f benches/bias_start.sp ]; then \
-	    signoff sim runs/crossings.toml bias_start --corner $(CROSSINGS) --samples 0 -j 2 \
+	    signoff sim runs/crossings.toml bias_start --corner $(CROSSINGS) --samples 0 -j $(CROSSING_JOBS) \
 	        --out build/crossings_bias_start > build/crossings_bias_start.log 2>&1 || status=1; \
 	    cat build/crossings_bias_start.log; \
 	else \
@@ -81,7 +83,7 @@ crossings: all
 	    rm -rf build/crossings_bias_start; \
 	    status=1; \
 	fi; \
-	signoff sim runs/crossings.toml $(subst $(comma), ,$(CROSSING_CLOCKED)) --corner $(CROSSINGS) --samples 0 -j 2 \
+	signoff sim runs/crossings.toml $(subst $(comma), ,$(CROSSING_CLOCKED)) --corner $(CROSSINGS) --samples 0 -j $(CROSSING_JOBS) \
 	    --out build/crossings_clocked > build/crossings_clocked.log 2>&1 || status=1; \
 	cat build/crossings_clocked.log; \
 	tclsh measure/crossings.tcl $(CROSSINGS) $(CROSSING_BENCHES),bias_start,$(CROSSING_CLOCKED) \
