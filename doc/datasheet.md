@@ -18,7 +18,8 @@ with grounded bulks.
 - fc = I/(2 pi C m V_T) and Q = I/I_Q, where m (1.17 to 1.32) is the source slope factor of
   the bulk-grounded nfet_01v8.
 - I comes from a 5-bit current DAC, I = I_LSB (3 + code), with a range bit that scales it by
-  about four. I_Q is 1.71 I, so Q sits near 0.70 and does not move with the code or range.
+  about four. I_Q is 1.75 I, built of the same units as the copies of I, so Q sits near 0.70
+  and moves little with the code, the range and the corner.
 - I is derived from the PTAT reference and V_T is PTAT too, so fc holds over temperature to the
   extent that m does.
 - Three NMOS flipped voltage followers buffer C1, C2 and the reference node. This deviates from
@@ -36,7 +37,7 @@ with grounded bulks.
 +---v------+               +----v-----v-----v------v----+
 | plf_bias |-- i_vc -->    |          plf_seq           |--> ready
 +-+--+--+--+  plf_vc --vr  +-------+-------------+------+
-  |  |  |            |             pd, pd_n      pre, pre_n  (to every analog block)
+  |  |  |            |     pd, pd_n, pre, pre_n, preset, preset_n  (to the analog blocks)
   |  |  +-- i_inb --------> plf_inbias --400 nA--+
   |  |               |                            |   iin (front end)
   |  +-- i_core --+  |                            v
@@ -95,11 +96,17 @@ unchanged at every corner, with no trim.
 | 16 kHz | high | 9 | 16.37 |
 | 4 kHz | low | 8 | 3.92 |
 
-While wake is low, pd is high and the filter draws a few nA. A rise of wake is synchronised in
-two flip-flops. The sequencer then lowers pd, raises pre and loads count into a down-counter.
-During pre a metered kick starts the reference line, the bias lines start, C1 and C2 are
-precharged from vpre, a copy of vp, and a second copy charges vr to vp's level. At zero
-the sequencer lowers pre and raises ready, and the filter settles to its output level. A fall
+While wake is low, pd is high and the filter draws a few nA, every node of the signal path
+driven to a rail. A rise of wake is synchronised in two flip-flops. The sequencer then lowers
+pd, raises pre and preset and loads count into a down-counter. During pre a metered kick
+starts the reference line, the bias lines start, C1 and C2 are precharged from vpre, a copy
+of vp, and a second copy charges vr to vp's level. The loop diodes carry their copies
+through pre while the devices that write into C1 and C2 are steered into the rails. Over
+the first half of pre (preset) each loop diode takes a preset copy of its low units, the
+followers run at some eight times their bias, the DAC line is boosted and a helper diode
+drives the input-bias filter, so that in the second half every line settles on its own
+current. At zero the sequencer lowers pre and raises ready, and the filter settles to its
+output level. A fall
 of wake clears every flip-flop at once, so the filter powers down with the clock stopped.
 
 iout is grounded from power-down until ready, so an ADC that samples earlier reads no
