@@ -488,3 +488,10 @@ schematic runs at tt unless a corner is named.
   1.8 uA at tt and 2.3 uA at ff_hot, whose two signs cancel. At ready the opening switch
   passes -0.6 to -0.8 fC in under 1 ns, up to -3.9 uA at ff_hot. gain_db and wake_high's
   settle_us are unchanged within 0.01%.
+
+## preset left without an output buffer
+- Seen: in build/plf_seq.sp the port preset was the flip-flop's own output net, which also
+  feeds the counter's next-state logic and the inverter for preset_n, the unbuffered port.
+- Cause: rtl/synth.tcl placed a buf_2 on the five older outputs only, by name.
+- Fix: preset and preset_n are in its list, so the filter's switch gates and their wire load
+  a buf_2 as on pd, pre and ready. The sequencer bench runs with 0.2 pF on every output.
