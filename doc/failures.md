@@ -681,3 +681,10 @@ schematic runs at tt unless a corner is named.
   runs differ by 0.002% after 10 ms), so no second equilibrium shows.
 - Fix: the low range's code 0 runs 10 ms. The row reads 0.42% at ss_cold (`signoff sim`,
   extracted core), the high range's 16 kHz code being now the worse setting.
+
+## preset left without an output buffer
+- Seen: in build/plf_seq.sp the port preset was the flip-flop's own output net, which also
+  feeds the counter's next-state logic and the inverter for preset_n, the unbuffered port.
+- Cause: rtl/synth.tcl placed a buf_2 on the five older outputs only, by name.
+- Fix: preset and preset_n are in its list, so the filter's switch gates and their wire load
+  a buf_2 as on pd, pre and ready. The sequencer bench runs with 0.2 pF on every output.
