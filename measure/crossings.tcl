@@ -3,12 +3,13 @@ source [file join [file dirname [file normalize [info script]]] vectors.tcl]
 namespace eval crossings {}
 
 # FIGURES OF ONE RUN
-# A run's folder holds the deck's log and, for a bench with a script, the script's log.
+# A run's folder holds the deck's log and, for a bench with a script, the script's log, or
+# for a command bench the command's log.
 # Figures are lines of the form "name = number", which a measure may follow with its
 # "from=" or "at=" fields. Anything else is left alone.
 proc crossings::figures {folder} {
     set result {}
-    foreach name {run.log post.log} {
+    foreach name {run.log post.log command.log} {
         set path [file join $folder $name]
         if {![file isfile $path]} {
             continue

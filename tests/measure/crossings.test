@@ -7,7 +7,8 @@ source [file join $root measure crossings.tcl]
 set folder [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] measure_crossings_[pid]]
 
 # RUN FOLDERS
-# Laid out as signoff sim leaves them, SPEC/BENCH/CORNER/run.log and post.log.
+# Laid out as signoff sim leaves them, SPEC/BENCH/CORNER/run.log and post.log, or
+# command.log for a command bench.
 proc run {spec bench corner name text} {
     set path [file join $::folder $spec $bench $corner]
     file mkdir $path
@@ -24,6 +25,8 @@ run main thd cold run.log "iin_dc_mv   =  6.300000e+02\n"
 run main thd hot run.log "iin_dc_mv   =  5.100000e+02\n"
 run extra start cold run.log "settle_us = 12.5\n"
 run extra start hot run.log "settle_us = 9.5\n"
+run extra wake cold command.log "pre_cycles = 33\nsettle_us = 68.4\n"
+run extra wake hot command.log "pre_cycles = 33\nsettle_us = 56.6\n"
 
 proc cell {lines row column} {
     foreach line $lines {
@@ -45,6 +48,11 @@ test crossings-1.2 {a table over two folders, corners in the order given} -body 
     list [lindex $lines 0 1] [cell $lines noise.dr_db 1] [cell $lines noise.dr_db 2] \
         [cell $lines thd.iin_dc_mv 2] [cell $lines start.settle_us 1] $missing
 } -result {hot 47.1 47 630 9.5 {}}
+
+test crossings-1.3 {figures of a command bench from its command log} -body {
+    lassign [crossings::summary {cold hot} {wake} [list [file join $folder extra]]] lines missing
+    list [cell $lines wake.settle_us 1] [cell $lines wake.pre_cycles 2] $missing
+} -result {68.4 33 {}}
 
 # GAPS
 test crossings-2.1 {a bench that did not run at a corner} -body {
