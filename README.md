@@ -250,6 +250,21 @@ beside them. The sequencer's own clock network costs 1.4 to 2 s a cycle of simul
 the bench's 319 cycles cannot be shortened without dropping a count, so it is the longest
 clocked run. At ff_cold_high_supply it is within a minute of its 12-minute limit.
 
+At the five crossings of runs/crossings.toml (`signoff sim` of the four clocked benches, -j 2,
+commit 770fe2c, every block schematic) every count came out right, and the rows held:
+
+| crossing | sequencer_cycles | function (dB) | wake_high (us) | wake_low (us) | sequencer run time (min:s) |
+|---|---|---|---|---|---|
+| ss_cold_res_low | 0 | -0.162 | 63.5 | 217.7 | 8:33 |
+| ff_hot_res_high | 0 | -0.404 | 65.5 | 281.0 | 7:36 |
+| ff_hot_low_supply | 0 | -0.253 | 59.8 | 178.4 | 8:07 |
+| ss_cold_high_supply | 0 | -0.393 | 68.4 | 236.9 | 8:46 |
+| ff_cold_high_supply | 0 | -0.365 | 72.1 | 261.0 | 11:12 |
+
+The function, wake_high and wake_low runs there took 2:21 to 2:47, 1:42 to 2:09 and 2:58 to
+3:28. ff_cold_high_supply is ff at -40 C and 1.98 V with low resistors and capacitors, as
+ff_hot has them.
+
 Run times of the other clocked benches, one `signoff sim` run a corner on this machine, before
 (commit 2e7841c, plain clock edges after the active cycles) and after (commit 44e259a, the clock
 held low):
