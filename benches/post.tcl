@@ -170,14 +170,14 @@ proc post::stability {} {
 # SEQUENCER OF A CLOCKED BENCH
 # The cycles of pre and preset against the deck's count. A miscount, which a race in
 # simulation gives, fails the bench with no figure.
+# The wake-up's result goes into the caller's variable named by keep, when given.
 proc post::sequence {deck {keep {}}} {
     variable root
     lassign [clock_source::timing [::file join $root benches $deck.sp]] count
     if {$keep ne ""} {
-        upvar 1 $keep kept
-        return [sequence::check [file sequence.txt] $count kept]
+        upvar 1 $keep result
     }
-    return [sequence::check [file sequence.txt] $count]
+    return [sequence::check [file sequence.txt] $count result]
 }
 
 # The output current farthest from zero from the fall of pd until ready, which an ADC that
