@@ -25,7 +25,7 @@ proc sequence::crossings {time values level} {
     return $result
 }
 
-# Times of the crossings in one direction, or of all inside a window.
+# Times of the crossings in one direction.
 proc sequence::times {crossings direction} {
     set result {}
     foreach crossing $crossings {
@@ -40,6 +40,7 @@ proc sequence::rises {crossings} {
     return [times $crossings 1]
 }
 
+# Crossings strictly inside a window.
 proc sequence::within {crossings start stop} {
     set result {}
     foreach crossing $crossings {
