@@ -274,6 +274,12 @@ held low):
 | function (s) | 292 | 119 | 253 | 123 | 267 | 141 |
 | wake_high (s) | 166 | 114 | 181 | 144 | 175 | 117 |
 | wake_low (s) | 322 | 178 | 346 | 231 | 311 | 194 |
+| supply (s) | 194 | 277 | 169 | 270 | 167 | 270 |
+| powerdown (s) | 36 | 73 | 44 | 73 | 37 | 60 |
+
+supply and powerdown keep benches/clock.sp, running throughout their 150 and 30 us, so the
+points over the whole edge cost them 40 to 100% more time (after: commit b40cc73). Their
+figures held within 0.5%.
 
 The figures held: function -0.31548, -0.43937 and -0.37537 dB, wake_high 74.20, 67.77 and
 56.56 us, wake_low 270.70, 244.83 and 240.44 us. At ff_cold_high_supply the function bench
