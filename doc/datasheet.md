@@ -171,15 +171,15 @@ its bench.
 ![fc against code](fc_code.png)
 
 fc against code in both ranges (run B, sweep bench, tt, extracted core). The low range runs
-from 1.142 kHz at code 0 to 11.20 kHz at code 31 and the high range from 4.58 to 40.75 kHz.
+from 1.140 kHz at code 0 to 11.23 kHz at code 31 and the high range from 4.58 to 41.10 kHz.
 The dashed segments are the specification's limits at the range ends. The circles are the
-fixed codes, 9 in the high range at 16.37 kHz and 8 in the low range at 3.92 kHz.
+fixed codes, 9 in the high range at 16.43 kHz and 8 in the low range at 3.92 kHz.
 
 ![Response at the fixed codes](response.png)
 
 Response from iin to iout at the two fixed codes (run B, tune bench, tt, extracted core).
-Code 9 of the high range gives fc 16.37 kHz and Q 0.714, and code 8 of the low range 3.92 kHz
-and 0.677. The gain at 10 Hz is -0.16 dB and -0.65 dB. Above 100 kHz the response no longer
+Code 9 of the high range gives fc 16.43 kHz and Q 0.694, and code 8 of the low range 3.92 kHz
+and 0.683. The gain at 10 Hz is -0.13 dB and -0.63 dB. Above 100 kHz the response no longer
 falls. It stays near -20 dB at the high code and near -33 dB at the low code, and the phase
 passes -400 degrees at 400 kHz.
 
@@ -187,16 +187,17 @@ passes -400 degrees at 400 kHz.
 
 Wake-up from power-down in the high range at code 9 (run B, wake_high bench, tt, extracted
 core). The settled level is the operating point of the awake filter at the same code, solved
-in its own run. Wake rises at 5 us. iout overshoots to the band's upper edge and is within 2%
-of its settled level of 337.8 nA from 74.2 us after wake, and the record ends 0.19% below it. A spike of a few ns at the fall of pd,
-7.25 us, reaches -2.9 uA and is clipped in the upper panel. The step near 40 us is the fall of
-pre.
+in its own run. Wake rises at 5 us. iout is grounded until ready, near 40 us, then rises and
+is within 2% of its settled level of 340.1 nA from 69.2 us after wake, and the record ends
+0.05% below it. Spikes of about 1 ns at the fall of pd (7.25 us, 1.8 uA), at the fall of
+preset (23 us) and at ready (-2.8 uA) carry under 1 fC each and are clipped in the upper
+panel.
 
 ![Output noise](noise.png)
 
 Output noise density at code 9 of the high range, estimated from .noise (run B, noise bench,
-tt, extracted core). The output noise is 370 pA rms from 10 Hz to 2 fc (fc 16.37 kHz), which
-gives 51.65 dB of dynamic range for the 141 nA rms signal. The density is near 2 pA/sqrt(Hz)
+tt, extracted core). The output noise is 352 pA rms from 10 Hz to 2 fc (fc 16.43 kHz), which
+gives 52.08 dB of dynamic range for the 141 nA rms signal. The density is near 2 pA/sqrt(Hz)
 across the band and rises to 20 pA/sqrt(Hz) at 10 Hz from flicker noise.
 
 ## Bias start and power-down
@@ -558,38 +559,42 @@ figures are against 27 C, interpolated between the runs at 10 and 35 C.
 
 | temperature (C) | fc, 16 kHz code (kHz) | drift (%) | fc, 4 kHz code (kHz) | drift (%) |
 |---|---|---|---|---|
-| -40 | 16.09 | -3.88 | 3.774 | -5.75 |
-| -15 | 16.39 | -2.11 | 3.874 | -3.26 |
-| 10 | 16.61 | -0.74 | 3.956 | -1.20 |
-| 35 | 16.80 | 0.35 | 4.027 | 0.57 |
-| 60 | 16.95 | 1.24 | 4.091 | 2.15 |
-| 85 | 17.07 | 1.95 | 4.149 | 3.61 |
+| -40 | 16.23 | -3.79 | 3.790 | -5.75 |
+| -15 | 16.52 | -2.05 | 3.889 | -3.27 |
+| 10 | 16.74 | -0.72 | 3.972 | -1.21 |
+| 35 | 16.92 | 0.34 | 4.044 | 0.57 |
+| 60 | 17.07 | 1.22 | 4.108 | 2.17 |
+| 85 | 17.20 | 1.98 | 4.169 | 3.69 |
 
-Across the three sign-off corners, which add process and supply to temperature, fc at the
-16 kHz code spans 13.34 to 19.41 kHz (run A).
+At 27 C fc is 16.86 kHz at the 16 kHz code and 4.021 kHz at the 4 kHz code. The drift is
+that of the slope factor m, since I and V_T are both PTAT.
 
 ## Crossed corners
 
-The specification's ranges allow four crossings of the corners. We ran them all once with
-tune, thd, noise, the input-bias temperature bench and the bias start (run D).
+The specification's ranges allow crossings of the corners: slow and cold with low resistors
+and capacitors, fast and hot with high ones, fast and hot at 1.62 V, slow and cold at 1.98 V,
+and fast and cold at 1.98 V, where the sequencer once raced in simulation. We ran every block
+bench and every clocked bench once at each (run D, every block schematic).
 
-| figure | ss_cold, low R | ff_hot, high R | ff_hot, 1.62 V | ss_cold, 1.98 V |
-|---|---|---|---|---|
-| input bias against 400 nA (%), at most 5 | 5.50, missed | 6.14, missed | 2.95 | 3.85 |
-| THD (%), at most 1 | 0.38 | 0.31 | 0.33 | 164.5, missed |
-| dynamic range (dB), at least 50 | 49.99, missed | 51.92 | 50.78 | 51.77 |
-| low range, codes 0 and 31 (kHz) | 1.168, 11.60 | 1.217, 11.36 | 1.472, 13.70 | no figure |
-| high range, codes 0 and 31 (kHz) | 4.71, 42.5 | 4.53, 39.5 | 5.47, 47.2 | no figure |
-| Q | 0.608 to 0.729 | 0.709 to 0.803 | 0.684 to 0.791 | no figure |
-| bias start (us), at most 33 | 230.1, missed | no figure | no figure | 254.5, missed |
+| figure | limit | ss_cold, low R | ff_hot, high R | ff_hot, 1.62 V | ss_cold, 1.98 V | ff, -40 C, 1.98 V |
+|---|---|---|---|---|---|---|
+| low range, codes 0 and 31 (kHz) | at most 2, at least 8 | 1.170, 11.69 | 1.222, 11.44 | 1.478, 13.79 | 0.992, 9.87 | 1.317, 12.96 |
+| high range, codes 0 and 31 (kHz) | at most 8, at least 32 | 4.73, 43.2 | 4.56, 40.0 | 5.49, 47.7 | 4.01, 36.5 | 5.46, 48.5 |
+| Q | 0.6 to 0.85 | 0.638 to 0.704 | 0.694 to 0.758 | 0.671 to 0.749 | 0.673 to 0.729 | 0.703 to 0.779 |
+| THD (%) | at most 1 | 0.382 | 0.307 | 0.328 | 0.342 | 0.178 |
+| dynamic range (dB) | at least 50 | 50.28 | 52.68 | 51.51 | 52.07 | 50.52 |
+| input bias against 400 nA (%) | at most 5 | 5.50, missed | 6.14, missed | 2.95 | 3.85 | 3.40 |
+| power-down at the crossing's temperature (nA) | at most 100 | 0.23 | 5.82 | 5.63 | 0.34 | 0.33 |
+| core from both extreme states (%) | at most 1 | 0.28 | 0.20 | 0.06 | 0.23 | 0.30 |
+| bias start (us) | at most 33 | 26.8 | 26.8 | 22.8 | 26.1 | 25.0 |
+| sequencer alone, cycle count error | 0 | 0 | 0 | 0 | 0 | 0 |
+| function, gain at 5 kHz (dB) | -1 to 1 | -0.08 | -0.39 | -0.24 | -0.29 | -0.35 |
+| wake-up, high range, code 9 (us) | at most 100 | 71.2 | 69.7 | 65.0 | 74.9 | 62.4 |
+| wake-up, low range, code 8 (us) | at most 400 | 213.5 | 282.5 | 180.3 | 308.4 | 262.4 |
 
-At ss_cold and 1.98 V the operating point failed (gmin and source stepping) in the tune and
-thd benches, which then started from a wrong state: the tune bench gave no figure, and the thd
-transient ran with iin at 0.30 V and a fundamental of 7 nA. The noise bench's operating point
-at that crossing was solved and gave 51.77 dB. The bias start, run after the rest with its
-post added to the crossings' configuration, misses as at the main corners.
 The resistor's corner spread acts on the CTAT share of the input bias alone, which sets its
-error at the two resistor crossings.
+error at the two resistor crossings. Those two cases and the dynamic range's margin are on
+the pending list.
 
 ## Buffer deviation
 
