@@ -198,7 +198,7 @@ panel.
 Output noise density at code 9 of the high range, estimated from .noise (run B, noise bench,
 tt, extracted core). The output noise is 352 pA rms from 10 Hz to 2 fc (fc 16.43 kHz), which
 gives 52.08 dB of dynamic range for the 141 nA rms signal. The density is near 2 pA/sqrt(Hz)
-across the band and rises to 20 pA/sqrt(Hz) at 10 Hz from flicker noise.
+across the band and rises to 12 pA/sqrt(Hz) at 10 Hz from flicker noise.
 
 ## Bias start and power-down
 
