@@ -292,40 +292,28 @@ size is a one-line edit.
   BABA). Xm1 sits between the two halves of Xdin, under the loop of I_C1.
 - The diodes of 4 I are drawn in fingers of the product unit's width, Xda and Xdb in four
   of W16 L2, Xdr in two of W16 L4, and Xm1 in two of W17.2 L4.
-- The two limiters of the I2 mirror, W80 L8 each, are drawn in four fingers of W20 side by
-  side in one orientation, beside Xp2d and Xp2o in the n-well group.
+- The two limiters of the I2 mirror, W57.2 L8 each, are drawn in four fingers of W14.3 side
+  by side in one orientation, beside Xp2d and Xp2o in the n-well group.
 - C1 and C2 alternate unit by unit on an 8 by 4 grid inside a ring of 28 dummy units whose
   plates are shorted. Their bottom plates share one met3 sheet. Met5 strips join the top plates.
-- The three 6 pF follower plates stand in a row of their own under the array. A plate's met3
+- The three 4.5 pF follower plates stand in a row of their own under the array. A plate's met3
   bottom cannot cross a row's met3 tracks, so none sits over the devices.
 - Each follower pair sits in its own deep n-well, its n-well ring on vdda and its p-well tap
   ring on the follower's source. A substrate tie ring on vss surrounds the core.
 
 | item | figure |
 |---|---|
-| area | 401 x 424 um, 0.170 mm2 |
+| area | 401 x 414 um, 0.166 mm2 |
 | DRC, Magic full rules and the kit's KLayout deck | no violation |
 | LVS, Magic and netgen | match uniquely, 68 devices and 32 nets once netgen joins parallel units, 16 ports |
-| wiring capacitance | 3962 fF, of it 0.75 pF from C1 and 0.75 pF from C2 to vss, 24 fF between them |
-| core Q at code 9, 30 mismatch samples, tt | 0.706 to 0.778 (0.6 to 0.85) |
+| core Q at code 9, 30 mismatch samples, tt | CORE_Q (0.6 to 0.85) |
 
-The core's Q comes from the clean-clone CI run of commit 5a1f0bb (SIGNOFF PASS for plf_core).
-DRC, LVS and the planted layout fault, caught by LVS, come from `signoff run
-signoff/plf_core.toml --only drc,lvs` and `--only faults` on the current layout, which adds
-the steering, boost, power-down and precharge switches and moves the three follower pairs
-into the row of the loops. The wiring capacitance comes
-from `signoff run signoff/plf_core.toml -j 2` on the layout of commit ff1c2b6, whose only
-change since is the precharge switches' far side, moved from vp to the new port vpre. The
-core bench alone at tt (`signoff sim signoff/plf_core.toml core --corner tt --samples 0`)
-gives 16.06 kHz and Q 0.743 on the extraction, 16.41 kHz and Q 0.734 on the schematic. The
-whole filter at tt, code 9 of the high range, from `signoff sim signoff/pellogfilter.toml
-tune --corner tt --samples 0` and `noise --corner tt` (with `--schematic` for the schematic
-core):
-
-| netlist of the core | fc (kHz) | Q | output noise (pA rms) | dynamic range (dB) |
-|---|---|---|---|---|
-| schematic | 16.76 | 0.724 | 377.4 | 51.47 |
-| extracted layout | 16.38 | 0.733 | 370.9 | 51.62 |
+These come from the clean-clone CI run of commit CI_COMMIT (SIGNOFF PASS for plf_core), which
+also caught the planted layout fault by LVS. The area is the GDS's bounding box. The wiring
+capacitance was last split on the layout of commit ff1c2b6 (3962 fF, of it 0.75 pF from C1
+and from C2 to vss and 24 fF between them) and was not split again on this layout, which
+adds the steering, boost, power-down and precharge switches, moves the follower pairs into
+the row of the loops and shrinks their plates and the limiters.
 
 ## Sequencer flow
 
