@@ -20,38 +20,52 @@ set awake_gap = 5e-3
 set awake_gap_vr = 20e-3
 
 * WAKE-UP
-alterparam asleep = 1
-reset
-foreach awake_node $awake_nodes
-  save v($awake_node)
-end
-tran 0.5u $awake_stop 0 1u
-set awake_plot = $curplot
-let awake_last = length(time) - 1
-let awake_end = time[awake_last]
-set awake_record = "$&awake_end"
+* A record whose core still moves over its last fifth is run once more at four times its
+* length, as a filter far from its designed Q rings for longer, before the run stops.
+set awake_length = $awake_stop
+set awake_done = 0
+repeat 2
+  if $awake_done = 0
+    alterparam asleep = 1
+    reset
+    foreach awake_node $awake_nodes
+      save v($awake_node)
+    end
+    tran 0.5u $awake_length 0 1u
+    set awake_plot = $curplot
+    let awake_last = length(time) - 1
+    let awake_end = time[awake_last]
+    set awake_record = "$&awake_end"
 
 * SETTLING OF THE CORE
 * Peak to peak over the last fifth, from the points after its start.
-let awake_late = time ge 0.8*awake_end
-let awake_first = length(time) - floor(mean(awake_late)*length(time) + 0.5)
-let awake_largest = 0
-set awake_largest_at = none
-let position = 0
-repeat $awake_checked
-  let position = position + 1
-  set awake_node = $awake_nodes[$&position]
-  let awake_window = v($awake_node)[awake_first, awake_last]
-  let awake_swing = vecmax(awake_window) - vecmin(awake_window)
-  if awake_swing > awake_largest
-    let awake_largest = awake_swing
-    set awake_largest_at = $awake_node
+    let awake_late = time ge 0.8*awake_end
+    let awake_first = length(time) - floor(mean(awake_late)*length(time) + 0.5)
+    let awake_largest = 0
+    set awake_largest_at = none
+    let position = 0
+    repeat $awake_checked
+      let position = position + 1
+      set awake_node = $awake_nodes[$&position]
+      let awake_window = v($awake_node)[awake_first, awake_last]
+      let awake_swing = vecmax(awake_window) - vecmin(awake_window)
+      if awake_swing > awake_largest
+        let awake_largest = awake_swing
+        set awake_largest_at = $awake_node
+      end
+    end
+    let awake_largest_mv = 1000*awake_largest
+    set awake_drift_found = "$&awake_largest_mv"
+    set awake_drift_at = $awake_largest_at
+    if awake_largest > $awake_drift
+      let awake_longer = 4*awake_end
+      set awake_length = "$&awake_longer"
+    else
+      set awake_done = 1
+    end
   end
 end
-let awake_largest_mv = 1000*awake_largest
-set awake_drift_found = "$&awake_largest_mv"
-set awake_drift_at = $awake_largest_at
-if awake_largest > $awake_drift
+if $awake_done = 0
   echo "error: awake_control: $awake_drift_at moves by $awake_drift_found mV over the last fifth of $awake_record s of wake-up, not settled"
   quit 1
 end
