@@ -688,3 +688,16 @@ schematic runs at tt unless a corner is named.
 - Cause: rtl/synth.tcl placed a buf_2 on the five older outputs only, by name.
 - Fix: preset and preset_n are in its list, so the filter's switch gates and their wire load
   a buf_2 as on pd, pre and ready. The sequencer bench runs with 0.2 pF on every output.
+
+## Planted DAC faults without a figure
+- Seen: in the clean-clone CI run of commit 72794f0 every row was met, but neither planted
+  DAC fault was caught. With the fault the awake transient of tune at the low range's code 0
+  still moved by 2 to 5 mV over its last fifth, so the deck stopped with no figure, and
+  signoff counts a missing figure as no change from pass to fail.
+- Cause: each fault puts the filter far from its designed Q (Q near 4 with sixteen units of
+  I at code 0), and such a filter rings for longer than the 1 ms record.
+- Fix: a record that has not settled is run once more at four times its length before the
+  deck stops. The DAC fault then reads 21.4 kHz at the high range's code 0 and the low-range
+  fault 5.68 kHz at the low range's top code (`signoff sim` on patched copies, tt and
+  ss_cold). The good circuit settles on the first record at every setting, so its figures
+  and run time are as before.
