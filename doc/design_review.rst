@@ -249,8 +249,9 @@ come from the runs named in the README's results table unless a run is named bes
      - The noise bench splits every device's share into flicker and white noise. About four
        fifths of the power is white (shot noise of the loop and product devices), so area
        serves only iref's diode and the input-bias filter. The input-bias filter has 10 pF
-       (finding 32) and the followers more current. The 52 dB aim is missed at ff_hot and at
-       two crossings, and the rest sits in plf_core's own shot noise.
+       (finding 32) and the followers more current. The 52 dB aim is missed at ff_hot
+       (51.67 dB) and at three crossings (50.28 dB at worst), and the rest sits in plf_core's
+       own shot noise.
      - noise at every corner and crossing, with the listing; signoff/pending for the aim
    * - The .ac benches lost their operating point at ss, -40 C, 1.98 V (tune no figure, thd
        from a wrong state), while the whole circuit woke correctly there.

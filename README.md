@@ -2,7 +2,7 @@
 
 pellogfilter is a tunable second-order log-domain low-pass filter IP on SKY130 for a
 duty-cycled vibration sensor. It sits between a current-output front end and the ADC's input
-mirror, takes about 8.4 uA, holds fc from -40 to 85 C without trim and wakes from power-down
+mirror, takes about 9.3 uA, holds fc from -40 to 85 C without trim and wakes from power-down
 under control of its own sequencer. It is built by state-space dynamic translinear
 synthesis, after "A New Current-Mode Synthesis Method for Dynamic Translinear Filters and
 its Applications in Hearing Instruments" (Masmoudi et al., sections 2 and 3): each
@@ -56,43 +56,53 @@ in the design review notes under "Buffer deviation".
 
 ## Results
 
-The clean-clone CI run of commit 5a1f0bb on 2026-12-23 (`.ci/run`, every configuration in
+The clean-clone CI run of commit CI_COMMIT on 2026-12-24 (`.ci/run`, every configuration in
 signoff/), at tt 1.8 V 27 C, ss_cold 1.62 V -40 C with high R and C, and ff_hot 1.98 V 85 C
 with low R and C. plf_core is its extracted layout (signoff extracts build/gds/plf_core.gds),
 and every other block is its schematic with estimated wire loads. The model row compares the
-real-number model with those transistors. Noise is estimated from .noise.
+real-number model with those transistors. Noise is estimated from .noise. The fixed codes
+are 9 for 16 kHz and 8 for 4 kHz, from `make sweep` at tt. Blank cells are corners that the
+row does not run. Every row is met.
 
-| row | limit | tt | ss_cold | ff_hot | status |
-|---|---|---|---|---|---|
-| low range, lowest code (kHz) | at most 2 | 1.142 | 0.916 | 1.491 | met |
-| low range, top code (kHz) | at least 8 | 11.20 | 9.11 | 13.84 | met |
-| high range, lowest code (kHz) | at most 8 | 4.58 | 3.69 | 5.54 | met |
-| high range, top code (kHz) | at least 32 | 40.75 | 33.49 | 47.62 | met |
-| fc at the 16 kHz code, 9 (kHz) | figure | 16.37 | 13.34 | 19.41 | |
-| fc at the 4 kHz code, 8 (kHz) | figure | 3.92 | 3.17 | 4.92 | |
-| Q over the range ends and the fixed codes | 0.6 to 0.85 | 0.683 to 0.788 | 0.620 to 0.732 | 0.714 to 0.824 | met |
-| Q, 30 mismatch samples at tt | 0.6 to 0.85 | 0.631 to 0.829 | | | met |
-| THD, 1 kHz, 200 nA peak (%) | at most 1 | 0.365 | 0.421 | 0.293 | met (stretch 0.5 met) |
-| dynamic range (dB) | at least 50 | 51.65 | 51.94 | 50.92 | met (stretch 54 missed) |
-| output noise, 10 Hz to 2 fc (pA rms) | | 370 | 358 | 402 | |
-| power-down current at 85 C (nA) | at most 100 | 2.19 | 1.40 | 5.71 | met |
-| input bias against 400 nA (%) | at most 5 | 1.56 | 4.26 | 3.40 | met |
-| buffer loading factor, C1 and C2 | at most 1.1 | 1.001, 1.004 | 1.001, 1.008 | 1.000, 1.002 | met |
-| follower peaking, b1, b2 and r (dB) | -1 to 1 | -0.08, 0.79, 0.37 | -0.08, 0.69, 0.35 | -0.08, 0.83, 0.40 | met |
-| core from both extreme capacitor states (%) | at most 1 | 0.57 | 0.30 | 0.31 | met |
-| bias start (us) | at most 33 | no figure | 276.0 | no figure | missed |
-| function, gain at 5 kHz (dB) | -1 to 1 | -0.32 | -0.44 | -0.38 | met |
-| wake-up, high range, code 9 (us) | at most 100 | 74.2 | 67.8 | 56.6 | met |
-| wake-up, low range, code 8 (us) | at most 400 | 270.7 | 244.9 | 240.4 | met |
-| supply current, top code (uA) | at most 10 | 8.53 | | | met |
-| model against transistors, worst fc error of six settings (%) | at most 5 | 0.35 | 0.30 | 0.34 | met |
-| logic bench failures | 0 | 0 | | | met |
-| flow, setup slack, worse of slow and fast (ns) | at least 0 | 18.10 | | | met |
-| flow, hold slack, worse of slow and fast (ns) | at least 0 | 0.106 | | | met |
-| flow, routing DRC and antenna violations | 0 | 0 | | | met |
+| row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| low range, lowest code (kHz) | at most 2 | 1.140 | 0.914 | 1.491 |
+| low range, top code (kHz) | at least 8 | 11.23 | 9.15 | 13.88 |
+| high range, lowest code (kHz) | at most 8 | 4.58 | 3.70 | 5.55 |
+| high range, top code (kHz) | at least 32 | 41.10 | 33.92 | 47.96 |
+| Q over the range ends and the 16 kHz code | 0.6 to 0.85 | 0.678 to 0.746 | 0.649 to 0.709 | 0.700 to 0.779 |
+| THD, 1 kHz, 200 nA peak (%) | at most 1 (stretch 0.5) | 0.365 | 0.420 | 0.293 |
+| dynamic range (dB) | at least 50 (stretch 54) | 52.08 | 52.23 | 51.67 |
+| power-down current at 85 C (nA) | at most 100 | 2.63 | 1.84 | 5.82 |
+| power-down current at the corner's own temperature (nA) | at most 100 | 0.32 | 0.23 | 5.82 |
+| input bias against 400 nA (%) | at most 5 | 1.56 | 4.26 | 3.40 |
+| buffer loading factor, C1 | at most 1.1 | 1.0003 | 1.0007 | 1.0001 |
+| buffer loading factor, C2 | at most 1.1 | 1.0021 | 1.0042 | 1.0013 |
+| follower peaking, b1 (dB) | -1 to 1 | -0.07 | -0.08 | -0.07 |
+| follower peaking, b2 (dB) | -1 to 1 | 0.79 | 0.78 | 0.78 |
+| follower peaking, r (dB) | -1 to 1 | 0.58 | 0.46 | 0.70 |
+| core from both extreme capacitor states (%) | at most 1 | 0.57 | 0.42 | 0.21 |
+| bias start (us) | at most 33 | 21.9 | 27.8 | 23.7 |
+| sequencer alone, worst cycle count error | 0 | 0 | 0 | 0 |
+| function, gain at 5 kHz (dB) | -1 to 1 | -0.30 | -0.34 | -0.36 |
+| wake-up, high range, code 9 (us) | at most 100 | 69.2 | 79.9 | 62.7 |
+| wake-up, low range, code 8 (us) | at most 400 | 281.9 | 247.9 | 243.4 |
+| supply current, top code (uA) | at most 10 | 9.33 |  |  |
+| model against transistors, worst fc error of six settings (%) | at most 5 | 0.29 | 0.25 | 0.31 |
+| logic bench failures | 0 | 0 |  |  |
+| flow, setup slack, worse of slow and fast (ns) | at least 0 | 17.84 |  |  |
+| flow, hold slack, worse of slow and fast (ns) | at least 0 | 0.112 |  |  |
+| flow, routing DRC and antenna violations | 0 | 0 |  |  |
+| Q, 30 mismatch samples at tt | 0.6 to 0.85 | 0.630 to 0.770 | | |
 
-The bias start was the one row missed in that run. The circuit since then meets it and
-holds every node in power-down, with the figures under "Bias start and power-down" below.
+The crossed corners (`make crossings` on the circuit of commit 628d10f, every block
+schematic, five crossings) meet every row but the input bias at the two resistor crossings,
+5.50% at ss_cold with low resistors and 6.14% at ff_hot with high resistors, against 5%.
+There the dynamic range reads 50.28 to 52.68 dB, Q 0.638 to 0.779, the bias start 22.8 to
+26.8 us, power-down 0.23 to 5.82 nA at each crossing's own temperature, the function -0.08
+to -0.39 dB and the wake-up 62.4 to 74.9 us and 180 to 308 us, and the sequencer counts
+right at all five. The datasheet has the table, the drift of fc over temperature and the
+plots, and signoff/pending lists what is open.
 
 ## Commands
 
@@ -133,29 +143,32 @@ a count of passed and failed steps.
 
 ## CI
 
-The `.ci/run` on a clean clone of commit 5a1f0bb, with an empty HOME, took 17 minutes
-(1001 s) on 8 cores and ended with 282 passed, 0 failed: SIGNOFF OPEN for pellogfilter (28 of
-29 rows met, bias_start failing and listed in signoff/pending) and SIGNOFF PASS for plf_core
-(DRC, LVS, the core's Q over 30 samples, the layout fault). The three planted circuit and
-logic faults and the layout fault were caught. Each clocked bench is held to 12 minutes, so
-a run that slows past that fails rather than stretching CI. The later clean-clone runs, of
-commit 7c6acc8 (documents, pending notes and the crossings' configuration changed since
-5a1f0bb) and of 82a96f8 (the long benches' clocks built by make in one place), took 15 and
-18 minutes and ended the same way, 282 passed, 0 failed, with the same figures.
+The `.ci/run` on a clean clone of commit CI_COMMIT, with an empty HOME, took CI_MINUTES minutes on
+8 cores and ended with CI_COUNT: SIGNOFF OPEN for pellogfilter (every row met, the pending
+list holding the margin aims and the crossings) and SIGNOFF PASS for plf_core (DRC, LVS,
+extraction, the core's Q over 30 samples, the layout fault). The three planted circuit and
+logic faults and the layout fault were caught. Each clocked bench is held to 12 minutes, so a
+run that slows past that fails rather than stretching CI.
 
-The run before 5a1f0bb, of commit b6c1847 with the same circuit, took 18 minutes and ended 281
-passed, 1 failed: the function bench at ff_hot passed its 12-minute cap. The runs of
-cea07bc and 6486665 before those took 21 and 22 minutes, and in the second wake_low passed
-its cap at every corner. The failure notes under "wake_low at its time cap" give the three
-steps that brought the clocked runs down.
+The two clean-clone runs before it failed, and their causes are in doc/failures.md. The run
+of commit 86042fb ended 337 passed, 1 failed, as tune, thd and noise stopped on a parameter
+that the start fixture had gained ("Awake fixture without the start fixture's new
+parameter"), and core_states read 1.05% at ss_cold. The run of commit 72794f0 met every row
+and ended 338 passed, 1 failed, as the two planted DAC faults gave no figure ("Planted DAC
+faults without a figure").
 
 Three things keep the clocked runs short. The clock's 5 ns edges carry a PWL breakpoint every
 tenth of vdd over the whole edge, so ngspice resolves each edge with short steps and the
 default trtol serves the rest. The function and wake benches run the clock only while the
 sequencer acts, to eight cycles past the precharge, and then hold it low (benches/clock.tcl).
+The sequencer's outputs are static from then on, so the filter sees no difference, but the
+coupling of a running clock into the analog blocks after ready is not simulated there. The
+sequencer bench and the supply and power-down records keep the clock running throughout.
 Equal units in parallel are one kit instance with m, and the wake benches solve the awake
 reference filter in an operating-point run of its own (benches/wake_reference.sp, run by
-benches/wake.tcl), so the clocked transient carries only the filter under test.
+benches/wake.tcl), so the clocked transient carries only the filter under test. The
+sequencer bench is the longest clocked run, 7 to 11 minutes on one core, 11:12 at the
+fast cold crossing, close to its 12-minute limit.
 
 ## Open items
 

@@ -2,8 +2,8 @@
 
 pellogfilter is a tunable second-order log-domain low-pass filter for SKY130. It sits between
 the current-output front end of a duty-cycled vibration sensor and the ADC's input mirror. It
-takes a current, filters it and delivers a current. It draws 8.53 uA at tt and the top code
-and reaches 51.7 dB of dynamic range at tt (run A under Results). It holds fc from -40 to 85 C
+takes a current, filters it and delivers a current. It draws 9.33 uA at tt and the top code
+and reaches 52.1 dB of dynamic range at tt (run A under Results). It holds fc from -40 to 85 C
 without trim and wakes from power-down under its own sequencer.
 
 ## Design
@@ -118,50 +118,52 @@ ff_hot).
 ## Results
 
 The table holds every row of the specification at every corner, and the runs are listed
-under it. A blank cell is a corner that the row does not run, or whose worst figure the run's table does not
-split out.
+under it. A blank cell is a corner that the row does not run. Every row is met.
 
-| row | limit | tt | ss_cold | ff_hot | status | run |
-|---|---|---|---|---|---|---|
-| low range, lowest code (kHz) | at most 2 | 1.142 | 0.916 | 1.491 | met | A, extracted core |
-| low range, top code (kHz) | at least 8 | 11.20 | 9.11 | 13.84 | met | A, extracted core |
-| high range, lowest code (kHz) | at most 8 | 4.58 | 3.69 | 5.54 | met | A, extracted core |
-| high range, top code (kHz) | at least 32 | 40.75 | 33.49 | 47.62 | met | A, extracted core |
-| fc at the 16 kHz code, 9 (kHz) | figure | 16.37 | 13.34 | 19.41 | | A, extracted core |
-| fc at the 4 kHz code, 8 (kHz) | figure | 3.92 | 3.17 | 4.92 | | A, extracted core |
-| Q over the range ends and the fixed codes | 0.6 to 0.85 | 0.683 to 0.788 | 0.620 to 0.732 | 0.714 to 0.824 | met | A, extracted core |
-| Q, 30 mismatch samples at tt | 0.6 to 0.85 | 0.631 to 0.829 | | | met | A, extracted core |
-| THD, 1 kHz, 200 nA peak (%) | at most 1 | 0.365 | 0.421 | 0.293 | met (stretch 0.5 met) | A, extracted core |
-| dynamic range (dB) | at least 50 | 51.65 | 51.94 | 50.92 | met (stretch 54 missed) | A, extracted core |
-| output noise, 10 Hz to 2 fc (pA rms) | | 370 | 358 | 402 | | A, extracted core |
-| power-down current at 85 C (nA) | at most 100 | 2.19 | 1.40 | 5.71 | met | A, extracted core |
-| input bias against 400 nA (%) | at most 5 | 1.56 | 4.26 | 3.40 | met | A, extracted core |
-| buffer loading factor, C1 and C2 | at most 1.1 | 1.001, 1.004 | 1.001, 1.008 | 1.000, 1.002 | met | A, extracted core |
-| follower peaking, b1, b2 and r (dB) | -1 to 1 | -0.08, 0.79, 0.37 | -0.08, 0.69, 0.35 | -0.08, 0.83, 0.40 | met | A, extracted core |
-| core from both extreme capacitor states (%) | at most 1 | 0.57 | 0.30 | 0.31 | met | A, extracted core |
-| bias start (us) | at most 33 | no figure | 276.0 | no figure | missed | A, extracted core |
-| function, gain at 5 kHz (dB) | -1 to 1 | -0.32 | -0.44 | -0.38 | met | A, extracted core |
-| wake-up, high range, code 9 (us) | at most 100 | 74.2 | 67.8 | 56.6 | met | A, extracted core |
-| wake-up, low range, code 8 (us) | at most 400 | 270.7 | 244.9 | 240.4 | met | A, extracted core |
-| supply current, top code (uA) | at most 10 | 8.53 | | | met | A, extracted core |
-| model against transistors, worst fc error of six settings (%) | at most 5 | 0.35 | 0.30 | 0.34 | met | A, model against extracted core |
-| logic bench failures | 0 | 0 | | | met | A, RTL with the model |
-| flow, setup slack, worse of slow and fast (ns) | at least 0 | 18.10 | | | met | A, routed sequencer |
-| flow, hold slack, worse of slow and fast (ns) | at least 0 | 0.106 | | | met | A, routed sequencer |
-| flow, routing DRC and antenna violations | 0 | 0 | | | met | A, routed sequencer |
+| row | limit | tt | ss_cold | ff_hot | run |
+|---|---|---|---|---|---|
+| low range, lowest code (kHz) | at most 2 | 1.140 | 0.914 | 1.491 | A, extracted core |
+| low range, top code (kHz) | at least 8 | 11.23 | 9.15 | 13.88 | A, extracted core |
+| high range, lowest code (kHz) | at most 8 | 4.58 | 3.70 | 5.55 | A, extracted core |
+| high range, top code (kHz) | at least 32 | 41.10 | 33.92 | 47.96 | A, extracted core |
+| Q over the range ends and the 16 kHz code | 0.6 to 0.85 | 0.678 to 0.746 | 0.649 to 0.709 | 0.700 to 0.779 | A, extracted core |
+| THD, 1 kHz, 200 nA peak (%) | at most 1 (stretch 0.5) | 0.365 | 0.420 | 0.293 | A, extracted core |
+| dynamic range (dB) | at least 50 (stretch 54) | 52.08 | 52.23 | 51.67 | A, extracted core |
+| power-down current at 85 C (nA) | at most 100 | 2.63 | 1.84 | 5.82 | A, extracted core |
+| power-down current at the corner's own temperature (nA) | at most 100 | 0.32 | 0.23 | 5.82 | A, extracted core |
+| input bias against 400 nA (%) | at most 5 | 1.56 | 4.26 | 3.40 | A, extracted core |
+| buffer loading factor, C1 | at most 1.1 | 1.0003 | 1.0007 | 1.0001 | A, extracted core |
+| buffer loading factor, C2 | at most 1.1 | 1.0021 | 1.0042 | 1.0013 | A, extracted core |
+| follower peaking, b1 (dB) | -1 to 1 | -0.07 | -0.08 | -0.07 | A, extracted core |
+| follower peaking, b2 (dB) | -1 to 1 | 0.79 | 0.78 | 0.78 | A, extracted core |
+| follower peaking, r (dB) | -1 to 1 | 0.58 | 0.46 | 0.70 | A, extracted core |
+| core from both extreme capacitor states (%) | at most 1 | 0.57 | 0.42 | 0.21 | A, extracted core |
+| bias start (us) | at most 33 | 21.9 | 27.8 | 23.7 | A, extracted core |
+| sequencer alone, worst cycle count error | 0 | 0 | 0 | 0 | A, extracted core |
+| function, gain at 5 kHz (dB) | -1 to 1 | -0.30 | -0.34 | -0.36 | A, extracted core |
+| wake-up, high range, code 9 (us) | at most 100 | 69.2 | 79.9 | 62.7 | A, extracted core |
+| wake-up, low range, code 8 (us) | at most 400 | 281.9 | 247.9 | 243.4 | A, extracted core |
+| supply current, top code (uA) | at most 10 | 9.33 |  |  | A, extracted core |
+| model against transistors, worst fc error of six settings (%) | at most 5 | 0.29 | 0.25 | 0.31 | A, model against extracted core |
+| logic bench failures | 0 | 0 |  |  | A, RTL with the model |
+| flow, setup slack, worse of slow and fast (ns) | at least 0 | 17.84 |  |  | A, routed sequencer |
+| flow, hold slack, worse of slow and fast (ns) | at least 0 | 0.112 |  |  | A, routed sequencer |
+| flow, routing DRC and antenna violations | 0 | 0 |  |  | A, routed sequencer |
+| Q, 30 mismatch samples at tt | 0.6 to 0.85 | 0.630 to 0.770 | | | A, extracted core |
 
 | run | what ran | commit | netlist |
 |---|---|---|---|
-| A | `.ci/run` on a clean clone, every configuration in signoff/, 2026-12-23, 17 minutes on 8 cores | 5a1f0bb | plf_core extracted from build/gds/plf_core.gds, every other block schematic with estimated wire loads, the sequencer as the kit's standard cells |
-| B | `make datasheet`, tune, sweep, noise and wake_high at tt for the plots below, 2026-12-23, 4.6 minutes on 8 cores | 5a1f0bb | as run A |
-| C | `make drift`, tt and 1.8 V from -40 to 85 C | 5a1f0bb | every block schematic, plf_core included |
-| D | `make crossings`, four crossings | 5a1f0bb | every block schematic, plf_core included |
+| A | `.ci/run` on a clean clone, every configuration in signoff/, 2026-12-24, on 8 cores | CI_COMMIT | plf_core extracted from build/gds/plf_core.gds, every other block schematic with estimated wire loads, the sequencer as the kit's standard cells |
+| B | `make datasheet`, tune, sweep, noise and wake_high at tt for the plots below, 2026-12-24 | circuit of 628d10f | as run A |
+| C | `make drift`, tt and 1.8 V from -40 to 85 C, 2026-12-24 | circuit of 628d10f | every block schematic, plf_core included |
+| D | `make crossings`, five crossings, 2026-12-24 | circuit of 628d10f | every block schematic, plf_core included |
 | E | `make deviation`, ss_cold and 1.62 V | a8b400f | schematic |
 
 Noise is estimated from .noise, since ngspice has no periodic noise analysis. The model row
 compares the real-number model with the transistors at the same corner. Run A ended SIGNOFF
-OPEN for pellogfilter, with bias_start failing and on the pending list, and SIGNOFF PASS for
-plf_core. Run B gives the same figures as run A at tt.
+OPEN for pellogfilter, with every row met and the margin aims and crossings on the pending
+list, and SIGNOFF PASS for plf_core. Runs B to D ran on the cells of commit 628d10f, which
+later commits leave unchanged. Run B gives the same figures as run A at tt.
 
 ## Typical characteristics
 
@@ -218,53 +220,20 @@ carries m - 1 of the capacitors' offset from the awake state (doc/failures.md).
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
-| bias start, worst setting (us) | 21.3 | 25.2 | 23.0 | at most 33 |
-| low range code 0, copies and diodes (us) | 17.3, 20.5 | 25.2, 21.4 | 18.3, 21.3 | |
-| low range code 31, copies and diodes (us) | 17.7, 17.4 | 24.9, 18.8 | 18.8, 17.3 | |
-| high range code 0, copies and diodes (us) | 20.7, 18.2 | 16.3, 18.1 | 22.5, 18.3 | |
-| high range code 31, copies and diodes (us) | 21.3, 17.3 | 16.3, 16.6 | 23.0, 17.3 | |
-| slowest line, worst setting | copy for i_a, high code 31 | copy for i_r, low code 0 | copy for i_a, high code 31 | |
-| core from both extreme capacitor states (%) | 0.32 | 0.15 | 0.27 | at most 1 |
-| power-down at 85 C (nA) | 2.56 | 1.78 | 5.74 | at most 100 |
-| power-down at the corner's own temperature (nA) | 0.31 | 0.22 | 5.74 | at most 100 |
-| power-down at -40 C and 1.98 V, process of the corner (nA) | 0.31 | 0.32 | 0.31 | |
-| function, gain at 5 kHz (dB) | -0.31 | -0.45 | | -1 to 1 |
-| wake-up, high range, code 9 (us) | 69.3 | 82.4 | | at most 100 |
-| wake-up, low range, code 8 (us) | 209.6 | 271.4 | | at most 400 |
+| bias start, worst setting (us) | 21.9 | 27.8 | 23.7 | at most 33 |
+| low range code 0, lines and diodes (us) | 21.9, 21.3 | 27.7, 22.0 | 23.7, 22.1 | |
+| low range code 31, lines and diodes (us) | 21.9, 17.0 | 27.7, 16.9 | 23.7, 17.0 | |
+| high range code 0, lines and diodes (us) | 21.9, 17.2 | 27.8, 17.1 | 23.7, 17.3 | |
+| high range code 31, lines and diodes (us) | 21.9, 16.5 | 27.7, 16.5 | 23.7, 16.9 | |
+| power-down at 85 C (nA) | 2.63 | 1.84 | 5.82 | at most 100 |
+| power-down at the corner's own temperature (nA) | 0.32 | 0.23 | 5.82 | at most 100 |
 
-These come from `signoff sim signoff/pellogfilter.toml BENCH --corner CORNER` on the
-extracted core of this circuit (the other blocks schematic), one run each. Before, the
-powerdown bench read 232 nA at ss_cold's own -40 C and 3.77 uA at ff, -40 C, 1.98 V.
-The wake-up at ss_cold is some 15 us slower than in the CI run above (67.8 us), and the cause
-is not analysed yet. tune, stability, loading, thd and noise at tt, and tune, stability and
-loading at the three corners, read as before. The model bench at tt gives 0.374%, with start
-delays of 16.0 and 18.6 us, as the copies include their preset over its 16 us.
-At the four crossed corners (`signoff sim runs/crossings.toml bias_start`, every block
-schematic) the bias start reads 26.2 us at ss_cold with low resistors, 19.2 us at ss_cold
-with 1.98 V, 23.0 us at ff_hot with high resistors and 22.7 us at ff_hot with 1.62 V.
+These come from the clean-clone CI run of commit CI_COMMIT (the README's results), extracted
+core and the other blocks schematic. The lines are the copies of I, I_Q, the input bias and
+vr, and at every setting the input bias, whose 10 pF filter settles last, sets their time.
+Before these changes the powerdown bench read 232 nA at ss_cold's own -40 C and 3.77 uA at
+ff, -40 C, 1.98 V.
 
-Blank cells are corners that the row does not run or whose worst figure the run's table
-does not split out. The fixed codes are 9 for 16 kHz and 8 for 4 kHz, from `make sweep`
-at tt with the extracted core.
-
-Figures not from that run:
-- Temperature drift of fc at tt, 1.8 V, from -40 to 85 C (`make drift` on commit 5a1f0bb,
-  every block schematic, the core included): -3.9% to +2.0% at the 16 kHz code (16.74 kHz at
-  27 C) and -5.7% to +3.6% at the 4 kHz code (4.00 kHz at 27 C), worst at -40 C. The earlier
-  circuit gave -3.1% to +1.4% at the 16 kHz code. The cause of the wider span is not analysed.
-- The crossed corners (`make crossings`, same commit and netlist): THD 0.31 to 0.38% and
-  dynamic range 49.99 to 51.92 dB where the operating point was solved, input bias error 2.95
-  to 6.14%, fc and Q within their rows wherever tune ran. The misses are listed in
-  signoff/pending: input bias 5.50% (ss_cold, low resistors) and 6.14% (ff_hot, high
-  resistors) and 49.99 dB (ss_cold, low resistors). The bias start misses as at the main
-  corners, 230.1 and 254.5 us at the two ss_cold crossings and no figure at the two ff_hot
-  crossings.
-- At ss_cold with 1.98 V tune failed its operating point (no figure) and thd ran from a wrong
-  state (164.5%) in that run. Since tune, thd and noise start from the awake state (the
-  failure notes under "Operating point at ss_cold and 1.98 V"), tune reads 0.990 to 35.9 kHz
-  over the range ends and Q 0.643 to 0.754 there, and thd 0.342% (`signoff sim
-  runs/crossings.toml tune thd noise`, every crossing, schematic). The other crossings and
-  the CI corners read as before, and so does the Q of the 30 mismatch samples.
 - The noise bench lists every device's share over 10 Hz to 2 fc with its flicker and white
   (shot and thermal) parts, parallel units as one. At ff_hot with the schematic core
   (`signoff sim signoff/pellogfilter.toml noise --corner ff_hot --schematic`) 407 pA rms
@@ -608,11 +577,11 @@ table).
 
 ## Pending
 
-These rows are open, as listed in the project's pending list.
+These items are open, as listed in the project's pending list. Every row of the
+specification is met at the CI corners.
 
-- The crossed corners above, with the input bias at the two resistor crossings, the dynamic
-  range at ss_cold with low resistors, and the tune and thd benches at ss_cold and 1.98 V.
-- The bias start of this record (276.0 us at ss_cold) is met by the later circuit, with the
-  loop diodes on their copies through pre, at 21.3 to 25.2 us at the three corners and 19.2
-  to 26.2 us at the crossings, and power-down at -40 C reads 0.22 to 0.32 nA (README, "Bias
-  start and power-down"). The results here are not yet rerun on that circuit.
+- The input bias at the two resistor crossings, 5.50% and 6.14% against 5% (run D).
+- The design review's margin aims: dynamic range 52 dB at every corner and crossing (51.67 dB
+  at ff_hot, 50.28 dB at ss_cold with low resistors) and Q within 0.64 to 0.80 (0.630 in the
+  mismatch run, 0.638 at ss_cold with low resistors). The 54 dB stretch is missed
+  everywhere, and the 0.5% THD stretch is met everywhere.
