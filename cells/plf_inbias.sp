@@ -46,23 +46,23 @@ xnor_p_pd    bypass_n pd nor_mid vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.
 xnor_n_pre   bypass_n pre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xnor_n_pd    bypass_n pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* PRECHARGE HELPER
+* PRECHARGE ASSIST
 * The input diode alone would take most of pre to pull the node and the bypassed gate, some
 * 12 pF, from vdda at ss_cold. During the first half of pre a copy of the diode at four
 * times its W/L joins it with a boost of four times the line, so 2 uA slews the node and
 * holds it near the diode's own density. The boost is PTAT and the line flat, so the node
 * ends the first half 21 mV high at ss_cold and 13 mV low at ff_hot, and in the second half
-* the input diode alone settles it to within 0.2 mV. The helper's drain sits at vdda
+* the input diode alone settles it to within 0.2 mV. The assist's drain sits at vdda
 * otherwise, so it carries no current when awake, and its join switch leaks into the input
 * diode's node, never into the filtered gate.
-xhelper       helper i_inb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ four times the input diode's W/L, short for little gate load
-xjoin_n       helper preset i_inb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, carries only the difference of helper and boost
-xjoin_p       helper preset_n i_inb vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ completes the transmission gate
-xhelper_park  helper preset vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, holds the helper's drain at its source
+xassist       assist i_inb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ four times the input diode's W/L, short for little gate load
+xjoin_n       assist preset i_inb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, carries only the difference of assist and boost
+xjoin_p       assist preset_n i_inb vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ completes the transmission gate
+xassist_park  assist preset vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, holds the assist's drain at its source
 xboost_source boost_source i_aux vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 m=4 mult=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ four copies of the cascode bias diode, 400 nA
 xboost_switch boost_gate preset_n boost_source vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ on in the first half of pre only
 xboost_diode  boost_gate boost_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small for a fast start
-xboost        helper boost_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four times the diode, 1.6 uA
+xboost        assist boost_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four times the diode, 1.6 uA
 xboost_off    boost_gate preset_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 
 * POWER DOWN
@@ -82,7 +82,7 @@ cwire_source_1    source_1       vss 1f
 cwire_source_2    source_2       vss 1f
 cwire_bypass_n    bypass_n       vss 2f
 cwire_nor_mid     nor_mid        vss 1f
-cwire_helper      helper         vss 3f
+cwire_assist      assist         vss 3f
 cwire_boost_gate  boost_gate     vss 2f
 cwire_boost_source boost_source  vss 1f
 .ends

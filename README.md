@@ -49,14 +49,14 @@ in the design review notes under "Buffer deviation".
 | plf_bias | cells/plf_bias.sp | iref intake with series switch, a metered start kick into ref at the rise of pre, fixed biases, the DAC line's 400 nA and its boost while preset is high, flat 400 nA from a PTAT and a CTAT share |
 | plf_dac | cells/plf_dac.sp | 5-bit DAC, I = I_LSB (3 + code), range bit about four, a steering array of units for each copy of 4 I on one line of fixed current, filtered after the precharge. The copies drain into the loop diodes through pre, with a preset copy of the selected low units in pre's first half, and the diodes' gates are tied to vss in power-down |
 | plf_iq | cells/plf_iq.sp | steering array for I_Q = 1.75 I on the DAC's line, built of the copies' own unit |
-| plf_inbias | cells/plf_inbias.sp | cascoded 1:1 PMOS mirror of the flat bias into iin, its gate filtered by 10 pF and driven by a helper diode over the first half of pre |
+| plf_inbias | cells/plf_inbias.sp | cascoded 1:1 PMOS mirror of the flat bias into iin, its gate filtered by 10 pF and driven by an assist diode over the first half of pre |
 | plf_outmirror | cells/plf_outmirror.sp | cascoded 1:1 PMOS mirror of I_C1 into iout, the output grounded until ready |
 | plf_seq | rtl/plf_seq.sv | wake-up sequencer with preset over the first half of pre, synthesised to sky130_fd_sc_hd cells by `make` |
 | plf_filter, plf_top | cells/ | parents that only wire the leaves |
 
 ## Results
 
-The clean-clone CI run of commit CI_COMMIT on 2026-12-24 (`.ci/run`, every configuration in
+The clean-clone CI run of commit 130a095 on 2026-12-24 (`.ci/run`, every configuration in
 signoff/), at tt 1.8 V 27 C, ss_cold 1.62 V -40 C with high R and C, and ff_hot 1.98 V 85 C
 with low R and C. plf_core is its extracted layout (signoff extracts build/gds/plf_core.gds),
 and every other block is its schematic with estimated wire loads. The model row compares the
@@ -143,12 +143,13 @@ a count of passed and failed steps.
 
 ## CI
 
-The `.ci/run` on a clean clone of commit CI_COMMIT, with an empty HOME, took CI_MINUTES minutes on
-8 cores and ended with CI_COUNT: SIGNOFF OPEN for pellogfilter (every row met, the pending
-list holding the margin aims and the crossings) and SIGNOFF PASS for plf_core (DRC, LVS,
-extraction, the core's Q over 30 samples, the layout fault). The three planted circuit and
-logic faults and the layout fault were caught. Each clocked bench is held to 12 minutes, so a
-run that slows past that fails rather than stretching CI.
+The `.ci/run` on a clean clone of commit 130a095, with an empty HOME, took 15 minutes
+(892 s) on 8 cores and ended with 339 passed, 0 failed: SIGNOFF PASS for pellogfilter (31 of
+31 rows and the three planted circuit and logic faults) and SIGNOFF PASS for plf_core (DRC,
+LVS, extraction, the core's Q over 30 samples, the layout fault). signoff/pending, which CI
+prints, holds the design review's margin aims and the input bias at two crossings, none of
+them a locked row. Each clocked bench is held to 12 minutes, so a run that slows past that
+fails rather than stretching CI.
 
 The two clean-clone runs before it failed, and their causes are in doc/failures.md. The run
 of commit 86042fb ended 337 passed, 1 failed, as tune, thd and noise stopped on a parameter

@@ -103,7 +103,7 @@ starts the reference line, the bias lines start, C1 and C2 are precharged from v
 of vp, and a second copy charges vr to vp's level. The loop diodes carry their copies
 through pre while the devices that write into C1 and C2 are steered into the rails. Over
 the first half of pre (preset) each loop diode takes a preset copy of its low units, the
-followers run at some eight times their bias, the DAC line is boosted and a helper diode
+followers run at some eight times their bias, the DAC line is boosted and an assist diode
 drives the input-bias filter, so that in the second half every line settles on its own
 current. At zero the sequencer lowers pre and raises ready, and the filter settles to its
 output level. A fall
@@ -153,7 +153,7 @@ under it. A blank cell is a corner that the row does not run. Every row is met.
 
 | run | what ran | commit | netlist |
 |---|---|---|---|
-| A | `.ci/run` on a clean clone, every configuration in signoff/, 2026-12-24, on 8 cores | CI_COMMIT | plf_core extracted from build/gds/plf_core.gds, every other block schematic with estimated wire loads, the sequencer as the kit's standard cells |
+| A | `.ci/run` on a clean clone, every configuration in signoff/, 2026-12-24, on 8 cores | 130a095 | plf_core extracted from build/gds/plf_core.gds, every other block schematic with estimated wire loads, the sequencer as the kit's standard cells |
 | B | `make datasheet`, tune, sweep, noise and wake_high at tt for the plots below, 2026-12-24 | circuit of 628d10f | as run A |
 | C | `make drift`, tt and 1.8 V from -40 to 85 C, 2026-12-24 | circuit of 628d10f | every block schematic, plf_core included |
 | D | `make crossings`, five crossings, 2026-12-24 | circuit of 628d10f | every block schematic, plf_core included |
@@ -161,8 +161,8 @@ under it. A blank cell is a corner that the row does not run. Every row is met.
 
 Noise is estimated from .noise, since ngspice has no periodic noise analysis. The model row
 compares the real-number model with the transistors at the same corner. Run A ended SIGNOFF
-OPEN for pellogfilter, with every row met and the margin aims and crossings on the pending
-list, and SIGNOFF PASS for plf_core. Runs B to D ran on the cells of commit 628d10f, which
+PASS for pellogfilter and for plf_core, with the margin aims and crossings on the pending
+list. Runs B to D ran on the cells of commit 628d10f, which
 later commits leave unchanged. Run B gives the same figures as run A at tt.
 
 ## Typical characteristics
@@ -228,7 +228,7 @@ carries m - 1 of the capacitors' offset from the awake state (doc/failures.md).
 | power-down at 85 C (nA) | 2.63 | 1.84 | 5.82 | at most 100 |
 | power-down at the corner's own temperature (nA) | 0.32 | 0.23 | 5.82 | at most 100 |
 
-These come from the clean-clone CI run of commit CI_COMMIT (the README's results), extracted
+These come from the clean-clone CI run of commit 130a095 (the README's results), extracted
 core and the other blocks schematic. The lines are the copies of I, I_Q, the input bias and
 vr, and at every setting the input bias, whose 10 pF filter settles last, sets their time.
 Before these changes the powerdown bench read 232 nA at ss_cold's own -40 C and 3.77 uA at
@@ -275,9 +275,9 @@ size is a one-line edit.
 | area | 401 x 414 um, 0.166 mm2 |
 | DRC, Magic full rules and the kit's KLayout deck | no violation |
 | LVS, Magic and netgen | match uniquely, 68 devices and 32 nets once netgen joins parallel units, 16 ports |
-| core Q at code 9, 30 mismatch samples, tt | CORE_Q (0.6 to 0.85) |
+| core Q at code 9, 30 mismatch samples, tt | 0.654 to 0.700 (0.6 to 0.85) |
 
-These come from the clean-clone CI run of commit CI_COMMIT (SIGNOFF PASS for plf_core), which
+These come from the clean-clone CI run of commit 130a095 (SIGNOFF PASS for plf_core), which
 also caught the planted layout fault by LVS. The area is the GDS's bounding box. The wiring
 capacitance was last split on the layout of commit ff1c2b6 (3962 fF, of it 0.75 pF from C1
 and from C2 to vss and 24 fF between them) and was not split again on this layout, which

@@ -496,8 +496,8 @@ schematic runs at tt unless a corner is named.
   joined by a T-switch whose middle returns to the input node when pre falls, and the bypass
   kept for power-down only. Output noise 364 pA at tt and 381 pA at ff_hot (51.79 and
   51.40 dB), but the bias start failed. An lvt join switch leaked 25 nA from the floating
-  helper into the input node at ff_hot while awake, 8% of the bias. With a standard-Vt switch
-  the helper still carried 0.7% more than four copies through its NMOS mirror, and the input
+  assist diode into the input node at ff_hot while awake, 8% of the bias. With a standard-Vt switch
+  the assist diode still carried 0.7% more than four copies through its NMOS mirror, and the input
   line itself 1.1% more during pre than awake, so the input bias ended 2.2% high at ff_hot.
   At ss_cold and 1.62 V the mirror and the standard-Vt switch had no headroom (81% low), and
   the awake check of thd and noise stopped both runs there.
@@ -509,12 +509,12 @@ schematic runs at tt unless a corner is named.
   transmission gate on preset joins its drain to the node, where a boost of four times the
   line (four copies of the cascode bias diode into an NMOS mirror) pulls 1.6 uA. The node
   then slews on 2 uA and holds near the diode's own density. In the second half the input
-  diode alone settles the boost's error, and the helper never touches the filtered gate.
+  diode alone settles the boost's error, and the assist diode never touches the filtered gate.
   With five 2 pF units the input bias ends pre 0.20% low at ss_cold and 0.04% low at tt, and
   holds within 0.6% after it (bias-start bench, both settings).
 - Then seen: the boost is PTAT and the line flat, so the node ends the first half 21 mV high
   at ss_cold and 13 mV low at ff_hot. The second half takes that to 0.13 and 0.09 mV, so the
-  helper needs no trim.
+  assist diode needs no trim.
 
 ## Input-bias filter open at ff_hot
 - Seen: the noise listing at ff_hot gave the filter's series device 104 pA rms, against 56
