@@ -151,6 +151,10 @@ prints, holds the design review's margin aims and the input bias at two crossing
 them a locked row. Each clocked bench is held to 12 minutes, so a run that slows past that
 fails rather than stretching CI.
 
+The clean-clone run of commit b659147, which changes documents and renames one node of
+plf_inbias, took 16 minutes and ended the same way, 339 passed, 0 failed, with the same
+figures.
+
 The two clean-clone runs before it failed, and their causes are in doc/failures.md. The run
 of commit 86042fb ended 337 passed, 1 failed, as tune, thd and noise stopped on a parameter
 that the start fixture had gained ("Awake fixture without the start fixture's new
