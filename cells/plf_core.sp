@@ -111,9 +111,10 @@ Xcapc2_15 c2 vss sky130_fd_pr__cap_mim_m3_1 W=30.5 L=30.5
 * p-well with bulk on source, so the shift has no body effect and the gain is one.
 * Every follower copies the same bias, so the shift cancels against the reference follower.
 * While preset is high each follower's source is some eight times stronger, so that the
-* followers hold b1, b2 and r from the start of pre. From vss at 500 nA into 6 pF the shunts
-* came up only some 10 us into pre at ss_cold, while the input bias and the diodes' presets
-* pulled b2 and b1 up to 0.8 V. All three shift alike, so the loops keep their currents.
+* followers hold b1, b2 and r from the start of pre. From vss on their own bias the shunts
+* came up only some 10 us into pre at ss_cold (seen at 500 nA and 6 pF), while the input bias
+* and the diodes' presets pulled b2 and b1 up to 0.8 V. All three shift alike, so the loops
+* keep their currents.
 Xbias i_core i_core vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=8 AD=1.16 AS=1.16 PD=8.58 PS=8.58  ; mirror input, 350 nA, each source copies it twice
 Xbiasoff i_core pd_n vdda vdda sky130_fd_pr__pfet_01v8 W=0.42 L=1 AD=0.122 AS=0.122 PD=1.42 PS=1.42
 Xsrc_b1 yb1 i_core vdda vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=8 AD=2.32 AS=2.32 PD=16.58 PS=16.58  ; 700 nA, the follower noise falls as the square root
