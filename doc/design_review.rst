@@ -275,6 +275,11 @@ come from the runs named in the README's results table unless a run is named bes
        1 ns whose charge cancels to 0.4 fC, and -0.6 to -0.8 fC as the switch opens at
        ready. The datasheet states both, and that the ADC waits for ready.
      - function and wake benches (iout_before_ready_na, charge_before_ready_fc)
+   * - The datasheet left open whether 100 nA enters iref. With 100 nA entering, the supply
+       current at tt and the top code exceeds 10 uA.
+     - misread supply row
+     - The datasheet names the source and states the scaling.
+     - none
 
 Buffer deviation
 ----------------

@@ -2,12 +2,12 @@
 
 pellogfilter is a tunable second-order log-domain low-pass filter IP on SKY130 for a
 duty-cycled vibration sensor. It sits between a current-output front end and the ADC's input
-mirror, takes about 9.3 uA, holds fc from -40 to 85 C without trim and wakes from power-down
-under control of its own sequencer. It is built by state-space dynamic translinear
-synthesis, after "A New Current-Mode Synthesis Method for Dynamic Translinear Filters and
-its Applications in Hearing Instruments" (Masmoudi et al., sections 2 and 3): each
-capacitor current is a product of currents formed by up-down translinear loops of
-subthreshold nfet_01v8, so fc = I/(2 pi C m V_T) and Q = I/I_Q.
+mirror, takes about 9.3 uA with the datasheet's reference source, holds fc from -40 to 85 C
+without trim and wakes from power-down under control of its own sequencer. It is built by
+state-space dynamic translinear synthesis, after "A New Current-Mode Synthesis Method for
+Dynamic Translinear Filters and its Applications in Hearing Instruments" (Masmoudi et al.,
+sections 2 and 3): each capacitor current is a product of currents formed by up-down
+translinear loops of subthreshold nfet_01v8, so fc = I/(2 pi C m V_T) and Q = I/I_Q.
 
 The capacitors are buffered by NMOS flipped voltage followers, each balanced by an identical
 follower on the reference node. This is a deviation from the specification, which names

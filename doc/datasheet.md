@@ -61,7 +61,7 @@ plf_core is drawn in Magic (393 x 408 um, 0.160 mm2). Every other block is a sch
 | vdda | supply | filter supply, 1.62 to 1.98 V |
 | vccd | supply | sequencer supply, same rail as vdda, its own pin so that the power-down current excludes the sequencer |
 | vss | ground | ground of both |
-| iref | input | PTAT reference current, 100 nA at 27 C, sourced into the pin |
+| iref | input | PTAT reference current from the source under Operating conditions |
 | iin | input | filter input at the input diode's gate, where the front end's signal is summed with the 400 nA bias |
 | iout | output | filtered current sourced into the ADC's NMOS input mirror, its DC the 400 nA bias less the share that the front end's 10 MOhm takes (337.7 nA at tt) |
 | code0 to code4 | input | fc code, 1.8 V CMOS, code0 is the least significant bit |
@@ -79,12 +79,16 @@ plf_core is drawn in Magic (393 x 408 um, 0.160 mm2). Every other block is a sch
 | supply, vdda and vccd | 1.62 to 1.98 V |
 | temperature | -40 to 85 C |
 | process | SKY130 tt, ss and ff, with resistors and capacitors at their corners |
-| reference | 100 nA PTAT at 27 C, 100 MOhm output resistance |
+| reference | 100 nA PTAT at 27 C in parallel with 100 MOhm to vss, so the pin receives 100 nA less its own voltage over 100 MOhm |
 | clock | 1 MHz while awake |
 | input source | 10 MOhm in parallel with 1 pF |
 | input signal | 200 nA peak on the 400 nA input bias |
 | load | the ADC's NMOS input mirror, a diode of W4 L2 |
 | precharge | count of 32, and 64 in the low range's wake-up bench |
+
+fc and the supply current scale with the current that enters iref, and the fixed codes hold
+for this source. With 100 nA entering the pin, the supply current at tt and the top code
+misses the specification's 10 uA.
 
 ## Operation
 
