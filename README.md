@@ -172,8 +172,8 @@ sequencer bench and the supply and power-down records keep the clock running thr
 Equal units in parallel are one kit instance with m, and the wake benches solve the awake
 reference filter in an operating-point run of its own (benches/wake_reference.sp, run by
 benches/wake.tcl), so the clocked transient carries only the filter under test. The
-sequencer bench is the longest clocked run, 7 to 11 minutes on one core, 11:12 at the
-fast cold crossing, close to its 12-minute limit.
+sequencer bench is the longest clocked run, 15 to 20 minutes on one core with four runs at
+once. It and the supply bench are held to a count of time points, not to minutes.
 
 ## Open items
 
