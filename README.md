@@ -148,8 +148,10 @@ The `.ci/run` on a clean clone of commit 130a095, with an empty HOME, took 15 mi
 31 rows and the three planted circuit and logic faults) and SIGNOFF PASS for plf_core (DRC,
 LVS, extraction, the core's Q over 30 samples, the layout fault). signoff/pending, which CI
 prints, holds the design review's margin aims and the input bias at two crossings, none of
-them a locked row. Each clocked bench is held to 12 minutes, so a run that slows past that
-fails rather than stretching CI.
+them a locked row. The clocked benches are held to 12 minutes, so a run that slows past that
+fails rather than stretching CI, but for the sequencer and supply benches. Their run time
+follows the host, so their decks stop at a count of time points and their minutes of 45 and
+30 only catch a hung run.
 
 The clean-clone run of commit b659147, which changes documents and renames one node of
 plf_inbias, took 16 minutes and ended the same way, 339 passed, 0 failed, with the same
