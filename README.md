@@ -161,7 +161,7 @@ The clean-clone run of commit 70484c6 took 37 minutes on a slower host and ended
 0 failed, with SIGNOFF PASS for both configurations. The sequencer bench took 15.5 to 16.8
 minutes a corner there and the supply bench 11.2 minutes. The run of commit b9b7abb before it
 ended 338 passed, 1 failed, as the sequencer bench passed its old 12-minute cap at every
-corner ("Sequencer bench past its time cap on a slower host" in doc/failures.md).
+corner (failure notes, "Sequencer bench past its time cap on a slower host").
 
 The two clean-clone runs before it failed, and their causes are in doc/failures.md. The run
 of commit 86042fb ended 337 passed, 1 failed, as tune, thd and noise stopped on a parameter
