@@ -97,11 +97,8 @@ set wr_singlescale
 set wr_vecnames
 
 * FOUR WAKE-UPS
-* The record ends 5 us after the last count's wake-up, at wake_4 + 260 us. The run is held
-* to 100000 time points, 2.4 times the most that a corner takes (41411 at ff, -40 C,
-* 1.98 V), and a record cut there lacks a wake-up or its ready, which fails the analysis.
+* The record ends 5 us after the last count's wake-up, at wake_4 + 260 us.
 save v(clk) v(wake) v(pre) v(preset) v(pd) v(ready) v(vccd)
-stop after 100000
 tran 0.1u 319u 0 250n
 let clock_in = v(clk)
 let wake_in = v(wake)

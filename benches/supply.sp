@@ -11,9 +11,6 @@ pellogfilter supply current, woken, top code, high range, clock running
 
 .control
 set num_threads=1
-* The run is held to 45000 time points, some two and a half times what it takes at tt. A
-* record cut there ends before 150 us and gives no figure.
-stop after 45000
 tran 0.1u 150u 0 250n
 
 * MEAN OVER THE LAST 50 US
@@ -25,7 +22,7 @@ if ready_level > 0.9
   let idd_ua = 1e6*supply_mean
   echo "idd_ua = $&idd_ua"
 else
-  echo "supply: ready is not high at 150 us, no figure"
+  echo "supply: ready is low at the end of the record, no figure"
 end
 .endc
 .end

@@ -82,12 +82,11 @@ come from the runs named in the README's results table unless a run is named bes
        transient.
      - costs CI time, and a pass that hangs on the machine's speed
      - The clock's edges carry breakpoints where the flip-flops act, so the default trtol
-       serves. The reference filter is solved in an operating-point run of its own. The
-       clocked benches are held to 12 minutes, so an overrun fails, and the sequencer and
-       supply decks to a count of time points, as their run time follows the host. Equal
-       units in parallel are one kit instance with m (some 550 devices fewer), and the long
-       benches run the clock only while the sequencer acts, then hold it low.
-     - CI wall time in the README, signoff time limits, the decks' counts of time points
+       serves. The reference filter is solved in an operating-point run of its own. Each
+       clocked bench is held to 12 minutes, so an overrun fails. Equal units in parallel are
+       one kit instance with m (some 550 devices fewer), and the long benches run the clock
+       only while the sequencer acts, then hold it low.
+     - CI wall time in the README, signoff time limits
    * - Headroom with pfet_01v8 under vdda.
      - blocks ss_cold
      - Every PMOS under vdda is pfet_01v8_lvt. Power-down switches are pfet_01v8 because an
@@ -168,8 +167,7 @@ come from the runs named in the README's results table unless a run is named bes
      - make deviation (once, outside CI); stability bench
    * - CI took 33 minutes, and on a slower machine three clocked benches passed their limits.
      - costs CI time
-     - See the CI-time case above. The clocked benches are held to 12 minutes, the sequencer
-       and supply benches to a count of time points.
+     - See the CI-time case above. Each clocked bench is held to 12 minutes.
      - CI wall time in the README
    * - Holding r at one rail in power-down fails either way when the plates are on r.
      - blocks power-down or wake-up with the plates on r

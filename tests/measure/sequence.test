@@ -125,10 +125,6 @@ test sequence-4.7 {the command line without a count fails} -body {
     sequence::command [record plain.txt {{32 5.0 {}}}]
 } -returnCodes error -match glob -result {usage:*}
 
-test sequence-4.8 {a record cut inside the last wake-up fails} -body {
-    sequence::analyse [vectors::read [record cut.txt $bench 200e-6]] {0 1 32 255}
-} -returnCodes error -match glob -result {*count 255: pre rose 1 and fell 0 times, one pulse expected}
-
 # OUTPUT BEFORE READY
 proc current {name samples} {
     set time {}

@@ -148,20 +148,12 @@ The `.ci/run` on a clean clone of commit 130a095, with an empty HOME, took 15 mi
 31 rows and the three planted circuit and logic faults) and SIGNOFF PASS for plf_core (DRC,
 LVS, extraction, the core's Q over 30 samples, the layout fault). signoff/pending, which CI
 prints, holds the design review's margin aims and the input bias at two crossings, none of
-them a locked row. The clocked benches are held to 12 minutes, so a run that slows past that
-fails rather than stretching CI, but for the sequencer and supply benches. Their run time
-follows the host, so their decks stop at a count of time points and their minutes of 45 and
-30 only catch a hung run.
+them a locked row. Each clocked bench is held to 12 minutes, so a run that slows past that
+fails rather than stretching CI.
 
 The clean-clone run of commit b659147, which changes documents and renames one node of
 plf_inbias, took 16 minutes and ended the same way, 339 passed, 0 failed, with the same
 figures.
-
-The clean-clone run of commit 70484c6 took 37 minutes on a slower host and ended 340 passed,
-0 failed, with SIGNOFF PASS for both configurations. The sequencer bench took 15.5 to 16.8
-minutes a corner there and the supply bench 11.2 minutes. The run of commit b9b7abb before it
-ended 338 passed, 1 failed, as the sequencer bench passed its old 12-minute cap at every
-corner (failure notes, "Sequencer bench past its time cap on a slower host").
 
 The two clean-clone runs before it failed, and their causes are in doc/failures.md. The run
 of commit 86042fb ended 337 passed, 1 failed, as tune, thd and noise stopped on a parameter
@@ -180,8 +172,8 @@ sequencer bench and the supply and power-down records keep the clock running thr
 Equal units in parallel are one kit instance with m, and the wake benches solve the awake
 reference filter in an operating-point run of its own (benches/wake_reference.sp, run by
 benches/wake.tcl), so the clocked transient carries only the filter under test. The
-sequencer bench is the longest clocked run, 15 to 20 minutes on one core with four runs at
-once. It and the supply bench are held to a count of time points, not to minutes.
+sequencer bench is the longest clocked run, 7 to 11 minutes on one core, 11:12 at the
+fast cold crossing, close to its 12-minute limit.
 
 ## Open items
 

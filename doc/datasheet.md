@@ -363,16 +363,15 @@ Points from mid-edge on only let the sequencer race at ff, -40 C, 1.98 V (doc/fa
 
 | corner | pre at counts 0, 1, 32, 255 | preset | release | sequencer_cycles | run time (min:s) |
 |---|---|---|---|---|---|
-| tt | 1, 2, 33, 256 | 0, 1, 16, 128 | 3 | 0 | 14:59 |
-| ss_cold | 1, 2, 33, 256 | 0, 1, 16, 128 | 3 | 0 | 16:30 |
-| ff_hot | 1, 2, 33, 256 | 0, 1, 16, 128 | 3 | 0 | 15:31 |
-| ff_cold_high_supply | 1, 2, 33, 256 | 0, 1, 16, 128 | 3 | 0 | 19:45 |
+| tt | 1, 2, 33, 256 | 0, 1, 16, 128 | 3 | 0 | 7:38 |
+| ss_cold | 1, 2, 33, 256 | 0, 1, 16, 128 | 3 | 0 | 8:51 |
+| ff_hot | 1, 2, 33, 256 | 0, 1, 16, 128 | 3 | 0 | 8:17 |
+| ff_cold_high_supply | 1, 2, 33, 256 | 0, 1, 16, 128 | 3 | 0 | 11:04 |
 
-These are `signoff sim` runs of the schematic with the sequencer deck of commit f30872f on
-the host that ran CI last, four at once. The sequencer's own clock network costs 2.8 to
-3.7 s a cycle of simulation there, and the bench's 319 cycles cannot be shortened without
-dropping a count, so it is the longest clocked run. The runs took 39580 to 41411 time
-points. The deck stops at 100000 and the bench's 45 minutes only catch a hung run.
+These are `signoff sim` runs of commit 4d1deb1 on this machine, two at once with other work
+beside them. The sequencer's own clock network costs 1.4 to 2 s a cycle of simulation, and
+the bench's 319 cycles cannot be shortened without dropping a count, so it is the longest
+clocked run. At ff_cold_high_supply it is within a minute of its 12-minute limit.
 
 Run times of the other clocked benches, one `signoff sim` run a corner on this machine, before
 (commit 2e7841c, plain clock edges after the active cycles) and after (commit 44e259a, the clock

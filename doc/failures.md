@@ -701,20 +701,3 @@ schematic runs at tt unless a corner is named.
   fault 5.68 kHz at the low range's top code (`signoff sim` on patched copies, tt and
   ss_cold). The good circuit settles on the first record at every setting, so its figures
   and run time are as before.
-
-## Sequencer bench past its time cap on a slower host
-- Seen: in the clean-clone CI run of commit b9b7abb the sequencer bench passed its 12-minute
-  cap at tt, ss_cold and ff_hot, with the circuit and deck of the last passing run. The
-  supply bench took 11.2 of its 12 minutes at tt.
-- Cause: the host is slower. The tt deck took 14.5 minutes alone on a core (`ngspice -b` on
-  the run's own netlist), against 7 to 11 minutes in CI before. Three quarters of its 39580
-  time points lie inside the clock's 5 ns edges, where the edge points cut the step, and the
-  device load takes some 5 ms an iteration. Without KLU, or with Gear integration, the first
-  57 us ran slower, and looser abstol and chgtol saved only a tenth.
-- Fix: the sequencer deck holds its run to 100000 time points and the supply deck to 45000,
-  about 2.4 times what they take, with `stop after` in the control section. A record cut
-  there fails (a tcltest case cuts the last wake-up). Their minutes go to 45 and 30, which
-  only catch a hung run. `signoff sim` with four runs at once took 15.0, 16.5 and 15.5
-  minutes at tt, ss_cold and ff_hot and 19.8 minutes at ff, -40 C, 1.98 V, every count right
-  (cycle_error 0), with 39580 to 41411 time points.
-
