@@ -66,7 +66,7 @@ oplist: all
 CROSSINGS = ss_cold_res_low,ff_hot_res_high,ff_hot_low_supply,ss_cold_high_supply,ff_cold_high_supply
 CROSSING_BENCHES = inbias_temp,tune,thd,noise,powerdown,core_states
 CROSSING_JOBS ?= 2
-CROSSING_CLOCKED = sequencer,function,wake_high,wake_low
+CROSSING_CLOCKED = sequencer,sequencer_top,function,wake_high,wake_low
 
 crossings: all
 	mkdir -p build

@@ -148,7 +148,7 @@ proc post::before_ready {data column result} {
 }
 
 # SEQUENCER ALONE
-# Four wake-ups in one record, at the counts of the deck's count_1 to count_4 lines.
+# The wake-ups of one record, at the counts of the deck's count_1, count_2 and later lines.
 proc post::counts {deck} {
     set channel [open $deck]
     set text [read $channel]
@@ -167,10 +167,18 @@ proc post::counts {deck} {
     return $counts
 }
 
-proc post::sequencer {} {
+proc post::wakeups {deck} {
     variable root
-    set counts [counts [::file join $root benches sequencer.sp]]
+    set counts [counts [::file join $root benches $deck.sp]]
     return [sequence::report [sequence::analyse [vectors::read [file sequence.txt]] $counts]]
+}
+
+proc post::sequencer {} {
+    return [wakeups sequencer]
+}
+
+proc post::sequencer_top {} {
+    return [wakeups sequencer_top]
 }
 
 # FUNCTION
@@ -274,8 +282,8 @@ proc post::core_states {} {
 }
 
 if {[info exists ::argv0] && [::file normalize $::argv0] eq [::file normalize [info script]]} {
-    if {[llength $::argv] != 1 || [lindex $::argv 0] ni {tune thd noise stability function sequencer sweep core bias_start core_states}} {
-        puts stderr "usage: tclsh benches/post.tcl tune|thd|noise|stability|function|sequencer|sweep|core|bias_start|core_states"
+    if {[llength $::argv] != 1 || [lindex $::argv 0] ni {tune thd noise stability function sequencer sequencer_top sweep core bias_start core_states}} {
+        puts stderr "usage: tclsh benches/post.tcl tune|thd|noise|stability|function|sequencer|sequencer_top|sweep|core|bias_start|core_states"
         exit 2
     }
     vectors::main [info script] post::[lindex $::argv 0] {}

@@ -229,8 +229,8 @@ come from the runs named in the README's results table unless a run is named bes
        and preset in clock cycles and fails with no figure on a miscount. The long benches
        hold the clock low after the active cycles, as plain edges cost most of the time
        there.
-     - sequencer bench (sequencer_cycles, counts 0, 1, 32 and 255) at every corner and
-       crossing; function and wake benches at the crossings, ff_cold_high_supply among them
+     - sequencer benches (sequencer_cycles at counts 0, 1 and 32, sequencer_top_cycles at
+       255) at every corner and crossing; function and wake benches at the crossings, ff_cold_high_supply among them
    * - Q with no margin. Q moved with code by up to 15% within one corner (tt, 0.683 to
        0.788), spanned 0.620 to 0.824 over the CI corners and 0.631 to 0.829 over the
        mismatch run.

@@ -108,15 +108,16 @@ test post-function-5 {the output before ready, not the larger step after it} -bo
 } -result {{iout_before_ready_na = 1500} {iout_before_ready_at_us = 7.3} {charge_before_ready_fc = 8835.24}}
 
 # SEQUENCER ALONE
-test post-sequencer-1 {the deck's counts in their order} -body {
-    post::counts [file join $root benches sequencer.sp]
-} -result {0 1 32 255}
+test post-sequencer-1 {the decks' counts in their order} -body {
+    list [post::counts [file join $root benches sequencer.sp]] \
+        [post::counts [file join $root benches sequencer_top.sp]]
+} -result {{0 1 32} 255}
 
-test post-sequencer-2 {the four wake-ups of the deck} -body {
-    record sequence.txt {{0 5.0 10.0} {1 12.0 18.0} {32 20.0 57.0} {255 59.0 {}}}
+test post-sequencer-2 {the three wake-ups of the deck} -body {
+    record sequence.txt {{0 5.0 10.0} {1 12.0 18.0} {32 20.0 {}}}
     set lines [post::sequencer]
-    list [figure $lines pre_cycles_count255] [figure $lines cycle_error]
-} -result {256.000 0.000}
+    list [figure $lines pre_cycles_count32] [figure $lines cycle_error]
+} -result {33.000 0.000}
 
 test post-sequencer-3 {counts out of order fail} -body {
     write counts.sp "title\n.param count_1 = 0\n.param count_3 = 32\n"
@@ -132,6 +133,12 @@ test post-sequencer-5 {a deck without counts fails} -body {
     write counts.sp "title\n.param count = 32\n"
     post::counts [file join $folder counts.sp]
 } -returnCodes error -match glob -result {*no .param count_1 line}
+
+test post-sequencer-6 {the top count's deck} -body {
+    record sequence.txt {{255 5.0 {}}}
+    set lines [post::sequencer_top]
+    list [figure $lines pre_cycles_count255] [figure $lines preset_cycles_count255] [figure $lines cycle_error]
+} -result {256.000 128.000 0.000}
 
 file delete -force $folder
 cleanupTests

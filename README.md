@@ -172,8 +172,9 @@ sequencer bench and the supply and power-down records keep the clock running thr
 Equal units in parallel are one kit instance with m, and the wake benches solve the awake
 reference filter in an operating-point run of its own (benches/wake_reference.sp, run by
 benches/wake.tcl), so the clocked transient carries only the filter under test. The
-sequencer bench is the longest clocked run, 7 to 11 minutes on one core, 11:12 at the
-fast cold crossing, close to its 12-minute limit.
+sequencer's top count is the longest clocked run. It runs in a deck of its own
+(sequencer_top) beside counts 0, 1 and 32, with device bypass, and takes 11.4 to 12 minutes
+a corner on the host that ran CI last, so it misses its 12-minute cap at ss_cold (pending).
 
 ## Open items
 

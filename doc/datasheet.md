@@ -348,30 +348,36 @@ no step inside an edge exceeds 0.2 ns wherever the clock buffer and the flip-flo
 Points from mid-edge on only let the sequencer race at ff, -40 C, 1.98 V (doc/failures.md).
 
 - `sequencer` in signoff/pellogfilter.toml (benches/sequencer.sp) runs plf_seq alone, 0.2 pF
-  on each output as the flow's constraints take, through four wake-ups at counts 0, 1, 32 and
-  255 with wake low for 2 us between them.
+  on each output as the flow's constraints take, through three wake-ups at counts 0, 1 and 32
+  with wake low for 2 us between them. `sequencer_top` (benches/sequencer_top.sp) runs the
+  top count 255 alone beside it. Both skip the evaluation of devices whose terminals have
+  not moved (ngspice's bypass).
 - measure/sequence.tcl gives each output edge the index of the rising clock edge before it
   and counts pre against count + 1, preset against half of that rounded down, and the release
   from wake to pre against 3 edges. pd must fall with pre's rise and ready rise with its fall.
-  The project row sequencer_cycles holds the worst difference at 0.
+  The project rows sequencer_cycles and sequencer_top_cycles hold the worst difference at 0.
 - An output that moves later than half a period after a rising edge, or that switches more
   than once in a wake-up, fails the measure with no figure.
 - The function and wake benches count pre and preset the same way and fail with no figure on
   a miscount. They also print the largest output current and the charge into the ADC from the
   fall of pd to ready.
-- `make crossings` runs the four clocked benches at the five crossings on a line of its own.
+- `make crossings` runs the five clocked benches at the five crossings on a line of its own.
 
-| corner | pre at counts 0, 1, 32, 255 | preset | release | sequencer_cycles | run time (min:s) |
-|---|---|---|---|---|---|
-| tt | 1, 2, 33, 256 | 0, 1, 16, 128 | 3 | 0 | 7:38 |
-| ss_cold | 1, 2, 33, 256 | 0, 1, 16, 128 | 3 | 0 | 8:51 |
-| ff_hot | 1, 2, 33, 256 | 0, 1, 16, 128 | 3 | 0 | 8:17 |
-| ff_cold_high_supply | 1, 2, 33, 256 | 0, 1, 16, 128 | 3 | 0 | 11:04 |
+| corner | pre at counts 0, 1, 32, 255 | preset | release | worst error (cycles) | one deck, 45-minute cap (min:s) | top count alone (min:s) |
+|---|---|---|---|---|---|---|
+| tt | 1, 2, 33, 256 | 0, 1, 16, 128 | 3 | 0 | 14:59 | 11:24 |
+| ss_cold | 1, 2, 33, 256 | 0, 1, 16, 128 | 3 | 0 | 16:30 | over 12:00 |
+| ff_hot | 1, 2, 33, 256 | 0, 1, 16, 128 | 3 | 0 | 15:31 | 12:00 |
+| ff_cold_high_supply | 1, 2, 33, 256 | 0, 1, 16, 128 | 3 | 0 | 19:45 | over 12:00 |
 
-These are `signoff sim` runs of commit 4d1deb1 on this machine, two at once with other work
-beside them. The sequencer's own clock network costs 1.4 to 2 s a cycle of simulation, and
-the bench's 319 cycles cannot be shortened without dropping a count, so it is the longest
-clocked run. At ff_cold_high_supply it is within a minute of its 12-minute limit.
+These are `signoff sim` runs of the schematic on the host that ran CI last. The counts and
+the two middle columns come from all four counts in one deck without bypass, four runs at
+once under a 45-minute cap (commit f30872f, since withdrawn). The last column is the top
+count's deck with bypass, five runs at once under its 12-minute cap (the commit that split
+the decks), where ss_cold and the cold fast crossing gave no figure. Counts 0, 1 and 32 took
+2.5 to 5.7 minutes a corner in that run, every count right. The sequencer's own clock
+network costs 2.6 to 3.7 s a cycle of simulation on that host, and the 255-count wake-up
+cannot be shortened without dropping the top count, so it stays pending at its 12 minutes.
 
 Run times of the other clocked benches, one `signoff sim` run a corner on this machine, before
 (commit 2e7841c, plain clock edges after the active cycles) and after (commit 44e259a, the clock

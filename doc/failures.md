@@ -701,3 +701,25 @@ schematic runs at tt unless a corner is named.
   fault 5.68 kHz at the low range's top code (`signoff sim` on patched copies, tt and
   ss_cold). The good circuit settles on the first record at every setting, so its figures
   and run time are as before.
+
+## Sequencer bench past its time cap on a slower host
+- Seen: in the clean-clone CI run of commit b9b7abb, which changed documents alone, the
+  sequencer bench passed its 12-minute cap at tt, ss_cold and ff_hot. The supply bench took
+  11.2 of its 12 minutes at tt.
+- Cause: the host is slower. The tt deck took 14.5 minutes alone on a core (`ngspice -b` on
+  the run's netlist), against 7 to 11 minutes in CI before. Three quarters of its 39580 time
+  points lie inside the clock's edges, where the edge points hold the step, and the cells'
+  devices take some 5 ms an iteration.
+- First fix, withdrawn: the caps raised to 45 and 30 minutes, with a count of time points in
+  the decks. That loosened a bound.
+- Tried on the first 57 us: KLU off and Gear integration ran slower, looser abstol and
+  chgtol a tenth faster (not taken, as they loosen the solution). Device bypass cut the run
+  time by a quarter and moved the output edges by under 2 ps (pd by 58 ps), so the sequencer
+  decks take it.
+- Fix, in part: the top count 255 runs in a deck of its own (sequencer_top, row
+  sequencer_top_cycles) beside counts 0, 1 and 32. Counts 0, 1 and 32 take 2.5 to 5.7
+  minutes. The top count took 11.4 minutes at tt and 12.0 at ff_hot and passed its cap at
+  ss_cold and at ff, -40 C, 1.98 V, five runs at once. It stays pending.
+- Not changed: the supply bench. Bypass cut its run by 30% but moved its figure by 0.25%
+  (9.3276 to 9.3041 uA at tt), which was not looked into, so it keeps 11.2 of its 12 minutes.
+
