@@ -173,8 +173,9 @@ Equal units in parallel are one kit instance with m, and the wake benches solve 
 reference filter in an operating-point run of its own (benches/wake_reference.sp, run by
 benches/wake.tcl), so the clocked transient carries only the filter under test. The
 sequencer's top count is the longest clocked run. It runs in a deck of its own
-(sequencer_top) beside counts 0, 1 and 32, with device bypass, and takes 11.4 to 12 minutes
-a corner on the host that ran CI last, so it misses its 12-minute cap at ss_cold (pending).
+(sequencer_top) beside counts 0, 1 and 32, with device bypass, and took 10.5 to 11.5 minutes
+a corner in CI on the host that ran it last, close to its 12-minute cap. The supply record
+keeps the inner edge points only while the sequencer acts and runs on with plain edges.
 
 ## Open items
 

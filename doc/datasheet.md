@@ -365,19 +365,20 @@ Points from mid-edge on only let the sequencer race at ff, -40 C, 1.98 V (doc/fa
 
 | corner | pre at counts 0, 1, 32, 255 | preset | release | worst error (cycles) | one deck, 45-minute cap (min:s) | top count alone (min:s) |
 |---|---|---|---|---|---|---|
-| tt | 1, 2, 33, 256 | 0, 1, 16, 128 | 3 | 0 | 14:59 | 11:24 |
-| ss_cold | 1, 2, 33, 256 | 0, 1, 16, 128 | 3 | 0 | 16:30 | over 12:00 |
-| ff_hot | 1, 2, 33, 256 | 0, 1, 16, 128 | 3 | 0 | 15:31 | 12:00 |
+| tt | 1, 2, 33, 256 | 0, 1, 16, 128 | 3 | 0 | 14:59 | 11:24, 10:28 |
+| ss_cold | 1, 2, 33, 256 | 0, 1, 16, 128 | 3 | 0 | 16:30 | over 12:00, 11:29 |
+| ff_hot | 1, 2, 33, 256 | 0, 1, 16, 128 | 3 | 0 | 15:31 | 12:00, 10:52 |
 | ff_cold_high_supply | 1, 2, 33, 256 | 0, 1, 16, 128 | 3 | 0 | 19:45 | over 12:00 |
 
 These are `signoff sim` runs of the schematic on the host that ran CI last. The counts and
 the two middle columns come from all four counts in one deck without bypass, four runs at
 once under a 45-minute cap (commit f30872f, since withdrawn). The last column is the top
-count's deck with bypass, five runs at once under its 12-minute cap (the commit that split
-the decks), where ss_cold and the cold fast crossing gave no figure. Counts 0, 1 and 32 took
-2.5 to 5.7 minutes a corner in that run, every count right. The sequencer's own clock
-network costs 2.6 to 3.7 s a cycle of simulation on that host, and the 255-count wake-up
-cannot be shortened without dropping the top count, so it stays pending at its 12 minutes.
+count's deck with bypass under its 12-minute cap (commit de44366), first five `signoff sim`
+runs at once, where ss_cold and the cold fast crossing gave no figure, then the clean-clone
+CI run of that commit, every count right. Counts 0, 1 and 32 took 2.5 to 5.7 minutes a
+corner in those runs. The sequencer's own clock network costs 2.4 to 3.7 s a cycle of
+simulation on that host, and the 255-count wake-up cannot be shortened without dropping the
+top count, so it stays close to its cap there.
 
 Run times of the other clocked benches, one `signoff sim` run a corner on this machine, before
 (commit 2e7841c, plain clock edges after the active cycles) and after (commit 44e259a, the clock

@@ -716,10 +716,15 @@ schematic runs at tt unless a corner is named.
   chgtol a tenth faster (not taken, as they loosen the solution). Device bypass cut the run
   time by a quarter and moved the output edges by under 2 ps (pd by 58 ps), so the sequencer
   decks take it.
-- Fix, in part: the top count 255 runs in a deck of its own (sequencer_top, row
-  sequencer_top_cycles) beside counts 0, 1 and 32. Counts 0, 1 and 32 take 2.5 to 5.7
-  minutes. The top count took 11.4 minutes at tt and 12.0 at ff_hot and passed its cap at
-  ss_cold and at ff, -40 C, 1.98 V, five runs at once. It stays pending.
-- Not changed: the supply bench. Bypass cut its run by 30% but moved its figure by 0.25%
-  (9.3276 to 9.3041 uA at tt), which was not looked into, so it keeps 11.2 of its 12 minutes.
+- Fix: the top count 255 runs in a deck of its own (sequencer_top, row sequencer_top_cycles)
+  beside counts 0, 1 and 32. Counts 0, 1 and 32 take 2.5 to 5.7 minutes. The top count took
+  11.4 minutes at tt and 12.0 at ff_hot and passed its cap at ss_cold and at ff, -40 C,
+  1.98 V with five `signoff sim` runs at once, and 10.5 to 11.5 minutes in the clean-clone
+  CI run of commit de44366, every count right. Its margin to the cap stays thin on this host.
+- Then seen: in that CI run the supply bench passed its 12 minutes at tt. Bypass cut its run
+  by 30% but moved its figure by 0.25% (9.3276 to 9.3041 uA at tt), which was not looked
+  into, so it is not taken there.
+- Fix: the supply record keeps the inner edge points only while the sequencer acts, as the
+  long decks do, and then runs on with plain 5 ns edges repeated to its end
+  (benches/clock.tcl with running), since it measures the current of a running clock.
 
