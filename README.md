@@ -174,8 +174,8 @@ reference filter in an operating-point run of its own (benches/wake_reference.sp
 benches/wake.tcl), so the clocked transient carries only the filter under test. The
 sequencer's top count is the longest clocked run. It runs in a deck of its own
 (sequencer_top) beside counts 0, 1 and 32, with device bypass, and took 10.5 to 11.5 minutes
-a corner in CI on the host that ran it last, close to its 12-minute cap. The supply record
-keeps the inner edge points only while the sequencer acts and runs on with plain edges.
+a corner in CI on the host that ran it last, close to its 12-minute cap. The supply bench
+took 11.2 minutes there in two runs and passed its 12 in a third.
 
 ## Open items
 

@@ -724,7 +724,9 @@ schematic runs at tt unless a corner is named.
 - Then seen: in that CI run the supply bench passed its 12 minutes at tt. Bypass cut its run
   by 30% but moved its figure by 0.25% (9.3276 to 9.3041 uA at tt), which was not looked
   into, so it is not taken there.
-- Fix: the supply record keeps the inner edge points only while the sequencer acts, as the
-  long decks do, and then runs on with plain 5 ns edges repeated to its end
-  (benches/clock.tcl with running), since it measures the current of a running clock.
+- Tried: the supply record with the inner edge points only while the sequencer acts, then
+  plain 5 ns edges repeated to its end. It ran in 5.6 minutes but read 9.223 uA over the
+  same window against 9.328 uA, as a step across a plain edge misses part of the clock
+  buffers' through current, and its last point fell short of 150 us. Not taken.
+- Open: the supply bench keeps its 12 minutes with 7% margin or less on this host.
 
