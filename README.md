@@ -175,7 +175,12 @@ benches/wake.tcl), so the clocked transient carries only the filter under test. 
 sequencer's top count is the longest clocked run. It runs in a deck of its own
 (sequencer_top) beside counts 0, 1 and 32, with device bypass, and took 10.5 to 11.5 minutes
 a corner in CI on the host that ran it last, close to its 12-minute cap. The supply bench
-took 11.2 minutes there in two runs and passed its 12 in a third.
+took 11.2 minutes there in two runs and passed its 12 in the next two (pending).
+
+The clean-clone CI run of commit 5d3e1f1 took 33 minutes and ended 339 passed, 1 failed:
+SIGNOFF FAIL for pellogfilter, as supply_current gave no figure within 12 minutes (31 of 32
+rows, 3 of 3 faults), and SIGNOFF PASS for plf_core. The supply row has since been listed in
+signoff/pending, with no CI run after that.
 
 ## Open items
 
