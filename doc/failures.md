@@ -728,5 +728,11 @@ schematic runs at tt unless a corner is named.
   plain 5 ns edges repeated to its end. It ran in 5.6 minutes but read 9.223 uA over the
   same window against 9.328 uA, as a step across a plain edge misses part of the clock
   buffers' through current, and its last point fell short of 150 us. Not taken.
-- Open: the supply bench keeps its 12 minutes with 7% margin or less on this host.
+- Then seen: the supply bench gave no figure within 12 minutes at tt in the clean-clone CI
+  runs of commits de44366 and 5d3e1f1, with the two sequencer decks running beside it.
+- Fix: the supply record ends at 80 us and takes its mean from 60 to 80 us, 20 us after
+  ready. In the 150 us record at tt every 5 us mean from 60 us on lay within 0.1% of the mean
+  from 100 to 150 us (9.3276 uA). The 80 us record reads 9.3290 uA and took 5.6 minutes
+  (`signoff sim` at tt with three runs on the host), where the 150 us record took 8.8
+  minutes with two.
 
