@@ -3,7 +3,7 @@
 * The clock is one period of PWL, repeated. Its inner points lie on the straight 5 ns edge,
 * so the waveform is that of a plain pulse, but each is a breakpoint after which ngspice
 * restarts with a short step. They cover the whole edge, a tenth of vdd apart, so no step
-* inside an edge exceeds 0.2 ns wherever the clock buffer and the flip-flops switch: 2.6 to
+* inside an edge exceeds 0.27 ns wherever the clock buffer and the flip-flops switch: 2.6 to
 * 4.2 ns into the edge from ff_hot to ss_cold, and earlier at ff, -40 C, 1.98 V, where
 * points from mid-edge on let the sequencer race. benches/clock.tcl holds the same points.
 Vclk clk_src 0 pwl(0 0 0.25u 0

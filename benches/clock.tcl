@@ -10,7 +10,7 @@ proc clock_source::read {path} {
 # EDGE POINTS
 # Times in us into the period and levels as fractions of vdd. Each 5 ns edge carries a point
 # every tenth of vdd, 0.5 ns apart, so that no time step inside an edge is longer than
-# 0.2 ns, whichever part of the edge the clock buffer and the flip-flops switch in.
+# 0.27 ns, whichever part of the edge the clock buffer and the flip-flops switch in.
 proc clock_source::fine {} {
     set points {}
     foreach {start from to} {0.25 0 1 0.75 1 0} {

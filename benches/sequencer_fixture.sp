@@ -2,7 +2,7 @@
 * Clock and control pins through 1 kOhm with 5 ns edges, as the top fixture drives them. The
 * deck that includes this drives wake_src and count0_src to count7_src, and sets record_end.
 Vvccd vccd 0 {vdd}
-.include $ROOT/benches/clock.sp
+.include $ROOT/benches/sequencer_clock.sp
 Rclk clk_src clk 1k
 Vrst rst_src 0 pwl(0 0 1u 0 1.005u {vdd})
 Rrst rst_src rst_n 1k

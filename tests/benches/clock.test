@@ -45,9 +45,10 @@ test wake-clock-3 {every edge carries a point each tenth of vdd, 0.5 ns apart} -
     list [llength $fine] [lrange $fine 0 3] [lrange $fine 16 21] [lrange $fine end-1 end]
 } -result {42 {0.2505 0.1 0.2510 0.2} {0.2545 0.9 0.2550 1.0 0.7500 1.0} {0.7550 0.0}}
 
-# The short records' clock in benches/clock.sp has the same inner points.
-test wake-clock-4 {benches/clock.sp carries the points of clock.tcl} -body {
-    set text [string map {"\n+" " "} [clock_source::read [file join $root benches clock.sp]]]
+# Inner points of a hand-written clock, as {time level} pairs in us and fractions of vdd
+proc inner_points {name} {
+    global root
+    set text [string map {"\n+" " "} [clock_source::read [file join $root benches $name]]]
     regexp {pwl\((.*)\)\s*r=0} $text -> body
     set points {}
     foreach {time level} [regexp -all -inline {\S+} $body] {
@@ -57,9 +58,22 @@ test wake-clock-4 {benches/clock.sp carries the points of clock.tcl} -body {
             lappend points [format %.4f $time] [format %.1f $level]
         }
     }
+    return $points
+}
+
+# The short records' clock in benches/clock.sp has the same inner points.
+test wake-clock-4 {benches/clock.sp carries the points of clock.tcl} -body {
     set expected [lmap value [clock_source::fine] {format %.4f $value}]
     set expected [lmap {time level} $expected {list $time [format %.1f $level]}]
-    expr {$points eq [concat {*}$expected]}
+    expr {[inner_points clock.sp] eq [concat {*}$expected]}
+} -result 1
+
+# The sequencer decks' clock rises through the same points and falls through every fifth.
+test sequencer-clock-1 {benches/sequencer_clock.sp} -body {
+    set expected [lmap value [lrange [clock_source::fine] 0 21] {format %.4f $value}]
+    set expected [lmap {time level} $expected {list $time [format %.1f $level]}]
+    set fall {0.7510 0.8 0.7520 0.6 0.7530 0.4 0.7540 0.2 0.7550 0.0}
+    expr {[inner_points sequencer_clock.sp] eq [concat {*}$expected $fall]}
 } -result 1
 
 file delete -force $folder

@@ -155,7 +155,7 @@ The clean-clone run of commit b659147, which changes documents and renames one n
 plf_inbias, took 16 minutes and ended the same way, 339 passed, 0 failed, with the same
 figures.
 
-The two clean-clone runs before it failed, and their causes are in doc/failures.md. The run
+The two clean-clone runs before it failed, and their causes are in Design failures. The run
 of commit 86042fb ended 337 passed, 1 failed, as tune, thd and noise stopped on a parameter
 that the start fixture had gained ("Awake fixture without the start fixture's new
 parameter"), and core_states read 1.05% at ss_cold. The run of commit 72794f0 met every row
@@ -173,9 +173,12 @@ Equal units in parallel are one kit instance with m, and the wake benches solve 
 reference filter in an operating-point run of its own (benches/wake_reference.sp, run by
 benches/wake.tcl), so the clocked transient carries only the filter under test. The
 sequencer's top count is the longest clocked run. It runs in a deck of its own
-(sequencer_top) beside counts 0, 1 and 32, with device bypass, and took 10.5 to 11.5 minutes
-a corner in CI on the host that ran it last, close to its 12-minute cap. The supply bench
-took 11.2 minutes there in two runs and passed its 12 in the next two (pending).
+(sequencer_top) beside counts 0, 1 and 32, with device bypass and a clock whose falling edge
+carries a point every fifth of vdd rather than every tenth (benches/sequencer_clock.sp). It
+took 9.2 to 10.1 minutes a corner with `signoff sim` on the host that ran CI last, against
+11.1 to 11.7 in CI with ten points on each edge. The supply record ends at 80 us and takes
+its mean over the last 20 us, 5.6 minutes at tt there, where the 150 us record passed its 12
+minutes in two CI runs.
 
 The clean-clone CI run of commit 5d3e1f1 took 33 minutes and ended 339 passed, 1 failed:
 SIGNOFF FAIL for pellogfilter, as supply_current gave no figure within 12 minutes (31 of 32

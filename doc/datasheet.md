@@ -220,7 +220,8 @@ The bias-start bench wakes the filter at both ends of both ranges. The copies of
 the input bias and vr are held to the awake operating point over the whole record, so a
 step at the fall of pre would show. The loop diodes are held to the operating point of
 pre's second half up to the fall of pre, since their bulks are at vss and their V_GS
-carries m - 1 of the capacitors' offset from the awake state (doc/failures.md).
+carries m - 1 of the capacitors' offset from the awake state (Design failures, "Loop diodes
+read against the awake operating point").
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
@@ -344,8 +345,13 @@ the clock's 5 ns edges through 1 kOhm. With ngspice's default trtol one time ste
 a flip-flop's clock-to-output delay and the next stage's setup, and the counter then races in
 simulation, not in silicon. The clock (benches/clock.sp, and benches/clock.tcl for the long
 decks) therefore carries a PWL breakpoint every tenth of vdd over the whole of each edge, so
-no step inside an edge exceeds 0.2 ns wherever the clock buffer and the flip-flops switch.
-Points from mid-edge on only let the sequencer race at ff, -40 C, 1.98 V (doc/failures.md).
+no step inside an edge exceeds 0.27 ns wherever the clock buffer and the flip-flops switch.
+Points from mid-edge on only let the sequencer race at ff, -40 C, 1.98 V, and points a fifth
+of vdd apart on both edges left pre high to the end of the top count's record at ss_cold
+(Design failures, "Sequencer raced at ff, -40 C, 1.98 V" and "Top count near its time
+cap"). The sequencer decks' clock
+(benches/sequencer_clock.sp) keeps the rising edge's points and carries one every fifth of
+vdd on the falling edge, which cut the top count's time points by 16 to 19%.
 
 - `sequencer` in signoff/pellogfilter.toml (benches/sequencer.sp) runs plf_seq alone, 0.2 pF
   on each output as the flow's constraints take, through three wake-ups at counts 0, 1 and 32
@@ -363,22 +369,25 @@ Points from mid-edge on only let the sequencer race at ff, -40 C, 1.98 V (doc/fa
   fall of pd to ready.
 - `make crossings` runs the five clocked benches at the five crossings on a line of its own.
 
-| corner | pre at counts 0, 1, 32, 255 | preset | release | worst error (cycles) | one deck, 45-minute cap (min:s) | top count alone (min:s) |
+| corner | pre at counts 0, 1, 32, 255 | preset | release | worst error (cycles) | counts 0, 1, 32 (s) | top count (s) |
 |---|---|---|---|---|---|---|
-| tt | 1, 2, 33, 256 | 0, 1, 16, 128 | 3 | 0 | 14:59 | 11:24, 10:28 |
-| ss_cold | 1, 2, 33, 256 | 0, 1, 16, 128 | 3 | 0 | 16:30 | over 12:00, 11:29 |
-| ff_hot | 1, 2, 33, 256 | 0, 1, 16, 128 | 3 | 0 | 15:31 | 12:00, 10:52 |
-| ff_cold_high_supply | 1, 2, 33, 256 | 0, 1, 16, 128 | 3 | 0 | 19:45 | over 12:00 |
+| tt | 1, 2, 33, 256 | 0, 1, 16, 128 | 3 | 0 | 143 | 552 |
+| ss_cold | 1, 2, 33, 256 | 0, 1, 16, 128 | 3 | 0 | 164 | 582 |
+| ff_hot | 1, 2, 33, 256 | 0, 1, 16, 128 | 3 | 0 | 165 | 604 |
+| ss_cold_res_low | 1, 2, 33 | 0, 1, 16 | 3 | 0 | 167 | not run |
+| ff_hot_res_high | 1, 2, 33 | 0, 1, 16 | 3 | 0 | 167 | not run |
+| ff_hot_low_supply | 1, 2, 33 | 0, 1, 16 | 3 | 0 | 154 | not run |
+| ss_cold_high_supply | 1, 2, 33 | 0, 1, 16 | 3 | 0 | 180 | not run |
+| ff_cold_high_supply | 1, 2, 33 | 0, 1, 16 | 3 | 0 | 255 | not run |
 
-These are `signoff sim` runs of the schematic on the host that ran CI last. The counts and
-the two middle columns come from all four counts in one deck without bypass, four runs at
-once under a 45-minute cap (commit f30872f, since withdrawn). The last column is the top
-count's deck with bypass under its 12-minute cap (commit de44366), first five `signoff sim`
-runs at once, where ss_cold and the cold fast crossing gave no figure, then the clean-clone
-CI run of that commit, every count right. Counts 0, 1 and 32 took 2.5 to 5.7 minutes a
-corner in those runs. The sequencer's own clock network costs 2.4 to 3.7 s a cycle of
-simulation on that host, and the 255-count wake-up cannot be shortened without dropping the
-top count, so it stays close to its cap there.
+These are `signoff sim` runs of the schematic with the sequencer decks' clock, two to eight
+runs at once on the host that ran CI last (commit efad54b with benches/sequencer_clock.sp).
+The top count at ss_cold is `ngspice -b` on a `signoff sim` netlist with that clock edited
+in. Under the clock of ten points
+on each edge the top count took 666 to 702 s of its 720 in the clean-clone CI run of commit
+5d3e1f1, and passed its 12 minutes at ff_cold_high_supply. The sequencer's own clock network
+costs about 2.2 s a cycle of simulation on that host, and the 255-count wake-up cannot be shortened
+without dropping the top count, so its margin to the cap stays near 15% there.
 
 Run times of the other clocked benches, one `signoff sim` run a corner on this machine, before
 (commit 2e7841c, plain clock edges after the active cycles) and after (commit 44e259a, the clock

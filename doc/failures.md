@@ -630,7 +630,7 @@ schematic runs at tt unless a corner is named.
   there. At this corner the clock buffer's output crosses mid-supply 2.57 ns into the rise,
   so its first stage switches before the first point, inside such a step.
 - Fix: a point every tenth of vdd over the whole edge, 0.5 ns apart, so no step inside an
-  edge exceeds 0.2 ns. Spacings of 0.25 and 1 ns also counted right there and cost the same
+  edge exceeds 0.27 ns. Spacings of 0.25 and 1 ns also counted right there and cost the same
   or more, as larger steps take more Newton iterations. The function and wake benches now
   count pre and preset in clock cycles and fail with no figure on a miscount, and the
   sequencer bench runs counts 0, 1, 32 and 255 at every corner.
@@ -736,3 +736,37 @@ schematic runs at tt unless a corner is named.
   (`signoff sim` at tt with three runs on the host), where the 150 us record took 8.8
   minutes with two.
 
+
+## Top count near its time cap
+- Seen: the top count's deck took 666, 702 and 679 s of its 720 at tt, ss_cold and ff_hot in
+  the clean-clone CI run of commit 5d3e1f1, and 687 s at ss_cold with `signoff sim` and two
+  to four other runs on the host.
+- Cause: each inner point of the clock is a breakpoint, after which ngspice restarts with a
+  tenth of the gap to the next point, so every 0.5 ns of edge takes four or five steps. 97
+  of the 125 time points of a cycle lie in the edges.
+- Tried on the first 40 us of the top count, with its Newton iterations:
+
+| falling edge | ss_cold | ff_hot | ff, -40 C, 1.98 V |
+|---|---|---|---|
+| a point every tenth of vdd (before) | 19844 | 18079 | 26735 |
+| every fifth of vdd, 1 ns apart | 17135 | 16343 | 30729 |
+| one point at half vdd | 14696 | 13712 | 30925 |
+| no inner point | 14007 | 12593 | 40262 |
+
+- One point at half vdd: counts right at the CI corners and four crossings, but at ff, 85 C,
+  1.62 V pre fell at the clock's fall half a cycle after each rise from the first wake-up on,
+  as the flip-flops launched on the fall in simulation. Not taken.
+- Points every fifth of vdd on both edges: pre never fell in the top count's record at
+  ss_cold. Plain edges with trtol 1: preset never fell at ss_cold. Plain edges with trtol 0.1
+  counted right at ss_cold but took 5.2 minutes against 2.9 for counts 0, 1 and 32. Not
+  taken.
+- Fix: the sequencer decks' fall carries a point every fifth of vdd (benches/sequencer_clock.sp)
+  and the rise keeps every tenth. Counts 0, 1 and 32 counted right at the three CI corners and
+  the five crossings. The top count counted right at tt, ss_cold and ff_hot in 552, 582 and
+  604 s, with 16 to 19% fewer time points. The clocked output edges moved by 0.2 ps at
+  ss_cold and ff_hot, 2.1 ps at ff, 85 C, 1.62 V and up to 69 ps at ff, -40 C, 1.98 V. There
+  the power-down at wake's fall came up to 1.7 ns earlier, as wake's own 5 ns edge has no
+  inner points and the step history before it changed.
+- Open: on this host the top count keeps some 15% margin to its 12 minutes. At ff, -40 C,
+  1.98 V the coarser fall costs more Newton iterations, and the top count there passed its 12
+  minutes before this change too (not run since).
