@@ -180,10 +180,12 @@ took 9.2 to 10.1 minutes a corner with `signoff sim` on the host that ran CI las
 its mean over the last 20 us, 5.6 minutes at tt there, where the 150 us record passed its 12
 minutes in two CI runs.
 
-The clean-clone CI run of commit 5d3e1f1 took 33 minutes and ended 339 passed, 1 failed:
-SIGNOFF FAIL for pellogfilter, as supply_current gave no figure within 12 minutes (31 of 32
-rows, 3 of 3 faults), and SIGNOFF PASS for plf_core. The supply row has since been listed in
-signoff/pending, with no CI run after that.
+The clean-clone CI run of commit 26e08ad took 29 minutes and ended 341 passed, 0 failed:
+SIGNOFF PASS for pellogfilter (32 of 32 rows, 3 of 3 faults) and for plf_core. The supply
+bench read 9.329 uA at tt in 6.8 minutes, the top count took 518 to 554 s a corner and counts
+0, 1 and 32 under 3 minutes. The clone sat outside the project's folder, so signoff compared
+no lock there. The runs of commits de44366 and 5d3e1f1 before it ended 339 passed, 1 failed,
+as the 150 us supply record gave no figure within 12 minutes at tt.
 
 ## Open items
 
