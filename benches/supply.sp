@@ -21,15 +21,11 @@ meas tran supply_mean avg supply from=60u to=80u
 meas tran ready_before find v(ready) at=45u
 meas tran ready_level find v(ready) at=80u
 * no figure unless the filter is awake 15 us before the window and at its end
-if ready_before > 0.9
-  if ready_level > 0.9
-    let idd_ua = 1e6*supply_mean
-    echo "idd_ua = $&idd_ua"
-  else
-    echo "supply: ready is low at the end of the record, no figure"
-  end
+if ready_before > 0.9 & ready_level > 0.9
+  let idd_ua = 1e6*supply_mean
+  echo "idd_ua = $&idd_ua"
 else
-  echo "supply: ready is low at 45 us, no figure"
+  echo "supply: ready is low at 45 us or at the end of the record, no figure"
 end
 .endc
 .end
