@@ -184,7 +184,9 @@ The clean-clone CI run of commit 26e08ad took 29 minutes and ended 341 passed, 0
 SIGNOFF PASS for pellogfilter (32 of 32 rows, 3 of 3 faults) and for plf_core. The supply
 bench read 9.329 uA at tt in 6.8 minutes, the top count took 518 to 554 s a corner and counts
 0, 1 and 32 under 3 minutes. The clone sat outside the project's folder, so signoff compared
-no lock there. The runs of commits de44366 and 5d3e1f1 before it ended 339 passed, 1 failed,
+no lock there. The next clean-clone run, of commit 50a217b, ended 340 passed, 1 failed: the
+top count gave no figure within 12 minutes at any corner while the host ran a fifth to a
+third slower (Design failures, "Top count near its time cap"). The runs of commits de44366 and 5d3e1f1 before it ended 339 passed, 1 failed,
 as the 150 us supply record gave no figure within 12 minutes at tt.
 
 ## Open items

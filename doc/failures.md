@@ -767,6 +767,12 @@ schematic runs at tt unless a corner is named.
   ss_cold and ff_hot, 2.1 ps at ff, 85 C, 1.62 V and up to 69 ps at ff, -40 C, 1.98 V. There
   the power-down at wake's fall came up to 1.7 ns earlier, as wake's own 5 ns edge has no
   inner points and the step history before it changed.
-- Open: on this host the top count keeps some 15% margin to its 12 minutes. At ff, -40 C,
-  1.98 V the coarser fall costs more Newton iterations, and the top count there passed its 12
-  minutes before this change too (not run since).
+- Then seen: the clean-clone CI run of commit 26e08ad met every row, the top count in 518 to
+  554 s. The next, of commit 50a217b (one line of the supply deck's control changed), gave
+  the top count no figure within 12 minutes at tt, ss_cold and ff_hot, although the three ran
+  alone on the host for their last 9 minutes. In that run counts 0, 1 and 32 took 22 to 37%
+  longer than in the one before and the supply bench 18% longer, so the host ran slower.
+- Open: the top count keeps some 25% margin to its 12 minutes on this host at its usual
+  speed and none when the host slows by a third. At ff, -40 C, 1.98 V the coarser fall costs
+  more Newton iterations, and the top count there passed its 12 minutes before this change
+  too (not run since).
